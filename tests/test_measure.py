@@ -1,0 +1,133 @@
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+import measure
+from measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+A0, F1, F2 = 1000.0, 10e3, 20e6
+
+
+def two_pole(f):
+    s = 2j * math.pi * np.asarray(f)
+    return A0 / ((1 + s / (2 * math.pi * F1)) * (1 + s / (2 * math.pi * F2)))
+
+
+def expected_two_pole():
+    ugb = brentq(lambda f: abs(two_pole(f)) - 1, F1, 1e9)
+    pm = 180 - math.degrees(math.atan(ugb / F1) + math.atan(ugb / F2))
+    return ugb, pm
+
+
+@pytest.fixture(scope="module")
+def ngspice_two_pole(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("two_pole")
+    shutil.copy(os.path.join(CASES, "two_pole.sp"), folder)
+    subprocess.run(["ngspice", "-b", "two_pole.sp"], cwd=folder, check=True,
+                   capture_output=True, timeout=120)
+    return measure.read_table(str(folder / "two_pole.txt"))
+
+
+def test_two_pole_from_ngspice(ngspice_two_pole):
+    ugb, pm = expected_two_pole()
+    margins = measure.loop_margins(ngspice_two_pole["frequency"], ngspice_two_pole["loop"],
+                                   need_gain_margin=False)
+    assert margins["ugb_hz"] == pytest.approx(ugb, rel=0.02)
+    assert margins["pm_deg"] == pytest.approx(pm, abs=0.5)
+    assert margins["gm_db"] is None
+
+
+def test_two_pole_catches_bandwidth_and_sign_slips():
+    ugb, pm = expected_two_pole()
+    f = np.logspace(1, 9, 801)
+    margins = measure.loop_margins(f, two_pole(f), need_gain_margin=False)
+    assert margins["ugb_hz"] == pytest.approx(ugb, rel=0.02)
+    assert margins["pm_deg"] == pytest.approx(pm, abs=0.5)
+
+    doubled = measure.loop_margins(f, two_pole(f / 2), need_gain_margin=False)
+    assert doubled["ugb_hz"] != pytest.approx(ugb, rel=0.02)
+
+    with pytest.raises(MeasureError):
+        measure.loop_margins(f, np.conj(two_pole(f)))
+    with pytest.raises(MeasureError):
+        measure.loop_margins(f, -two_pole(f))
+
+
+def test_three_pole_gain_margin():
+    a0, fp = 100.0, 1e6
+    f = np.logspace(3, 9, 1201)
+    gain = a0 / (1 + 1j * f / fp) ** 3
+    margins = measure.loop_margins(f, gain)
+    assert margins["f180_hz"] == pytest.approx(math.sqrt(3) * fp, rel=0.01)
+    assert margins["gm_db"] == pytest.approx(20 * math.log10(8 / a0), abs=0.1)
+    assert margins["gm_db"] < 0
+
+
+def test_rejection_at_one_megahertz():
+    f = np.logspace(3, 8, 501)
+    transfer = 1e-7 * f * (1 + 0j)
+    assert measure.rejection_db(f, transfer, 1e6) == pytest.approx(-20 * math.log10(0.1), abs=0.05)
+    with pytest.raises(MeasureError):
+        measure.rejection_db(f, transfer, 1e9)
+
+
+def test_first_order_step():
+    tau = 20e-9
+    t = np.linspace(0, 1e-6, 20001)
+    v = np.where(t < 100e-9, 0.25, 0.35 - 0.1 * np.exp(-(t - 100e-9) / tau))
+    settle, overshoot = measure.step_response(t, v, 100e-9, 0.25, 0.35, 1e-4)
+    assert settle == pytest.approx(tau * math.log(1000), rel=0.01)
+    assert overshoot == 0
+
+
+def test_underdamped_step_overshoot():
+    zeta, wn = 0.5, 2 * math.pi * 20e6
+    t = np.linspace(0, 1e-6, 50001)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    v = 0.25 + 0.1 * response
+    _, overshoot = measure.step_response(t, v, 0.0, 0.25, 0.35, 1e-4)
+    assert overshoot == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=0.01)
+
+
+def test_unsettled_step_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    v = 0.25 + 0.2 * t / 1e-6
+    with pytest.raises(MeasureError):
+        measure.step_response(t, v, 0.0, 0.25, 0.35, 1e-4)
+
+
+@pytest.mark.parametrize("values", [[45.0, 61.2, 52.0], [52.0, 61.2, 45.0]])
+def test_worst_minimum_either_order(values):
+    assert measure.worst(values, "min") == 45.0
+
+
+@pytest.mark.parametrize("values", [[120.0, 480.0, 300.0], [300.0, 480.0, 120.0]])
+def test_worst_maximum_either_order(values):
+    assert measure.worst(values, "max") == 480.0
+
+
+def test_worst_refuses_nan_and_nothing():
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")], "min")
+    with pytest.raises(MeasureError):
+        measure.worst([], "max")
+
+
+@pytest.mark.parametrize("name", ["garbled_ac.txt", "truncated_ac.txt", "headless_ac.txt", "absent_ac.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_table(os.path.join(CASES, name))
+
+
+@pytest.mark.parametrize("name", ["garbled_ac.txt", "absent_ac.txt"])
+def test_command_line_exits_nonzero(name, capsys):
+    assert measure.main(["loopgain", os.path.join(CASES, name)]) == 1
+    assert "measure:" in capsys.readouterr().err

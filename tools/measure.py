@@ -1,0 +1,217 @@
+"""Figures from ngspice wrdata tables (set wr_singlescale, set wr_vecnames)."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns by name; a name given twice in a row is a complex vector (real, imaginary)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file, the simulation wrote no data")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    header, rows = lines[0], lines[1:]
+    if any(_is_number(word) for word in header):
+        raise MeasureError(f"{path}: the first line is not a header of vector names")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    except Exception:
+        raise MeasureError(f"{path}: rows of unequal length") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {len(header)} names but rows of another length")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+
+    table = {}
+    column = 0
+    while column < len(header):
+        name = header[column].lower()
+        if column + 1 < len(header) and header[column + 1].lower() == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def column(table, name, path="table"):
+    key = name.lower()
+    if key not in table:
+        raise MeasureError(f"{path}: no vector {name} (has {', '.join(table)})")
+    return table[key]
+
+
+def _crossing(x, y, level):
+    """First x where y falls through level, interpolated linearly."""
+    below = np.nonzero(y <= level)[0]
+    if len(below) == 0 or below[0] == 0:
+        return None
+    k = below[0]
+    x0, x1, y0, y1 = x[k - 1], x[k], y[k - 1], y[k]
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def loop_margins(freq, gain, need_gain_margin=True):
+    """Unity-gain frequency, phase and gain margin of a loop gain T with T(0) > 0.
+
+    A loop whose phase stays above -180 degrees has no gain margin; that is an error
+    unless need_gain_margin is False, when gm_db is None.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if len(freq) < 3 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("loop gain needs three or more points at rising frequency")
+    if abs(gain[0]) <= 1:
+        raise MeasureError(f"loop gain is {abs(gain[0]):.3g} at the lowest frequency, no unity crossing")
+    if gain[0].real <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency, so its sign is inverted")
+
+    logf = np.log10(freq)
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase_deg = np.degrees(np.unwrap(np.angle(gain)))
+
+    log_ugb = _crossing(logf, magnitude_db, 0.0)
+    if log_ugb is None:
+        raise MeasureError("loop gain never falls to unity within the sweep")
+    phase_at_ugb = np.interp(log_ugb, logf, phase_deg)
+
+    margins = {"ugb_hz": 10 ** log_ugb, "pm_deg": 180.0 + phase_at_ugb,
+               "gm_db": None, "f180_hz": None}
+    log_180 = _crossing(logf, phase_deg, -180.0)
+    if log_180 is None:
+        if need_gain_margin:
+            raise MeasureError("loop phase never reaches -180 degrees within the sweep")
+        return margins
+    margins["gm_db"] = -float(np.interp(log_180, logf, magnitude_db))
+    margins["f180_hz"] = 10 ** log_180
+    return margins
+
+
+def rejection_db(freq, transfer, at_hz):
+    """-20 log10 |H| at one frequency, interpolated in log frequency."""
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise MeasureError(f"{at_hz:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    magnitude_db = 20 * np.log10(np.abs(np.asarray(transfer, dtype=complex)))
+    return -float(np.interp(math.log10(at_hz), np.log10(freq), magnitude_db))
+
+
+def step_response(time, value, t_step, v_before, v_after, band):
+    """Settling time into +-band of v_after for good, and the overshoot in percent of the step."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    after = time >= t_step
+    if not np.any(after) or time[-1] <= t_step:
+        raise MeasureError("the record ends before the step")
+    outside = np.nonzero(after & (np.abs(value - v_after) > band))[0]
+    if len(outside) == 0:
+        settle = 0.0
+    elif outside[-1] == len(time) - 1:
+        raise MeasureError("the output has not settled by the end of the record")
+    else:
+        settle = time[outside[-1] + 1] - t_step
+    step = v_after - v_before
+    if step == 0:
+        raise MeasureError("the step has no height")
+    overshoot = max(0.0, float(np.max((value[after] - v_after) / step)) * 100)
+    return settle, overshoot
+
+
+def worst(values, sense):
+    """The worst of several figures: the lowest for a 'min' row, the highest for a 'max' row."""
+    values = [float(v) for v in values]
+    if not values:
+        raise MeasureError("no figures to pick from")
+    if any(math.isnan(v) for v in values):
+        raise MeasureError("a figure is nan")
+    if sense == "min":
+        return min(values)
+    if sense == "max":
+        return max(values)
+    raise MeasureError(f"unknown sense {sense!r}")
+
+
+def _path(name):
+    if os.path.isabs(name) or "SIGNOFF_DIR" not in os.environ:
+        return name
+    return os.path.join(os.environ["SIGNOFF_DIR"], name)
+
+
+def _loopgain(args):
+    table = read_table(_path(args.file))
+    margins = loop_margins(column(table, "frequency"), column(table, args.vector))
+    print(f"ugb_mhz = {margins['ugb_hz'] / 1e6:.3f}")
+    print(f"pm_deg = {margins['pm_deg']:.2f}")
+    print(f"gm_db = {margins['gm_db']:.2f}")
+
+
+def _psrr(args):
+    table = read_table(_path(args.file))
+    print(f"psrr_db = {rejection_db(column(table, 'frequency'), column(table, args.vector), args.at):.2f}")
+
+
+def _step(args):
+    table = read_table(_path(args.file))
+    settle, overshoot = step_response(column(table, "time"), column(table, args.vector),
+                                      args.t_step, args.low, args.high,
+                                      args.band * abs(args.high - args.low))
+    print(f"settle_ns = {settle * 1e9:.2f}")
+    print(f"overshoot_pct = {overshoot:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bench figures from ngspice wrdata tables")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    loop = sub.add_parser("loopgain")
+    loop.add_argument("file")
+    loop.add_argument("--vector", default="loop")
+    loop.set_defaults(run=_loopgain)
+
+    psrr = sub.add_parser("psrr")
+    psrr.add_argument("file")
+    psrr.add_argument("--vector", default="v(out)")
+    psrr.add_argument("--at", type=float, default=1e6)
+    psrr.set_defaults(run=_psrr)
+
+    step = sub.add_parser("step")
+    step.add_argument("file")
+    step.add_argument("--vector", default="v(out)")
+    step.add_argument("--t-step", type=float, required=True)
+    step.add_argument("--low", type=float, required=True)
+    step.add_argument("--high", type=float, required=True)
+    step.add_argument("--band", type=float, default=1e-3, help="fraction of the step")
+    step.set_defaults(run=_step)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
