@@ -131,3 +131,44 @@ def test_bad_tables_fail(name):
 def test_command_line_exits_nonzero(name, capsys):
     assert measure.main(["loopgain", os.path.join(CASES, name)]) == 1
     assert "measure:" in capsys.readouterr().err
+
+
+def start_up(t_band, t_cal=330e-6, t_done=380e-6, offset=0.4e-3):
+    t = np.linspace(0, 550e-6, 55001)
+    vdd = 1.2
+    enable = np.where(t >= 10e-6, vdd, 0.0)
+    cal = np.where((t >= 10e-6) & (t < t_cal), vdd, 0.0) + np.where(t < 10e-6, vdd, 0.0)
+    done = np.where(t >= t_done, vdd, 0.0)
+    out = np.where(t < t_band, 0.9, 0.3 + offset)
+    vref = np.full_like(t, 0.3)
+    supply = np.where(t >= t_done, 1.6e-3, 1.9e-3)
+    return t, out, vref, enable, cal, done, supply, vdd
+
+
+@pytest.mark.parametrize("t_band, ready", [(350e-6, 370e-6), (420e-6, 410e-6)])
+def test_start_up_takes_the_later_edge(t_band, ready):
+    figures = measure.calibration(*start_up(t_band))
+    assert figures["ready_s"] == pytest.approx(ready, abs=0.02e-6)
+    assert figures["cal_fall_s"] == pytest.approx(320e-6, abs=0.02e-6)
+    assert figures["error_v"] == pytest.approx(0.4e-3, rel=1e-6)
+    assert figures["supply_a"] == pytest.approx(1.6e-3)
+
+
+def test_start_up_error_sign_is_dropped():
+    figures = measure.calibration(*start_up(350e-6, offset=-0.7e-3))
+    assert figures["error_v"] == pytest.approx(0.7e-3, rel=1e-6)
+
+
+def test_start_up_with_swapped_edges_fails():
+    with pytest.raises(MeasureError):
+        measure.calibration(*start_up(350e-6, t_cal=400e-6, t_done=380e-6))
+
+
+def test_start_up_outside_band_fails():
+    with pytest.raises(MeasureError):
+        measure.calibration(*start_up(350e-6, offset=2e-3))
+
+
+def test_trim_code_bit_order():
+    assert measure.trim_code([1.2, 0, 0, 0, 0, 1.2], 1.2) == 33
+    assert measure.trim_code([0, 0, 0, 0, 0, 0], 1.2) == 0

@@ -138,6 +138,65 @@ def step_response(time, value, t_step, v_before, v_after, band):
     return settle, overshoot
 
 
+def _first_rise(time, value, level, after=None):
+    start = 0 if after is None else np.searchsorted(time, after)
+    above = np.nonzero(value[start:] > level)[0]
+    return None if len(above) == 0 else time[start + above[0]]
+
+
+def _first_fall(time, value, level, after):
+    start = np.searchsorted(time, after)
+    below = np.nonzero(value[start:] < level)[0]
+    return None if len(below) == 0 else time[start + below[0]]
+
+
+def calibration(time, out, vref, enable, cal, done, supply_current, vdd,
+                band=1e-3, window=20e-6):
+    """Start-up figures of the whole buffer from EN rising.
+
+    ready is the later of DONE rising and OUT entering +-band of VREF for good;
+    error and supply current are averages over the last window of the record,
+    which must lie after DONE.
+    """
+    time = np.asarray(time, dtype=float)
+    half = vdd / 2
+    t_enable = _first_rise(time, np.asarray(enable), half)
+    if t_enable is None:
+        raise MeasureError("EN never rose")
+    if cal[np.searchsorted(time, t_enable)] < half:
+        raise MeasureError("CAL was low when EN rose")
+    t_cal = _first_fall(time, np.asarray(cal), half, t_enable)
+    t_done = _first_rise(time, np.asarray(done), half, t_enable)
+    if t_cal is None:
+        raise MeasureError("CAL never fell after EN")
+    if t_done is None:
+        raise MeasureError("DONE never rose after EN")
+    if t_done < t_cal:
+        raise MeasureError("DONE rose before CAL fell")
+
+    error = np.asarray(out) - np.asarray(vref)
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise MeasureError("OUT is not within the band at the end of the record")
+    t_inside = time[outside[-1] + 1] if len(outside) else time[0]
+
+    last = time >= time[-1] - window
+    if time[-1] - window < t_done:
+        raise MeasureError("the averaging window starts before DONE")
+    return {
+        "ready_s": max(t_done, t_inside) - t_enable,
+        "cal_fall_s": t_cal - t_enable,
+        "done_s": t_done - t_enable,
+        "error_v": abs(float(np.mean(error[last]))),
+        "supply_a": float(np.mean(np.asarray(supply_current)[last])),
+    }
+
+
+def trim_code(levels, vdd):
+    """Code from the trim nets, bit 0 first."""
+    return sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2)
+
+
 def worst(values, sense):
     """The worst of several figures: the lowest for a 'min' row, the highest for a 'max' row."""
     values = [float(v) for v in values]
@@ -173,11 +232,34 @@ def _psrr(args):
 
 def _step(args):
     table = read_table(_path(args.file))
-    settle, overshoot = step_response(column(table, "time"), column(table, args.vector),
-                                      args.t_step, args.low, args.high,
-                                      args.band * abs(args.high - args.low))
+    time, value = column(table, "time"), column(table, args.vector)
+    before = float(np.interp(args.t_step, time, value))
+    tail = time >= time[-1] - args.tail
+    after = float(np.mean(value[tail]))
+    band = args.band * abs(args.high - args.low)
+    if np.ptp(value[tail]) > band:
+        raise MeasureError("the output still moves at the end of the record")
+    settle, overshoot = step_response(time, value, args.t_step, before, after, band)
     print(f"settle_ns = {settle * 1e9:.2f}")
     print(f"overshoot_pct = {overshoot:.2f}")
+
+
+def _calibration(args):
+    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise MeasureError("no supply voltage given (--vdd or SIGNOFF_VDD)")
+    path = _path(args.file)
+    table = read_table(path)
+    names = ("time", "v(out)", "v(vref)", "v(en)", "v(cal)", "v(done)", "idd")
+    time, out, vref, enable, cal, done, idd = (column(table, name, path) for name in names)
+    figures = calibration(time, out, vref, enable, cal, done, idd, vdd)
+    code = trim_code([column(table, f"v(t{bit})", path)[-1] for bit in range(6)], vdd)
+    print(f"ready_us = {figures['ready_s'] * 1e6:.2f}")
+    print(f"error_uv = {figures['error_v'] * 1e6:.1f}")
+    print(f"idd_ma = {figures['supply_a'] * 1e3:.4f}")
+    print(f"cal_fall_us = {figures['cal_fall_s'] * 1e6:.2f}")
+    print(f"done_us = {figures['done_s'] * 1e6:.2f}")
+    print(f"final_code = {code}")
 
 
 def main(argv=None):
@@ -202,7 +284,13 @@ def main(argv=None):
     step.add_argument("--low", type=float, required=True)
     step.add_argument("--high", type=float, required=True)
     step.add_argument("--band", type=float, default=1e-3, help="fraction of the step")
+    step.add_argument("--tail", type=float, default=50e-9, help="final-value window, s")
     step.set_defaults(run=_step)
+
+    start = sub.add_parser("calibration")
+    start.add_argument("file")
+    start.add_argument("--vdd", type=float, default=None, help="default: SIGNOFF_VDD")
+    start.set_defaults(run=_calibration)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIG := signoff/vilnestbuffer.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+F ?= 1 2 5 7
+AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+VVP := build/rtl/sar_cosim.vvp
+RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
+
+.PHONY: all rtl gmid size sim cal test pytest signoff
+
+all: rtl gmid size
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+gmid:
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+size:
+	$(PYTHON) tools/ngcc.py $(F)
+
+sim:
+	signoff sim $(CONFIG) openloop loopgain psrr step --corner $(CORNER) $(AT)
+
+cal: rtl
+	signoff sim $(CONFIG) calibration --corner $(CORNER) $(AT)
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: all pytest signoff

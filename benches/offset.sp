@@ -1,0 +1,88 @@
+offset before and after trim, one mismatch sample, DC points at each code the search visits
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+ibias vdd ibias 10u
+vreference reference 0 {vref}
+rreference reference vref 1k
+
+* trim code and calibration mode
+.param t0=0 t1=0 t2=0 t3=0 t4=0 t5=1 cal=1
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vcal cal_drive 0 {cal*vdd}
+rcal cal_drive cal 1k
+vt0 t0_drive 0 {t0*vdd}
+rt0 t0_drive t0 1k
+vt1 t1_drive 0 {t1*vdd}
+rt1 t1_drive t1 1k
+vt2 t2_drive 0 {t2*vdd}
+rt2 t2_drive t2 1k
+vt3 t3_drive 0 {t3*vdd}
+rt3 t3_drive t3 1k
+vt4 t4_drive 0 {t4*vdd}
+rt4 t4_drive t4 1k
+vt5 t5_drive 0 {t5*vdd}
+rt5 t5_drive t5 1k
+
+xbuffer vdd 0 vref ibias en cal t0 t1 t2 t3 t4 t5 out cmp vilnestbuffer
+xcmp cmp_buffered cmp vdd 0 sg13g2_buf_1
+rload out 0 10k
+cload out 0 10p
+
+.control
+let code = 32
+let weight = 32
+
+* search in calibration mode, keeping a trial bit while CMP is high
+repeat 6
+  let b0 = code - 2 * floor(code / 2)
+  let b1 = floor(code / 2) - 2 * floor(code / 4)
+  let b2 = floor(code / 4) - 2 * floor(code / 8)
+  let b3 = floor(code / 8) - 2 * floor(code / 16)
+  let b4 = floor(code / 16) - 2 * floor(code / 32)
+  let b5 = floor(code / 32)
+  alterparam t0 = $&b0
+  alterparam t1 = $&b1
+  alterparam t2 = $&b2
+  alterparam t3 = $&b3
+  alterparam t4 = $&b4
+  alterparam t5 = $&b5
+  reset
+  op
+  let keep = v(cmp) gt v(vdd) / 2
+  let level = v(out)
+  echo trial code $&code out $&level cmp $&keep
+  if keep eq 0
+    let code = code - weight
+  end
+  let weight = weight / 2
+  if weight ge 1
+    let code = code + weight
+  end
+end
+echo "final_code = $&code"
+
+* closed loop at the final code
+alterparam cal = 0
+reset
+op
+let trimmed = (v(out) - v(vref)) * 1e6
+let trimmed_magnitude = abs(trimmed)
+echo "trimmed_signed_uv = $&trimmed"
+echo "trimmed_uv = $&trimmed_magnitude"
+
+* closed loop at the start code
+alterparam t0 = 0
+alterparam t1 = 0
+alterparam t2 = 0
+alterparam t3 = 0
+alterparam t4 = 0
+alterparam t5 = 1
+reset
+op
+let untrimmed = (v(out) - v(vref)) * 1e6
+let untrimmed_magnitude = abs(untrimmed)
+echo "untrimmed_signed_uv = $&untrimmed"
+echo "untrimmed_uv = $&untrimmed_magnitude"
+.endc
+.end
