@@ -187,6 +187,7 @@ def calibration(time, out, vref, enable, cal, done, supply_current, vdd,
         "ready_s": max(t_done, t_inside) - t_enable,
         "cal_fall_s": t_cal - t_enable,
         "done_s": t_done - t_enable,
+        "error_at_done_v": abs(float(np.interp(t_done, time, error))),
         "error_v": abs(float(np.mean(error[last]))),
         "supply_a": float(np.mean(np.asarray(supply_current)[last])),
     }
@@ -259,6 +260,7 @@ def _calibration(args):
     print(f"idd_ma = {figures['supply_a'] * 1e3:.4f}")
     print(f"cal_fall_us = {figures['cal_fall_s'] * 1e6:.2f}")
     print(f"done_us = {figures['done_s'] * 1e6:.2f}")
+    print(f"error_at_done_uv = {figures['error_at_done_v'] * 1e6:.1f}")
     print(f"final_code = {code}")
 
 
