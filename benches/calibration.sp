@@ -1,4 +1,5 @@
 whole buffer from EN through calibration into regulation, SAR RTL in d_cosim
+.include spice/vilnestbuffer.spice
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 vlogic logic_supply 0 {vdd}

@@ -1,4 +1,5 @@
 offset before and after trim, one mismatch sample, DC points at each code the search visits
+.include spice/vilnestbuffer.spice
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 ibias vdd ibias 10u

@@ -1,4 +1,5 @@
 follower step from vref - 50 mV to vref + 50 mV through the reference source impedance
+.include spice/vilnestbuffer.spice
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 ibias vdd ibias 10u
