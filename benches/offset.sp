@@ -33,9 +33,10 @@ cload out 0 10p
 .control
 let code = 32
 let weight = 32
+let trial = 0
 
-* search in calibration mode, keeping a trial bit while CMP is high
-repeat 6
+* six trials in calibration mode, keeping a bit while CMP is high, then the closed loop at the final code
+while trial le 6
   let b0 = code - 2 * floor(code / 2)
   let b1 = floor(code / 2) - 2 * floor(code / 4)
   let b2 = floor(code / 4) - 2 * floor(code / 8)
@@ -48,25 +49,26 @@ repeat 6
   alterparam t3 = $&b3
   alterparam t4 = $&b4
   alterparam t5 = $&b5
+  if trial eq 6
+    alterparam cal = 0
+  end
   reset
   op
-  let keep = v(cmp) gt v(vdd) / 2
-  let level = v(out)
-  echo trial code $&code out $&level cmp $&keep
-  if keep eq 0
-    let code = code - weight
+  if trial lt 6
+    let keep = v(cmp) gt v(vdd) / 2
+    let level = v(out)
+    echo trial code $&code out $&level cmp $&keep
+    if keep eq 0
+      let code = code - weight
+    end
+    let weight = weight / 2
+    if weight ge 1
+      let code = code + weight
+    end
   end
-  let weight = weight / 2
-  if weight ge 1
-    let code = code + weight
-  end
+  let trial = trial + 1
 end
 echo "final_code = $&code"
-
-* closed loop at the final code
-alterparam cal = 0
-reset
-op
 let trimmed = (v(out) - v(vref)) * 1e6
 let trimmed_magnitude = abs(trimmed)
 echo "trimmed_signed_uv = $&trimmed"
