@@ -7,7 +7,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 VVP := build/rtl/sar_cosim.vvp
 RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 
-.PHONY: all rtl gmid size sim cal test pytest signoff
+.PHONY: all rtl gmid size sim cal test pytest signoff plot
 
 all: rtl gmid size
 
@@ -37,3 +37,6 @@ signoff: all
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: all pytest signoff
+
+plot:
+	$(PYTHON) tools/plot_calibration.py build/signoff/vilnestbuffer.sim.calibration/spec/calibration/tt_sample_1/calibration.txt doc/calibration_tt.png --title "make cal CORNER=tt, mismatch sample 1, schematic"
