@@ -7,9 +7,8 @@ and the commit whose netlists it ran. The machine has 8 cores.
 Calibration at ss_cold
 ----------------------
 
-``make cal CORNER=ss_cold`` at commit ``d4240b6`` with the amplifier of ``Four-stage NGCC
-amplifier``: four whole-circuit transients of 570 us (three mismatch samples and the nominal
-circuit) in 56 s of wall time and 202 s of CPU time, about 50 s each.
+``make cal CORNER=ss_cold`` at commit ``09dfcd4``: four whole-circuit transients of 570 us
+(three mismatch samples and the nominal circuit) in 56 s of wall time and 202 s of CPU time, about 50 s each.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +32,8 @@ circuit) in 56 s of wall time and 202 s of CPU time, about 50 s each.
 S_fb at ss_cold with the output at 0.35 V
 -----------------------------------------
 
-``signoff sim signoff/vilnestbuffer.toml loopgain step --corner ss_cold --at vref=0.3,0.35``
+``signoff sim signoff/vilnestbuffer.toml loopgain step --corner ss_cold --at vref=0.3,0.35`` at
+commit ``09dfcd4``.
 
 .. list-table::
    :header-rows: 1
