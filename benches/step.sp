@@ -6,19 +6,7 @@ ibias vdd ibias 10u
 vreference reference 0 pwl(0 {vref-0.05} 100n {vref-0.05} 101n {vref+0.05})
 rreference reference vref 1k
 
-* logic levels at mid-code, regulating
-ven en_drive 0 {vdd}
-ren en_drive en 1k
-vcal cal_drive 0 0
-rcal cal_drive cal 1k
-vt5 t5_drive 0 {vdd}
-rt5 t5_drive t5 1k
-vlow low 0 0
-rt0 low t0 1k
-rt1 low t1 1k
-rt2 low t2 1k
-rt3 low t3 1k
-rt4 low t4 1k
+.include benches/regulating.inc
 
 xbuffer vdd 0 vref ibias en cal t0 t1 t2 t3 t4 t5 out cmp vilnestbuffer
 xcmp cmp_buffered cmp vdd 0 sg13g2_buf_1
