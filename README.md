@@ -49,24 +49,28 @@ and the detector powers down, and DONE rises one period later.
 
 ## Results
 
-Schematic with estimated wire loads, at tt (1.2 V, 27 C), from the runs named in the last column
-on the netlists of this commit. Every row also runs at ss_cold, ss_hot, ff_cold and ff_hot in
-`make test`; the whole run is recorded in `doc/runs.rst`.
+Schematic with estimated wire loads. The tt column comes from the design runs named in the last
+column, and the worst column from the first whole CI run (`.ci/run` on commit `2103d4d`) over tt,
+ss_cold, ss_hot (1.08 V, -40 and 85 C, worst-case passives), ff_cold and ff_hot (1.32 V, best-case
+passives), with 20 mismatch samples a corner for the offset and 3 for calibration. Recorded runs are in
+`doc/runs.rst`.
 
-| figure | limit | tt | run |
-|---|---|---|---|
-| open-loop DC gain | at least 80 dB | 103.4 dB | `make sim CORNER=tt` (openloop) |
-| unity-gain bandwidth | at least 20 MHz | 27.4 MHz | `make sim CORNER=tt` (loopgain) |
-| phase margin | at least 45 deg | 60.1 deg | `make sim CORNER=tt` (loopgain) |
-| gain margin (project row) | at least 6 dB | 10.2 dB | `make sim CORNER=tt` (loopgain) |
-| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 48.4 dB | `make sim CORNER=tt` (psrr) |
-| settling to 0.1%, 0.25 to 0.35 V | at most 200 ns (stretch) | 34.3 ns, 6.9% overshoot | `make sim CORNER=tt` (step) |
-| offset after trim, worst of 4 samples | at most 600 uV | 170 uV | `signoff sim signoff/vilnestbuffer.toml offset --corner tt --samples 4` |
-| offset before trim, worst of 4 samples | at most 8000 uV (stretch) | 4554 uV | same run |
-| calibration done and OUT within 1 mV | at most 500 us | 449.9 us | `make cal CORNER=tt` |
-| output error after calibration, nominal | at most 1000 uV | 76 uV | `make cal CORNER=tt` |
-| output error after calibration, worst of 3 samples | at most 1000 uV | 183 uV | `make cal CORNER=tt` |
-| supply current while regulating | at most 2.0 mA | 1.57 mA | `make cal CORNER=tt` |
+| figure | limit | tt | worst (corner) | tt run |
+|---|---|---|---|---|
+| open-loop DC gain | at least 80 dB | 103.4 dB | 100.6 dB (ff_hot) | `make sim CORNER=tt` (openloop) |
+| unity-gain bandwidth | at least 20 MHz | 27.4 MHz | 21.2 MHz (ss_hot) | `make sim CORNER=tt` (loopgain) |
+| phase margin | at least 45 deg | 60.1 deg | 59.0 deg (ff_cold) | `make sim CORNER=tt` (loopgain) |
+| gain margin (project row) | at least 6 dB | 10.2 dB | 9.3 dB (ff_cold) | `make sim CORNER=tt` (loopgain) |
+| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 48.4 dB | 44.4 dB (ss_hot) | `make sim CORNER=tt` (psrr) |
+| settling to 0.1%, 0.25 to 0.35 V (stretch) | at most 200 ns | 34.3 ns, 6.9% overshoot | 43.0 ns (ss_hot) | `make sim CORNER=tt` (step) |
+| offset after trim | at most 600 uV | 170 uV (4 samples) | 216 uV (ff_hot) | `signoff sim signoff/vilnestbuffer.toml offset --corner tt --samples 4` |
+| offset before trim (stretch) | at most 8000 uV | 4554 uV (4 samples) | 6519 uV (ff_hot) | same run |
+| calibration done and OUT within 1 mV | at most 500 us | 449.9 us | 449.9 us (every run) | `make cal CORNER=tt` |
+| output error after calibration | at most 1000 uV | 183 uV (3 samples), 76 uV nominal | 254 uV (ff_hot) | `make cal CORNER=tt` |
+| supply current while regulating | at most 2.0 mA | 1.57 mA | tt only | `make cal CORNER=tt` |
+
+The design runs were made between commits `d4bb26f` and `40e5b06`, whose circuit netlists in
+`spice/` and `rtl/` equal those of `2103d4d`, with the offset bench of `09dfcd4`.
 
 ![Start-up of the whole buffer at tt](doc/calibration_tt.png)
 
