@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, loop_margins
+from measure import MeasureError, loop_margins, worst
 
 
 class SizingError(ValueError):
@@ -62,7 +62,7 @@ def closed_loop_damping(freqs_hz, a0):
         return 0.0, poles
     if not complex_poles:
         return 1.0, poles
-    return min(-p.real / abs(p) for p in complex_poles), poles
+    return worst([-p.real / abs(p) for p in complex_poles], "min"), poles
 
 
 def ideal_margins(freqs_hz, a0, points=4000):
