@@ -7,7 +7,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 VVP := build/rtl/sar_cosim.vvp
 RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 
-.PHONY: all rtl gmid size sim cal test pytest signoff plot
+.PHONY: all rtl gmid size sim cal test pytest signoff plot layout extract rules
 
 all: rtl gmid size
 
@@ -28,6 +28,15 @@ sim:
 
 cal: rtl
 	signoff sim $(CONFIG) calibration --corner $(CORNER) $(AT)
+
+layout:
+	$(PYTHON) layout/ngcc_amp.py build/layout/ngcc_amp.gds
+
+extract: layout
+	signoff extract signoff/ngcc_amp.toml ngcc_amp
+
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/ngcc_amp.gds
 
 pytest:
 	$(PYTHON) -m pytest -q
