@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first version of `layout/rules.py` reported M1.e = 0 for two 0.4 um Metal1 lines 0.2 um apart over a 3 um run, which break the 0.22 um rule. The same version flagged a 0.16 um line at 0.21 um from a 0.31 um line, so only the case with both lines wide was missed. A notch of 0.23 um between two wide arms of one Metal4 shape was missed in the same way.
+The first version of `layout/rules.py` reported M1.e = 0 for two 0.4 um Metal1 lines 0.2 um apart over a 3 um run, which breaks the 0.22 um rule. The same version flagged a 0.16 um line at 0.21 um from a 0.31 um line, so only the case with both lines wide was missed. A notch of 0.23 um between two wide arms of one Metal4 shape was missed in the same way.
 
 ## Cause
 
