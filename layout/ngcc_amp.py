@@ -1,0 +1,467 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+
+import gdstk
+
+# sizes as in spice/ngcc_amp.spice: kind, total width (um), length (um), fingers
+SIZES = {
+    "XM1": ("pmos", 21.0, 1.0, 5),
+    "XM2": ("pmos", 40.0, 0.5, 4),
+    "XM3": ("pmos", 40.0, 0.5, 4),
+    "XM4": ("nmos", 6.0, 1.0, 1),
+    "XM5": ("nmos", 6.0, 1.0, 1),
+    "XM6": ("nmos", 12.0, 0.25, 2),
+    "XM7": ("pmos", 12.0, 0.3, 2),
+    "XM8": ("pmos", 12.0, 0.3, 2),
+    "XM9": ("nmos", 14.0, 1.0, 7),
+    "XM10": ("nmos", 12.0, 0.25, 2),
+    "XM11": ("nmos", 39.0, 0.25, 4),
+    "XM12": ("pmos", 38.0, 0.3, 4),
+    "XM13": ("pmos", 38.0, 0.3, 4),
+    "XM14": ("nmos", 56.0, 1.0, 28),
+    "XM15": ("nmos", 39.0, 0.25, 4),
+    "XM16": ("nmos", 250.0, 0.13, 25),
+    "XM17": ("pmos", 357.0, 1.0, 84),
+    "XM18": ("pmos", 21.0, 1.0, 5),
+    "XM19": ("pmos", 24.5, 0.25, 4),
+    "XM20": ("pmos", 24.5, 0.25, 4),
+    "XM21": ("nmos", 5.0, 0.5, 1),
+    "XM22": ("nmos", 5.0, 0.5, 1),
+}
+CAP_SIDE = 36.45
+# neighbouring top plates 5.7 um apart couple by 1.0 fF, against 2.4 fF at 2.1 um
+CAP_GAP = 5.8
+
+LAYER = {"poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+         1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN_TEXT = {3: (30, 25), 4: (50, 25)}
+
+GRID = 0.005
+WIRE = 0.3
+TRACK = 0.2
+RAIL = 1.0
+TIE = 1.6
+BREAK = 0.42
+ROW_GAP = 1.3
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+library = gdstk.Library(unit=1e-6, precision=1e-9)
+top = library.new_cell("ngcc_amp")
+pcells = {}
+drawn = {}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def box(layer, x0, y0, x1, y1, cell=None):
+    corner, opposite = (snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1)))
+    (cell or top).add(gdstk.rectangle(corner, opposite, layer=layer[0], datatype=layer[1]))
+
+
+def pad(metal, x, y, cell=None):
+    half = 0.155 if metal == 1 else 0.2
+    box(LAYER[metal], x - half, y - half, x + half, y + half, cell)
+
+
+def cut(level, x, y, cell=None):
+    half = 0.21 if level == 5 else 0.095
+    box(CUT[level], x - half, y - half, x + half, y + half, cell)
+
+
+def stack(x, y, low, high, cell=None):
+    for level in range(low, high):
+        cut(level, x, y, cell)
+        pad(level, x, y, cell)
+        pad(level + 1, x, y, cell)
+
+
+def hwire(metal, y, x0, x1, width=WIRE):
+    box(LAYER[metal], x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
+
+
+def spine(x, *points):
+    ys = [y for point in points for y in (point if isinstance(point, list) else [point])]
+    box(LAYER[3], x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
+    return x, (min(ys) + max(ys)) / 2
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def pcell(kind, **params):
+    """A kit PCell, made by KLayout in a batch run of its own and cached under build/layout."""
+    name = kind + "_" + "_".join(f"{key}{value}" for key, value in params.items()).replace(".", "p")
+    if name in pcells:
+        return pcells[name]
+    path = os.path.join(ROOT, "build/layout/pcells", name + ".gds")
+    if not os.path.exists(path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        text = ",".join(f"{key}={value}" for key, value in params.items())
+        environment = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
+        subprocess.run(["klayout", "-zz", "-rd", f"kind={kind}", "-rd", f"params={text}", "-rd", f"name={name}",
+                        "-rd", f"out={path}.part.gds", "-r", os.path.join(ROOT, "layout/pcell.py")],
+                       check=True, env=environment, stdout=subprocess.DEVNULL)
+        os.replace(path + ".part.gds", path)
+    cell = next(cell for cell in gdstk.read_gds(path).cells if cell.name == name)
+    # drop the kit's device texts, so that only the ports carry labels
+    cell.remove(*cell.labels)
+    library.add(cell)
+    pcells[name] = cell
+    return cell
+
+
+def finger_width(device):
+    return round(SIZES[device][1] / SIZES[device][3], 4)
+
+
+def fingers(device, gate, drain, source, side, count=None):
+    return [(device, gate, drain, source, side)] * (count or SIZES[device][3])
+
+
+def chain(*groups):
+    """Units (device, gate, left net, right net, gate side), turned so that neighbours share a strip."""
+    flat = [finger for group in groups for finger in group]
+    units = []
+    for index, (device, gate, drain, source, side) in enumerate(flat):
+        if units and units[-1][3] in (drain, source):
+            left = units[-1][3]
+        elif index + 1 < len(flat) and flat[index + 1][2] == drain:
+            left = source
+        else:
+            left = drain
+        units.append((device, gate, left, source if left == drain else drain, side))
+    return units
+
+
+def abba(a, b, repeats):
+    return chain(*[[a], [b], [b], [a]] * repeats)
+
+
+class Row:
+    """Single-finger PCells side by side with a tie at each end, in a cell of its own.
+
+    Every strip drops to the M2 track of its net, and the gates of one net meet on an
+    M1 bar on one side of the row. A dummy is one more finger at each end with every
+    terminal on the rail.
+    """
+
+    def __init__(self, name, units, tracks, rail, dummy_side="top", tie_below=0.0, strap=False):
+        devices = {unit[0] for unit in units}
+        shapes = {(SIZES[device][0], finger_width(device), SIZES[device][2]) for device in devices}
+        if len(shapes) != 1:
+            raise SystemExit(f"{', '.join(sorted(devices))} share a row but differ in kind, finger width or length")
+        kind, width, length = shapes.pop()
+        for unit in units:
+            drawn[unit[0]] = drawn.get(unit[0], 0) + 1
+        units = [(None, rail, rail, rail, dummy_side)] + units + [(None, rail, rail, rail, dummy_side)]
+
+        self.cell = library.new_cell(name)
+        self.width = width
+        pitch = length + 0.38
+        device = pcell(kind, w=um(width), l=um(length), ng="1")
+        strips, gates = {}, []
+        position = TIE
+        for index, (name, gate, left, right, side) in enumerate(units):
+            if index:
+                position += pitch if units[index - 1][3] == left else pitch + 0.3 + BREAK
+            self.cell.add(gdstk.Reference(device, (snap(position), 0)))
+            strips[snap(position + 0.15)] = left
+            strips[snap(position + pitch + 0.15)] = right
+            outer = position + 0.15 if index == 0 else position + pitch + 0.15
+            gates.append((snap(position + 0.15 + pitch / 2), name, gate, side, outer))
+        self.size = snap(position + pitch + 0.3 + TIE)
+
+        # ties, reaching down into the row below where tie_below says so
+        tie_kind = "ntap1" if kind == "pmos" else "ptap1"
+        if tie_below is not None:
+            tie = pcell(tie_kind, w="1u", l=um(max(width, 1.0) + tie_below))
+            for tie_x in (0, self.size - 1.0):
+                self.cell.add(gdstk.Reference(tie, (snap(tie_x), -tie_below)))
+                strips[snap(tie_x + 0.5)] = rail
+        well_top = width + 0.31
+        if strap:
+            # a long row also needs a tie along its side (LU.a)
+            strap_y = width + 1.0
+            self.cell.add(gdstk.Reference(pcell(tie_kind, w=um(self.size - 2.0), l="1u"), (1.0, strap_y)))
+            well_top = strap_y + 1.24
+        if kind == "pmos":
+            # one implant over the whole row, since the gaps at the dummies are below pSD.b
+            box(LAYER["nwell"], -0.24, -0.31, self.size + 0.24, well_top, self.cell)
+            box(LAYER["psd"], TIE - 0.18, -0.3, self.size - TIE + 0.18, width + 0.3, self.cell)
+
+        # source and drain tracks
+        spacing = (width - 0.8) / max(len(tracks) - 1, 1)
+        self.tracks = {net: snap(0.4 + index * spacing) for index, net in enumerate(tracks)}
+        self.spans = {}
+        for strip_x, net in strips.items():
+            low, high = self.spans.get(net, (strip_x, strip_x))
+            self.spans[net] = (min(low, strip_x), max(high, strip_x))
+        for net, track_y in self.tracks.items():
+            box(LAYER[2], self.spans[net][0] - 0.15, track_y - TRACK / 2, self.spans[net][1] + 0.15, track_y + TRACK / 2,
+                self.cell)
+        for strip_x, net in strips.items():
+            cut(1, strip_x, self.tracks[net], self.cell)
+            pad(1, strip_x, self.tracks[net], self.cell)
+        if strap:
+            for x in range(3, int(self.size) - 2, 15):
+                stack(x, strap_y + 0.5, 1, 3, self.cell)
+                stack(x, self.tracks[rail], 2, 3, self.cell)
+                box(LAYER[3], x - WIRE / 2, self.tracks[rail], x + WIRE / 2, strap_y + 0.5, self.cell)
+
+        # gate contacts on poly pads beyond the active area
+        self.bars = {}
+        for gate_x, name, gate, side, outer in gates:
+            edge, out = (width, 1) if side == "top" else (0, -1)
+            half = max(length, 0.3) / 2
+            box(LAYER["poly"], gate_x - half, edge + out * 0.1, gate_x + half, edge + out * 0.5, self.cell)
+            box(LAYER["cont"], gate_x - 0.08, edge + out * 0.26, gate_x + 0.08, edge + out * 0.42, self.cell)
+            box(LAYER[1], gate_x - 0.13, edge + out * 0.21, gate_x + 0.13, edge + out * 0.47, self.cell)
+            if name is None:
+                box(LAYER[1], outer - 0.08, edge, outer + 0.08, edge + out * 0.47, self.cell)
+                box(LAYER[1], outer - 0.08, edge + out * 0.21, gate_x, edge + out * 0.47, self.cell)
+                continue
+            bar_y = snap(edge + out * 0.34)
+            if self.bars.get(gate, (bar_y,))[0] != bar_y:
+                raise SystemExit(f"{gate} has gates on both sides of {self.cell.name}")
+            low, high = self.bars.get(gate, (bar_y, gate_x, gate_x))[1:]
+            self.bars[gate] = (bar_y, min(low, gate_x), max(high, gate_x))
+        for bar_y, low, high in self.bars.values():
+            box(LAYER[1], low - 0.13, bar_y - 0.13, high + 0.13, bar_y + 0.13, self.cell)
+
+    def place(self, x, y):
+        self.x, self.y = snap(x), snap(y)
+        self.right, self.top = self.x + self.size, self.y + self.width
+        top.add(gdstk.Reference(self.cell, (self.x, self.y)))
+        return self
+
+    def tap(self, net, x):
+        """Joins the track and the gate bar of a net to an M3 spine at x, by M2 stubs."""
+        ys = []
+        if net in self.tracks:
+            y = self.y + self.tracks[net]
+            low, high = (self.x + end for end in self.spans[net])
+            hwire(2, y, min(x, low), max(x, high), TRACK)
+            stack(x, y, 2, 3)
+            ys.append(y)
+        if net in self.bars:
+            bar_y, low, high = self.bars[net]
+            y, low, high = self.y + bar_y, self.x + low, self.x + high
+            if low <= x <= high:
+                stack(x, y, 1, 3)
+            else:
+                end = low if x < low else high
+                stack(end, y, 1, 2)
+                hwire(2, y, min(x, end), max(x, end))
+                stack(x, y, 2, 3)
+            ys.append(y)
+        if not ys:
+            raise SystemExit(f"{self.cell.name} has no {net}")
+        return ys
+
+
+def pair(name, a, b, gates, drains, tail):
+    """Two rows of ABBA, the lower one mirrored, so that both devices share one centroid."""
+    repeats, rest = divmod(SIZES[a][3], 4)
+    if rest or SIZES[b][3] != SIZES[a][3]:
+        raise SystemExit(f"{a} and {b} need equal fingers in fours for two ABBA rows")
+    a_top, a_bottom = (a, gates[0], drains[0], tail, "top"), (a, gates[0], drains[0], tail, "bottom")
+    b_top, b_bottom = (b, gates[1], drains[1], tail, "top"), (b, gates[1], drains[1], tail, "bottom")
+    tracks = [drains[0], tail, drains[1]]
+    # the ties of the upper row reach through the lower one
+    upper = Row(name + "_upper", abba(a_top, b_bottom, repeats), tracks, tail, "top", finger_width(a) + 0.86)
+    lower = Row(name + "_lower", abba(b_top, a_bottom, repeats), tracks, tail, "bottom", None)
+    return upper, lower
+
+
+def place_pair(rows, x, top_edge):
+    upper, lower = rows
+    upper.place(x, top_edge - upper.width)
+    # 0.86 um between the rows merges the INP bars of both
+    lower.place(x, upper.y - 0.86 - lower.width)
+    box(LAYER["nwell"], x - 0.24, lower.y - 0.31, upper.right + 0.24, upper.top + 0.31)
+    box(LAYER["psd"], x + TIE - 0.18, lower.top, upper.right - TIE + 0.18, upper.y)
+    return upper, lower
+
+
+def main(path):
+    # first stage and feedforward input
+    gmf1 = pair("gmf1", "XM19", "XM20", ("INN", "INP"), ("OUT", "NF"), "TAILF")
+    gm1 = pair("gm1", "XM2", "XM3", ("INN", "INP"), ("N1A", "N1B"), "TAIL1")
+    tails = Row("tails", chain(fingers("XM18", "VBP", "TAILF", "VDD", "top"), fingers("XM1", "VBP", "TAIL1", "VDD", "top")),
+                ["VDD", "TAILF", "TAIL1"], "VDD")
+    nf_mirror = Row("nf_mirror", chain(fingers("XM21", "NF", "NF", "VSS", "top"), fingers("XM22", "NF", "OUT", "VSS", "top")),
+                    ["VSS", "OUT", "NF"], "VSS")
+    stage1_mirror = Row("stage1_mirror", chain(fingers("XM4", "N1A", "N1A", "VSS", "top"),
+                                               fingers("XM5", "N1A", "N1B", "VSS", "top")), ["VSS", "N1A", "N1B"], "VSS")
+
+    # second and third stages with their feedforward twins
+    gm2_input = Row("gm2_input", chain(fingers("XM6", "N1B", "P2", "VSS", "bottom"),
+                                       fingers("XM10", "N1B", "OUT", "VSS", "bottom")), ["VSS", "P2", "OUT"], "VSS")
+    gm2_mirror = Row("gm2_mirror", abba(("XM7", "P2", "P2", "VDD", "bottom"), ("XM8", "P2", "V02", "VDD", "bottom"),
+                                        SIZES["XM7"][3] // 2), ["P2", "VDD", "V02"], "VDD")
+    gm2_sink = Row("gm2_sink", chain(fingers("XM9", "VBN", "V02", "VSS", "bottom")), ["VSS", "V02"], "VSS")
+    gm3_input = Row("gm3_input", chain(fingers("XM11", "V02", "P3", "VSS", "top"),
+                                       fingers("XM15", "V02", "OUT", "VSS", "top")), ["VSS", "OUT", "P3"], "VSS")
+    gm3_mirror = Row("gm3_mirror", abba(("XM12", "P3", "P3", "VDD", "bottom"), ("XM13", "P3", "V03", "VDD", "bottom"),
+                                        SIZES["XM12"][3] // 2), ["P3", "VDD", "V03"], "VDD")
+    # two rows keep every sink finger within 20 um of a tie (LU.b)
+    half = SIZES["XM14"][3] // 2
+    gm3_sinks = [Row(f"gm3_sink{index}", chain(fingers("XM14", "VBN", "V03", "VSS", "bottom", count)), ["VSS", "V03"], "VSS")
+                 for index, count in enumerate((half, SIZES["XM14"][3] - half))]
+
+    # output stage
+    gm4 = Row("gm4", chain(fingers("XM16", "V03", "OUT", "VSS", "bottom")), ["VSS", "OUT"], "VSS")
+    source = Row("source", chain(fingers("XM17", "VBP", "OUT", "VDD", "top")), ["OUT", "VDD"], "VDD", "bottom", strap=True)
+
+    wrong = {device: drawn.get(device, 0) for device, size in SIZES.items() if drawn.get(device, 0) != size[3]}
+    if wrong:
+        raise SystemExit(f"fingers drawn differ from the table: {wrong}")
+
+    # first column, under Cm1
+    stage_top = -5.3
+    gmf1_upper, gmf1_lower = place_pair(gmf1, 6.0, stage_top)
+    # 2.4 um between the cells leaves 1.92 um between the wells, over the 1.8 um of NW.b1
+    gm1_upper, gm1_lower = place_pair(gm1, gmf1_upper.right + 2.4, stage_top)
+    tails.place(6.0, min(gm1_lower.y, gmf1_lower.y) - 2.6 - tails.width)
+    nf_mirror.place(6.0, tails.y - 1.2 - nf_mirror.width)
+    stage1_mirror.place(gm1_upper.x, tails.y - 1.2 - stage1_mirror.width)
+    x_n1a = max(gm1_upper.right, stage1_mirror.right) + 0.8
+    x_n1b = x_n1a + 0.8
+    gm2_input.place(x_n1b + 1.2, stage_top - gm2_input.width)
+    x_p2 = gm2_input.right + 0.7
+
+    # second column, under Cm2
+    gm2_mirror.place(x_p2 + 0.9, stage_top - gm2_mirror.width)
+    gm3_input.place(gm2_mirror.x, gm2_mirror.y - ROW_GAP - gm3_input.width)
+    gm2_sink.place(gm2_mirror.x, gm3_input.y - ROW_GAP - gm2_sink.width)
+    x_v02 = max(gm2_mirror.right, gm3_input.right) + 0.7
+    x_vdd2 = x_v02 + 0.8
+    x_p3 = x_vdd2 + 0.8
+
+    # third column, under Cm3
+    cap_x = [4.6 + index * (CAP_SIDE + CAP_GAP) for index in range(3)]
+    x_v03 = cap_x[2] + 1.0
+    x_p3_right = x_v03 + 0.7
+    gm4.place(x_v03 + 1.4, stage_top - gm4.width)
+    gm3_mirror.place(gm4.x, gm4.y - ROW_GAP - gm3_mirror.width)
+    gm3_sinks[0].place(gm4.x, gm3_mirror.y - ROW_GAP - gm3_sinks[0].width)
+    gm3_sinks[1].place(gm4.x, gm3_sinks[0].y - ROW_GAP - gm3_sinks[1].width)
+
+    # miller capacitors, each with a TopMetal1 tab from its top plate down to the stage below
+    cap = pcell("cmim", w=um(CAP_SIDE), l=um(CAP_SIDE))
+    drop = -3.6
+    for index, (x, tab) in enumerate(zip(cap_x, (x_n1b, x_v02, x_v03))):
+        top.add(gdstk.Reference(cap, (snap(x), 0)))
+        if not x + 1.0 <= tab <= x + CAP_SIDE - 1.0:
+            raise SystemExit(f"the tab of Cm{index + 1} at x = {tab:.2f} misses its plate")
+        box(LAYER[6], tab - 1.0, drop - 0.7, tab + 1.0, 1.5)
+        box(LAYER[5], tab - 0.6, drop - 0.6, tab + 0.6, drop + 0.6)
+        cut(5, tab, drop)
+        cut(4, tab, drop)
+        stack(tab, drop, 3, 4)
+
+    # OUT bus along both edges of the capacitor row, the upper one over the output source
+    left, right = cap_x[0] - 0.6, cap_x[2] + CAP_SIDE + 0.6
+    bus_low, bus_high = -2.6, -0.6
+    bus_y = (bus_low + bus_high) / 2
+    upper_low, upper_high = CAP_SIDE + 0.6, CAP_SIDE + 2.4
+    source.place(2.0, upper_high + 0.8)
+    out_track = source.y + source.tracks["OUT"]
+    box(LAYER[5], left, bus_low, right, bus_high)
+    box(LAYER[4], left, bus_low + 0.2, right, bus_high - 0.2)
+    box(LAYER[5], left, upper_low, right, upper_high)
+    box(LAYER[4], left, upper_low + 0.2, right, out_track + 0.4)
+    for step in range(int(right - left - 1.0)):
+        cut(4, left + 0.6 + step, bus_y)
+        cut(4, left + 0.6 + step, (upper_low + upper_high) / 2)
+    low, high = source.spans["OUT"]
+    for step in range(int((high - low) / 2.76) + 1):
+        stack(source.x + low + step * 2.76, out_track, 2, 4)
+
+    # supplies down the left edge
+    x_vdd, x_vbp, vdd_rail = 1.0, 2.4, -4.6
+    vdd = spine(x_vdd, source.tap("VDD", x_vdd), tails.tap("VDD", x_vdd))
+    vbp = spine(x_vbp, source.tap("VBP", x_vbp), tails.tap("VBP", x_vbp))
+    hwire(4, vdd_rail, x_vdd, gm3_mirror.right + 0.7, RAIL)
+    stack(x_vdd, vdd_rail, 3, 4)
+
+    # first column
+    x_inn, x_inp = gmf1_upper.right + 0.8, gmf1_upper.right + 1.6
+    inn = spine(x_inn, *[part.tap("INN", x_inn) for part in (gmf1_upper, gmf1_lower, gm1_upper, gm1_lower)])
+    inp = spine(x_inp, gmf1_upper.tap("INP", x_inp), gm1_upper.tap("INP", x_inp))
+    centre = (gmf1_upper.x + gmf1_upper.right) / 2
+    spine(centre, gmf1_upper.tap("TAILF", centre), gmf1_lower.tap("TAILF", centre), tails.tap("TAILF", centre))
+    x = centre - 1.6
+    spine(x, gmf1_upper.tap("NF", x), gmf1_lower.tap("NF", x), nf_mirror.tap("NF", x))
+    x = centre + 1.6
+    spine(x, bus_y, gmf1_upper.tap("OUT", x), gmf1_lower.tap("OUT", x), nf_mirror.tap("OUT", x))
+    stack(x, bus_y, 3, 4)
+    centre = (gm1_upper.x + gm1_upper.right) / 2
+    spine(centre, gm1_upper.tap("TAIL1", centre), gm1_lower.tap("TAIL1", centre), tails.tap("TAIL1", centre))
+    n1a = spine(x_n1a, gm1_upper.tap("N1A", x_n1a), gm1_lower.tap("N1A", x_n1a), stage1_mirror.tap("N1A", x_n1a))
+    n1b = spine(x_n1b, drop, gm1_upper.tap("N1B", x_n1b), gm1_lower.tap("N1B", x_n1b), stage1_mirror.tap("N1B", x_n1b),
+          gm2_input.tap("N1B", x_n1b))
+    spine(x_p2, gm2_input.tap("P2", x_p2), gm2_mirror.tap("P2", x_p2))
+    x = (gm2_input.x + gm2_input.right) / 2
+    spine(x, bus_y, gm2_input.tap("OUT", x))
+    stack(x, bus_y, 3, 4)
+
+    # second column
+    spine(x_v02, drop, gm2_mirror.tap("V02", x_v02), gm3_input.tap("V02", x_v02), gm2_sink.tap("V02", x_v02))
+    spine(x_vdd2, vdd_rail, gm2_mirror.tap("VDD", x_vdd2))
+    stack(x_vdd2, vdd_rail, 3, 4)
+    x = (gm2_mirror.x + gm2_mirror.right) / 2
+    spine(x, bus_y, gm3_input.tap("OUT", x))
+    stack(x, bus_y, 3, 4)
+    p3_y = gm3_mirror.y + gm3_mirror.bars["P3"][0]
+    spine(x_p3, gm3_input.tap("P3", x_p3), p3_y)
+    hwire(4, p3_y, x_p3, x_p3_right)
+    stack(x_p3, p3_y, 3, 4)
+
+    # third column
+    spine(x_v03, drop, gm4.tap("V03", x_v03), gm3_mirror.tap("V03", x_v03), *[sink.tap("V03", x_v03) for sink in gm3_sinks])
+    spine(x_p3_right, gm3_mirror.tap("P3", x_p3_right), p3_y)
+    stack(x_p3_right, p3_y, 3, 4)
+    x = (gm4.x + gm4.right) / 2
+    spine(x, bus_y, gm4.tap("OUT", x))
+    stack(x, bus_y, 3, 4)
+    x = gm3_mirror.right + 0.7
+    spine(x, vdd_rail, gm3_mirror.tap("VDD", x))
+    stack(x, vdd_rail, 3, 4)
+
+    # VBN and VSS along the bottom
+    ground = min(stage1_mirror.y, nf_mirror.y, gm3_sinks[1].y) - 2.0
+    vbn_y = gm3_sinks[1].y - 1.4
+    x_vbn2, x_vbn3 = gm2_sink.right + 0.7, max(sink.right for sink in gm3_sinks) + 0.7
+    spine(x_vbn2, gm2_sink.tap("VBN", x_vbn2), vbn_y)
+    spine(x_vbn3, *[sink.tap("VBN", x_vbn3) for sink in gm3_sinks], vbn_y)
+    hwire(4, vbn_y, x_vbn2, x_vbn3)
+    hwire(4, ground, left, x_vbn3, RAIL)
+    for x in (x_vbn2, x_vbn3):
+        stack(x, vbn_y, 3, 4)
+    for x, rows in ((nf_mirror.x + 0.5, [nf_mirror]), (stage1_mirror.x + 0.5, [stage1_mirror]),
+                    (gm2_input.right - 0.5, [gm2_input]), (gm3_input.x + 0.5, [gm3_input, gm2_sink]),
+                    (gm4.right - 0.5, [gm4] + gm3_sinks)):
+        spine(x, ground, *[part.tap("VSS", x) for part in rows])
+        stack(x, ground, 3, 4)
+
+    # ports
+    ports = [("VDD", 3, vdd), ("VBP", 3, vbp), ("INN", 3, inn), ("INP", 3, inp), ("N1A", 3, n1a), ("N1B", 3, n1b),
+             ("OUT", 4, (left + 2.0, bus_y)), ("VSS", 4, (left + 2.0, ground)), ("VBN", 4, ((x_vbn2 + x_vbn3) / 2, vbn_y))]
+    for text, metal, (x, y) in ports:
+        top.add(gdstk.Label(text, (snap(x), snap(y)), layer=PIN_TEXT[metal][0], texttype=PIN_TEXT[metal][1]))
+
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"ngcc_amp: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/layout/ngcc_amp.gds"))
