@@ -12,7 +12,7 @@ YIELD_CORNERS := ss_cold ff_hot
 
 .PHONY: all rtl gmid size sim cal test pytest signoff plot layout extract rules crossings yield
 
-all: rtl gmid size
+all: rtl gmid size layout
 
 rtl: $(VVP)
 
@@ -48,7 +48,7 @@ signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: all pytest signoff
+test: all rules pytest signoff
 
 crossings: rtl
 	rm -rf build/crossings

@@ -36,19 +36,4 @@ XC1 N1B OUT cap_cmim w=36.45u l=36.45u $ 2 pF, alpha 0.2
 XC2 V02 OUT cap_cmim w=36.45u l=36.45u $ 2 pF, alpha 0.2
 XC3 V03 OUT cap_cmim w=36.45u l=36.45u $ 2 pF, alpha 0.2
 
-* wire loads
-CW1 TAIL1 VSS 3f
-CW2 N1A VSS 5f
-CW3 N1B VSS 5f
-CW4 P2 VSS 3f
-CW5 V02 VSS 5f
-CW6 P3 VSS 4f
-CW7 V03 VSS 6f
-CW8 OUT VSS 40f $ wide output net and mim bottom plates
-CW9 TAILF VSS 3f
-CW10 NF VSS 2f
-CW11 INP VSS 2f
-CW12 INN VSS 2f
-CW13 VBP VSS 8f
-CW14 VBN VSS 5f
 .ends ngcc_amp
