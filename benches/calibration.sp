@@ -3,7 +3,7 @@ whole buffer from EN through calibration into regulation, SAR RTL in d_cosim
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 vlogic logic_supply 0 {vdd}
-ibias vdd ibias 10u
+.include benches/ibias_source.inc
 vreference reference 0 {vref}
 rreference reference vref 1k
 
@@ -14,6 +14,11 @@ xclock clk clock_in logic_supply 0 sg13g2_buf_1
 venable enable_drive 0 pwl(0 0 20.1u 0 20.11u {vdd})
 renable enable_drive enable_in 1k
 xenable en enable_in logic_supply 0 sg13g2_buf_1
+
+* While EN is low the amplifier and the bias tree float on leakage alone, which at -40 C
+* stopped the operating point at time zero in about one mismatch draw in seven. A 1 TOhm shunt
+* on every node gives the solver a path and draws at most about a picoampere.
+.options rshunt=1e12
 
 xbuffer vdd 0 vref ibias en cal t0 t1 t2 t3 t4 t5 out cmp vilnestbuffer
 rload out 0 10k

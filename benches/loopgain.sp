@@ -1,7 +1,7 @@
 loop gain of the follower broken at INN behind S_fb, voltage and current injection
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
-ibias vdd ibias 10u
+.include benches/ibias_source.inc
 vreference reference 0 {vref}
 rreference reference vref 1k
 

@@ -2,7 +2,7 @@ offset before and after trim, one mismatch sample, DC points at each code the se
 .include spice/vilnestbuffer.spice
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
-ibias vdd ibias 10u
+.include benches/ibias_source.inc
 vreference reference 0 {vref}
 rreference reference vref 1k
 
@@ -31,6 +31,9 @@ rload out 0 10k
 cload out 0 10p
 
 .control
+let mid_level = 0
+let span_low = 0
+let span_high = 0
 let code = 32
 let weight = 32
 let trial = 0
@@ -87,5 +90,24 @@ let untrimmed = (v(out) - v(vref)) * 1e6
 let untrimmed_magnitude = abs(untrimmed)
 echo "untrimmed_signed_uv = $&untrimmed"
 echo "untrimmed_uv = $&untrimmed_magnitude"
+
+* trim span, closed loop at codes 0 and 63 against the start code
+let const.mid_level = v(out)
+alterparam t5 = 0
+reset
+op
+let const.span_low = (v(out) - const.mid_level) * 1e3
+alterparam t0 = 1
+alterparam t1 = 1
+alterparam t2 = 1
+alterparam t3 = 1
+alterparam t4 = 1
+alterparam t5 = 1
+reset
+op
+let const.span_high = (const.mid_level - v(out)) * 1e3
+setplot const
+echo "span_low_mv = $&span_low"
+echo "span_high_mv = $&span_high"
 .endc
 .end

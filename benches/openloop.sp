@@ -1,7 +1,7 @@
 open-loop gain of the NGCC amplifier, loop closed at DC through 1 GH, trim at mid-code
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
-ibias vdd ibias 10u
+.include benches/ibias_source.inc
 vreference reference 0 {vref}
 rreference reference vref 1k
 

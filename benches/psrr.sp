@@ -2,7 +2,7 @@ supply rejection of the unity-gain follower, AC on VDD
 .include spice/vilnestbuffer.spice
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 0.2
-ibias vdd ibias 10u
+.include benches/ibias_source.inc
 vreference reference 0 {vref}
 rreference reference vref 1k
 

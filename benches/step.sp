@@ -2,7 +2,7 @@ follower step from vref - 50 mV to vref + 50 mV through the reference source imp
 .include spice/vilnestbuffer.spice
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
-ibias vdd ibias 10u
+.include benches/ibias_source.inc
 vreference reference 0 pwl(0 {vref-0.05} 100n {vref-0.05} 101n {vref+0.05})
 rreference reference vref 1k
 

@@ -62,3 +62,72 @@ named. Runs outside CI are recorded in ``doc/runs.rst``.
        400 us and DONE rises by 450 us.
      - ``calibration`` prints ``error_at_done_uv``, OUT against VREF at the DONE edge.
        ``tests/test_sar_logic.py`` releases EN at several CLK phases in Icarus.
+
+Review of the first circuit and of the plan for the drawn core
+--------------------------------------------------------------
+
+The first whole circuit was reviewed again as netlists, benches and waveforms, and the plan for the
+drawn core, the model, the logic and the flow was reviewed by a reviewer who had the requirements,
+the plan and the first circuit. The findings and their coverage are below. Findings 14 and 15 are
+covered by the model and logic benches, which are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The IBIAS pin sat at two gate voltages (0.91 V at ss_cold), which left the system's 10 uA
+       PMOS source 0.17 V. The benches fed IBIAS from an ideal source, which hid it.
+     - Major
+     - IBIAS drives the VBN reference diode alone, so it sits at one NMOS gate voltage. The
+       cascode gate of the source reference copy comes from a branch of its own. Every bench
+       feeds IBIAS from a kit PMOS mirror (``benches/ibias_source.inc``).
+     - ``bias`` prints ``ibias_headroom_v``, held at 0.4 V or more at every corner by the
+       project's row ``ibias_headroom``.
+   * - The unity-gain bandwidth had 6% over the row at ss_hot on the schematic (21.2 MHz), and
+       the row is judged on the extracted core.
+     - Major
+     - The stage currents were raised for at least 23 MHz at ss_hot on the schematic, with at
+       least 55 degrees and 8 dB at ff_cold and at most 1.8 mA at tt.
+     - ``loopgain`` at every corner in CI on the extracted core (rows
+       ``unity_gain_bandwidth``, ``phase_margin`` and ``gain_margin``), and the schematic runs
+       in ``doc/runs.rst``.
+   * - 300 mismatch samples reached code 58 at ss_cold and code 13 at ff_hot, and nothing
+       printed how close the edge of the trim span was.
+     - Minor
+     - The offset bench prints the input-referred correction at codes 0 and 63 against the start
+       code, and the systematic offset was centred over the corners.
+     - ``offset`` at every corner in CI (the project's rows ``trim_span_low`` and
+       ``trim_span_high``, at least 8 mV), and ``make yield`` at ss_cold and ff_hot with 300
+       samples (``doc/yield.md``).
+   * - ``cm1_half_area`` patched only the schematic, so once the core is simulated as extracted
+       from its layout the fault is not seen.
+     - Major
+     - The fault patches the layout script as well and rebuilds with ``make layout``.
+     - The ``cm1_half_area`` fault entry of ``signoff/vilnestbuffer.toml`` in CI.
+   * - A cascode-gate branch fed by a copy on VBP closes a loop through the source reference,
+       and at ss_cold it stayed at zero current 500 us after EN.
+     - Major
+     - The cascode branch copies IBIAS into a PMOS diode of its own and never passes through
+       VBP, so the tree has no loop that can rest at zero current and needs no start-up device.
+     - ``calibration`` at every corner in CI starts the whole circuit from EN, and ``bias``
+       prints the headroom at every corner.
+   * - The Gm1 and Gmf1 pairs cannot share one array, because their bulks are different tails.
+     - Major
+     - Two common-centroid arrays, each in an n-well of its own tied to its own tail, 1.92 um
+       apart.
+     - LVS of the drawn core in ``signoff/ngcc_amp.toml``.
+   * - A fixed-step model with an explicit 1 ns step diverges on the inner pole pair, and a
+       0.25 ns step overruns CI.
+     - Major
+     - The model advances by its exact discrete-time matrices, and the offset sweep takes each
+       decision from the model's trim table.
+     - Open: the ``model`` bench's time in the first whole CI run with it.
+   * - A logic bench with a 1 mV or one-step tolerance passes a search that never judges bit 0.
+     - Major
+     - The logic bench demands the nearest code, with test offsets at least a tenth of a step
+       from a transition, and bounds the residual at half a step plus the table's DNL.
+     - Open: the ``logic`` bench and a planted logic fault of this kind.

@@ -123,3 +123,159 @@ listed in ``signoff/pending``. Worst figures over the five corners:
 
 The planted fault ``cm1_half_area`` was caught by the phase_margin row at every corner, with
 31.05 to 35.7 degrees.
+
+Bandwidth, bias headroom and trim span
+--------------------------------------
+
+Schematic figures from the working tree on top of commit ``4d705a8``, with the wider first stage,
+the bias tree whose IBIAS pin sits at one gate voltage, the eight to one DAC divider, and every
+bench fed from the kit PMOS mirror of ``benches/ibias_source.inc``. The configuration already
+carries the drawn core's layout key, so each command names ``--schematic``. The core's schematic
+no longer holds its estimated wire loads, so these figures have wire loads on every block but the
+core. The corners ran one at a time with ``-j 2``:
+
+* ``signoff sim signoff/vilnestbuffer.toml loopgain psrr step openloop bias --corner CORNER --schematic -j 2``,
+  27 to 35 s a corner
+* ``signoff sim signoff/vilnestbuffer.toml offset --corner CORNER --schematic --samples 4 -j 2``,
+  27 to 33 s a corner
+* ``make rtl``, then ``signoff sim signoff/vilnestbuffer.toml calibration --corner C --schematic -j 2``
+  at ss_cold (114 s) and tt (120 s)
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ugb_mhz
+     - pm_deg
+     - gm_db
+     - gain_db
+     - psrr_db
+     - settle_ns
+     - overshoot_pct
+     - ibias_headroom_v
+     - span_low_mv
+     - span_high_mv
+   * - tt
+     - 31.66
+     - 58.77
+     - 9.53
+     - 102.07
+     - 48.47
+     - 30.35
+     - 8.44
+     - 0.780
+     - 12.10
+     - 11.76
+   * - ss_cold
+     - 32.77
+     - 59.22
+     - 9.77
+     - 103.63
+     - 47.12
+     - 29.75
+     - 7.98
+     - 0.599
+     - 9.87
+     - 9.58
+   * - ss_hot
+     - 24.50
+     - 59.52
+     - 10.20
+     - 99.54
+     - 44.71
+     - 38.45
+     - 7.90
+     - 0.627
+     - 13.56
+     - 13.19
+   * - ff_cold
+     - 42.69
+     - 57.47
+     - 8.62
+     - 104.95
+     - 51.59
+     - 23.35
+     - 8.95
+     - 0.930
+     - 10.38
+     - 10.08
+   * - ff_hot
+     - 31.73
+     - 57.98
+     - 9.17
+     - 99.59
+     - 48.67
+     - 30.15
+     - 8.62
+     - 0.959
+     - 13.79
+     - 13.42
+
+The spans are those of the nominal circuit, which the project rows judge. Over the four mismatch
+samples of each corner they stayed within 0.4 mV of it, and the least was 9.36 mV (ss_cold,
+towards code 63). The offset rows and the code of the nominal search:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nominal code
+     - sample codes
+     - worst trimmed_uv, 4 samples
+     - worst untrimmed_uv, 4 samples
+   * - tt
+     - 31
+     - 24 to 36
+     - 157.9
+     - 3086
+   * - ss_cold
+     - 37
+     - 27 to 43
+     - 121.0
+     - 3217
+   * - ss_hot
+     - 31
+     - 25 to 35
+     - 213.1
+     - 2724
+   * - ff_cold
+     - 32
+     - 22 to 37
+     - 40.5
+     - 3192
+   * - ff_hot
+     - 26
+     - 20 to 30
+     - 229.4
+     - 4927
+
+Calibration of the whole circuit, nominal and three mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ready_us
+     - error_uv, nominal
+     - worst error_uv, samples
+     - idd_ma, nominal
+     - idd_ma, samples
+     - final codes
+   * - ss_cold
+     - 449.9
+     - 36.2
+     - 77.3
+     - 1.728
+     - 1.754 to 1.818
+     - 37, and 30 to 38
+   * - tt
+     - 449.9
+     - 21.6
+     - 211.2
+     - 1.748
+     - 1.768 to 1.828
+     - 31, and 26 to 32
+
+Every locked row and project row that these benches feed was met. The supply current includes
+the 10 uA that the bench's mirror diode draws from VDD. Calibration at ss_hot, ff_cold and
+ff_hot, the whole ``signoff run`` and the extracted core were not run here.

@@ -1,20 +1,20 @@
 .subckt trim_dac VDD VSS VBD CAL T0 T1 T2 T3 T4 T5 N1A N1B
 
 * bit complements
-XMip0 T0B T0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
-XMin0 T0B T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
-XMip1 T1B T1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
-XMin1 T1B T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
-XMip2 T2B T2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
-XMin2 T2B T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
-XMip3 T3B T3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
-XMin3 T3B T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
-XMip4 T4B T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
-XMin4 T4B T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
-XMip5 T5B T5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
-XMin5 T5B T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
-XMipc CALB CAL VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
-XMinc CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
+XMip0 T0B T0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverters for every complement
+XMin0 T0B T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMip1 T1B T1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMin1 T1B T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMip2 T2B T2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMin2 T2B T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMip3 T3B T3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMin3 T3B T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMip4 T4B T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMin4 T4B T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMip5 T5B T5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMin5 T5B T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMipc CALB CAL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMinc CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 0
 * The narrow switches of the upper bits keep 0.1 to 0.25 V across them even at ff_hot, so they
@@ -24,86 +24,86 @@ XMa0 N1A T0 S0 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1a light
 XMb0 N1B T0B S0 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1b light
 
 * bit 1
-XMu1_0 S1 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu1_1 S1 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMa1 N1A T1 S1 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1a light
-XMb1 N1B T1B S1 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1b light
+XMu1_0 S1 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ 2 long units for matching
+XMu1_1 S1 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMa1 N1A T1 S1 VDD sg13_lv_pmos w=0.15u l=0.3u
+XMb1 N1B T1B S1 VDD sg13_lv_pmos w=0.15u l=0.3u
 
 * bit 2
-XMu2_0 S2 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu2_1 S2 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu2_2 S2 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu2_3 S2 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMa2 N1A T2 S2 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1a light
-XMb2 N1B T2B S2 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1b light
+XMu2_0 S2 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ 4 long units for matching
+XMu2_1 S2 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu2_2 S2 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu2_3 S2 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMa2 N1A T2 S2 VDD sg13_lv_pmos w=0.15u l=0.3u
+XMb2 N1B T2B S2 VDD sg13_lv_pmos w=0.15u l=0.3u
 
 * bit 3
-XMu3_0 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu3_1 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu3_2 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu3_3 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu3_4 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu3_5 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu3_6 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu3_7 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMa3 N1A T3 S3 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1a light
-XMb3 N1B T3B S3 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1b light
+XMu3_0 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ 8 long units for matching
+XMu3_1 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu3_2 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu3_3 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu3_4 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu3_5 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu3_6 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu3_7 S3 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMa3 N1A T3 S3 VDD sg13_lv_pmos w=0.15u l=0.3u
+XMb3 N1B T3B S3 VDD sg13_lv_pmos w=0.15u l=0.3u
 
 * bit 4
-XMu4_0 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_1 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_2 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_3 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_4 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_5 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_6 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_7 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_8 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_9 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_10 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_11 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_12 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_13 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_14 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu4_15 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMa4 N1A T4 S4 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1a light
-XMb4 N1B T4B S4 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1b light
+XMu4_0 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ 16 long units for matching
+XMu4_1 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_2 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_3 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_4 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_5 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_6 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_7 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_8 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_9 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_10 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_11 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_12 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_13 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_14 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu4_15 S4 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMa4 N1A T4 S4 VDD sg13_lv_pmos w=0.15u l=0.3u
+XMb4 N1B T4B S4 VDD sg13_lv_pmos w=0.15u l=0.3u
 
 * bit 5
-XMu5_0 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_1 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_2 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_3 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_4 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_5 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_6 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_7 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_8 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_9 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_10 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_11 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_12 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_13 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_14 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_15 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_16 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_17 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_18 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_19 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_20 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_21 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_22 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_23 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_24 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_25 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_26 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_27 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_28 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_29 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_30 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMu5_31 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
-XMa5 N1A T5 S5 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1a light
-XMb5 N1B T5B S5 VDD sg13_lv_pmos w=0.15u l=0.3u $ narrow, keeps n1b light
+XMu5_0 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u $ 32 long units for matching
+XMu5_1 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_2 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_3 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_4 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_5 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_6 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_7 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_8 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_9 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_10 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_11 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_12 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_13 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_14 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_15 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_16 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_17 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_18 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_19 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_20 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_21 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_22 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_23 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_24 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_25 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_26 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_27 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_28 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_29 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_30 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMu5_31 S5 VBD VDD VDD sg13_lv_pmos w=1u l=10u
+XMa5 N1A T5 S5 VDD sg13_lv_pmos w=0.15u l=0.3u
+XMb5 N1B T5B S5 VDD sg13_lv_pmos w=0.15u l=0.3u
 
 * half step
 XMuh SH VBD VDD VDD sg13_lv_pmos w=1u l=10u $ long unit for matching
