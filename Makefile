@@ -9,6 +9,7 @@ RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := loopgain psrr step bias offset calibration
 YIELD_CORNERS := ss_cold ff_hot
+JOBS ?= 4
 
 .PHONY: all rtl gmid size sim cal test pytest signoff plot layout extract rules crossings yield
 
@@ -56,7 +57,7 @@ crossings: rtl
 	  for bench in $(CROSSING_BENCHES); do \
 	    case $$bench in offset) samples="--samples 3";; calibration) samples="--samples 0";; *) samples="";; esac; \
 	    run=build/crossings/$$corner.$$bench; mkdir -p $$run; rm -rf build/signoff/crossings.sim.$$bench; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner $$samples > $$run/run.log 2>&1; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner $$samples -j $(JOBS) > $$run/run.log 2>&1; \
 	    cp build/signoff/crossings.sim.$$bench/spec/table.md $$run/ 2>/dev/null; \
 	  done; \
 	done; true
@@ -66,7 +67,7 @@ crossings: rtl
 yield:
 	rm -rf build/yield; mkdir -p build/yield
 	for corner in $(YIELD_CORNERS); do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 300 > build/yield/$$corner.log 2>&1; \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 300 -j $(JOBS) > build/yield/$$corner.log 2>&1; \
 	  cp -r build/signoff/vilnestbuffer.sim.offset/spec/offset/. build/yield/; \
 	done; true
 	$(PYTHON) tools/runs.py yield build/yield $(YIELD_CORNERS) --command "make yield" > build/yield.md

@@ -279,3 +279,57 @@ Calibration of the whole circuit, nominal and three mismatch samples:
 Every locked row and project row that these benches feed was met. The supply current includes
 the 10 uA that the bench's mirror diode draws from VDD. Calibration at ss_hot, ff_cold and
 ff_hot, the whole ``signoff run`` and the extracted core were not run here.
+
+Crossings
+---------
+
+``make crossings JOBS=3`` on commit ``2ce9dc6`` with the working tree's ``Makefile`` (which gained
+the ``JOBS`` setting), with the drawn core extracted by the sign-off command and the other blocks
+as schematics. It ran the loopgain, psrr, step, bias, offset (3 mismatch samples) and nominal
+calibration benches at four corners of ``benches/crossings.toml``, one bench at a time, from 01:13
+to 01:29 UTC beside the yield run below. Each row is in ``doc/crossings.md``, and every row was met
+at every crossing. The worst of each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst
+     - crossing
+   * - unity-gain bandwidth
+     - 25.83 MHz
+     - ff_hot_wcs
+   * - phase margin
+     - 57.25 deg
+     - ff_hot_1v08
+   * - gain margin
+     - 8.62 dB
+     - ss_cold_bcs
+   * - PSRR at 1 MHz
+     - 46.53 dB
+     - ff_hot_1v08
+   * - settling to 0.1%
+     - 39.15 ns
+     - ff_hot_1v08
+   * - IBIAS headroom
+     - 0.599 V
+     - ss_cold_bcs
+   * - trim span, towards code 63
+     - 9.58 mV
+     - ss_cold_bcs
+   * - offset after trim, 3 samples
+     - 220.0 uV
+     - ff_hot_1v08
+   * - offset before trim, 3 samples
+     - 4562 uV
+     - ff_hot_wcs
+   * - output error after calibration, nominal
+     - 140.3 uV
+     - ss_cold_1v32
+   * - supply current while regulating, nominal
+     - 1.760 mA
+     - ss_cold_1v32
+
+Calibration was done at 449.9 us at every crossing, with final codes 26 to 37. The offset samples
+reached codes 21 to 40. No block stopped working, so no crossing needed a repair or a row of its
+own.

@@ -88,3 +88,19 @@ def test_garbled_table_fails(tmp_path):
 def test_no_table_at_all_fails(tmp_path):
     with pytest.raises(RecordError):
         runs.crossing_page([("x", str(tmp_path / "table.md"), "x.log")], "make crossings")
+
+
+def test_crossing_page_names_the_schematic_cells(tmp_path):
+    entries = []
+    for label in ("ss_cold_bcs.loopgain", "ff_hot_wcs.loopgain"):
+        folder = tmp_path / label
+        folder.mkdir()
+        (folder / "table.md").write_text(TABLE)
+        (folder / "run.log").write_text("Not a sign-off. Schematic of bias_tree, trim_dac; "
+                                        "runs in build/x\n")
+        entries.append((label, str(folder / "table.md"), str(folder / "run.log")))
+    page = runs.crossing_page(entries, "make crossings")
+    assert "simulated bias_tree, trim_dac as schematics" in page
+    (tmp_path / "ff_hot_wcs.loopgain" / "run.log").write_text("crashed\n")
+    page = runs.crossing_page(entries, "make crossings")
+    assert "do not all name the same schematic cells" in page
