@@ -333,3 +333,41 @@ at every crossing. The worst of each:
 Calibration was done at 449.9 us at every crossing, with final codes 26 to 37. The offset samples
 reached codes 21 to 40. No block stopped working, so no crossing needed a repair or a row of its
 own.
+
+Mismatch yield
+--------------
+
+``make yield JOBS=5`` on commit ``2ce9dc6`` with the working tree's ``Makefile`` ran the offset
+bench with 300 mismatch samples at ss_cold (01:13 to 01:36 UTC) and ff_hot (01:36 to 01:57 UTC),
+with the drawn core extracted and the other blocks as schematics. The sign-off command's default
+seed drew the samples. ``doc/yield.md`` holds the record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst trimmed offset
+     - untrimmed mean
+     - untrimmed sigma
+     - worst untrimmed
+     - final codes
+     - least span
+   * - ss_cold
+     - 170.5 uV
+     - 1584 uV
+     - 1826 uV
+     - 7294 uV
+     - 21 to 56
+     - 8.81 mV (towards code 63)
+   * - ff_hot
+     - 238.1 uV
+     - -2443 uV
+     - 1735 uV
+     - 6775 uV
+     - 16 to 39
+     - 12.63 mV (towards code 63)
+
+Every sample met the offset row after trim (at most 600 uV) and the reported row before trim (at
+most 8000 uV). The systematic offset still moves by about 4 mV from ss_cold to ff_hot, but the
+final codes now keep at least 7 codes from either end of the span, where the run before the
+centring reached codes 58 and 13.
