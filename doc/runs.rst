@@ -371,3 +371,17 @@ Every sample met the offset row after trim (at most 600 uV) and the reported row
 most 8000 uV). The systematic offset still moves by about 4 mV from ss_cold to ff_hot, but the
 final codes now keep at least 7 codes from either end of the span, where the run before the
 centring reached codes 58 and 13.
+
+First whole CI run with the drawn core
+--------------------------------------
+
+``.ci/run`` on a clean clone of commit ``b4666e1`` with an empty HOME ran green, and
+``make test`` took 638 s. It built the layout from source, ran the rule script (no LU.b or
+wide-metal violation) and pytest, and ran ``signoff run`` on both configurations. The core's
+configuration ended ``SIGNOFF PASS ngcc_amp`` with zero DRC errors, an LVS match, the core row met
+at every corner (24.43 MHz at ss_hot to 42.55 MHz) and the planted layout fault
+``gm1_drains_swapped`` caught by LVS. Antenna rules were not run. The buffer's configuration ended
+``SIGNOFF OPEN`` with every row of the circuit met on the extracted core at the five corners, the
+fault ``cm1_half_area`` caught, and the model, logic and flow rows open as listed in
+``signoff/pending``. The README's results table comes from this run. ``make cal CORNER=tt`` was run
+again on the same commit to redraw ``doc/calibration_tt.png`` (1 min 40 s).

@@ -13,8 +13,8 @@ current DAC into the first-stage loads and reads the open-loop amplifier through
 The code is held as logic, so nothing is stored on a capacitor and no clock runs after calibration.
 
 Every analog block is hand-written SPICE on sg13_lv MOS and cap_cmim, and the SAR logic is
-SystemVerilog. At this stage every figure comes from the schematic with estimated wire loads. The
-core is not drawn yet.
+SystemVerilog. The NGCC core is drawn and every bench of the buffer runs its extraction. The bias
+tree, trim DAC, calibration switch and detector are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -41,7 +41,9 @@ core is not drawn yet.
 | sar_logic | `rtl/sar_logic.sv` | clk en cmp trim[5:0] cal done |
 | analog top level | `spice/vilnestbuffer.spice` | VDD VSS VREF IBIAS EN CAL T0..T5 OUT CMP |
 
-IBIAS takes 10 uA from the system. EN low holds the logic in reset with CAL high and TRIM at
+IBIAS takes 10 uA from the system and sits one NMOS gate-source voltage above VSS, so the
+system's source keeps at least 0.4 V (the project row `ibias_headroom`). Every bench feeds it from
+a kit PMOS mirror outside the IP. EN low holds the logic in reset with CAL high and TRIM at
 100000 and turns the bias off. After EN rises it passes a two-stage synchroniser on the 20 kHz
 CLK, which is also the settling wait, and the logic judges bits 5 down to 0, each a full period
 after it was set. A trial bit is kept while CMP is high. After bit 0, CAL falls, the loop closes
@@ -49,40 +51,70 @@ and the detector powers down, and DONE rises one period later.
 
 ## Results
 
-Schematic with estimated wire loads. The tt column comes from the design runs named in the last
-column, and the worst column from the first whole CI run (`.ci/run` on commit `2103d4d`) over tt,
-ss_cold, ss_hot (1.08 V, -40 and 85 C, worst-case passives), ff_cold and ff_hot (1.32 V, best-case
-passives), with 20 mismatch samples a corner for the offset and 3 for calibration. Recorded runs are in
-`doc/runs.rst`.
+Every figure below comes from the first whole CI run with the drawn core, `.ci/run` on a clean
+clone of commit `b4666e1`, with the core extracted from its layout (`parasitics = "c"`) and the
+bias tree, trim DAC, calibration switch and detector as schematics with estimated wire loads.
+Because those blocks are schematics, the sign-off command reports the buffer's rows as "met on the
+schematic". The run covered tt, ss_cold, ss_hot (1.08 V, -40 and 85 C, worst-case passives),
+ff_cold and ff_hot (1.32 V, best-case passives), with 20 mismatch samples a corner for the offset
+and 3 for calibration. The core's own row and the crossings, the yield run and the schematic
+figures are in `doc/runs.rst`.
 
-| figure | limit | tt | worst (corner) | tt run |
-|---|---|---|---|---|
-| open-loop DC gain | at least 80 dB | 103.4 dB | 100.6 dB (ff_hot) | `make sim CORNER=tt` (openloop) |
-| unity-gain bandwidth | at least 20 MHz | 27.4 MHz | 21.2 MHz (ss_hot) | `make sim CORNER=tt` (loopgain) |
-| phase margin | at least 45 deg | 60.1 deg | 59.0 deg (ff_cold) | `make sim CORNER=tt` (loopgain) |
-| gain margin (project row) | at least 6 dB | 10.2 dB | 9.3 dB (ff_cold) | `make sim CORNER=tt` (loopgain) |
-| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 48.4 dB | 44.4 dB (ss_hot) | `make sim CORNER=tt` (psrr) |
-| settling to 0.1%, 0.25 to 0.35 V (stretch) | at most 200 ns | 34.3 ns, 6.9% overshoot | 43.0 ns (ss_hot) | `make sim CORNER=tt` (step) |
-| offset after trim | at most 600 uV | 170 uV (4 samples) | 216 uV (ff_hot) | `signoff sim signoff/vilnestbuffer.toml offset --corner tt --samples 4` |
-| offset before trim (stretch) | at most 8000 uV | 4554 uV (4 samples) | 6519 uV (ff_hot) | same run |
-| calibration done and OUT within 1 mV | at most 500 us | 449.9 us | 449.9 us (every run) | `make cal CORNER=tt` |
-| output error after calibration | at most 1000 uV | 183 uV (3 samples), 76 uV nominal | 254 uV (ff_hot) | `make cal CORNER=tt` |
-| supply current while regulating | at most 2.0 mA | 1.57 mA | tt only | `make cal CORNER=tt` |
+| figure | limit | tt | worst (corner) |
+|---|---|---|---|
+| open-loop DC gain | at least 80 dB | 102.1 dB | 99.5 dB (ff_hot) |
+| unity-gain bandwidth | at least 20 MHz | 31.6 MHz | 24.4 MHz (ss_hot) |
+| phase margin | at least 45 deg | 58.4 deg | 57.2 deg (ff_cold) |
+| gain margin (project row) | at least 6 dB | 9.4 dB | 8.6 dB (ff_cold) |
+| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 48.4 dB | 44.6 dB (ss_hot) |
+| settling to 0.1%, 0.25 to 0.35 V (stretch) | at most 200 ns | 30.7 ns, 8.8% overshoot | 38.8 ns (ss_hot) |
+| offset after trim | at most 600 uV | 181 uV | 198 uV (ss_hot) |
+| offset before trim (stretch) | at most 8000 uV | 4710 uV | 6649 uV (ss_cold) |
+| calibration done and OUT within 1 mV | at most 500 us | 449.9 us | 449.9 us (every run) |
+| output error after calibration | at most 1000 uV | 108 uV (3 samples), 21.6 uV nominal | 260 uV (ss_hot) |
+| supply current while regulating | at most 2.0 mA | 1.75 mA | tt only |
+| IBIAS headroom (project row) | at least 0.4 V | 0.78 V | 0.60 V (ss_cold) |
+| trim span towards code 0 (project row) | at least 8 mV | 12.1 mV | 9.9 mV (ss_cold) |
+| trim span towards code 63 (project row) | at least 8 mV | 11.8 mV | 9.6 mV (ss_cold) |
 
-The design runs were made between commits `d4bb26f` and `40e5b06`, whose circuit netlists in
-`spice/` and `rtl/` equal those of `2103d4d`, with the offset bench of `09dfcd4`.
+The core alone as a follower (bench `core` of `signoff/ngcc_amp.toml`, the whole core extracted)
+reached 24.4 MHz at ss_hot and 42.5 MHz at most in the same run, with zero DRC errors and an LVS
+match. The offset bench with 300 mismatch samples at ss_cold and ff_hot (`make yield`) gave at
+most 238 uV after trim and final codes 16 to 56 (`doc/yield.md`). Every row was met at the four
+crossings of `make crossings` (`doc/crossings.md`).
 
 ![Start-up of the whole buffer at tt](doc/calibration_tt.png)
 
 The plot shows EN, the six trials, CAL falling and DONE rising in the first mismatch sample of
-`make cal CORNER=tt`. It is generated by `tools/plot_calibration.py` from that run's record.
+`make cal CORNER=tt` on commit `b4666e1`, with the extracted core. It is generated by
+`make plot` (`tools/plot_calibration.py`) from that run's record.
+
+## Drawn core
+
+![The drawn NGCC core](doc/layout.png)
+
+`layout/ngcc_amp.py` places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), made by
+KLayout in a batch run one PCell at a time, and wires them with straight paths and vias. It writes
+`build/layout/ngcc_amp.gds` and prints the core's area, 125.7 um by 88.8 um (0.0112 mm2). Cm1 to
+Cm3 stand in a row with their bottom plates on the OUT bus. The Gm1 pair and the Gmf1 pair are
+common-centroid arrays, each in an n-well of its own tied to its own tail. The mirrors are
+interdigitated with dummies, and Gm4 and the output source are wide finger arrays beside the OUT
+bus. Every port is labelled on metal in the top cell.
+
+The core has its own sign-off configuration `signoff/ngcc_amp.toml`: zero DRC errors, an LVS match
+against `spice/ngcc_amp.spice`, which holds no estimated wire loads, and the unity-gain bandwidth
+of the extracted core alone as a follower (bench `core`). `layout/rules.py` measures two of the
+kit's rules that the project checks itself on the GDS, LU.b (every N+ area outside a well within
+20 um of a substrate tie) and the wide-metal spacing, and exits nonzero on any violation. The
+picture is drawn by `tools/plot_layout.py` from the GDS of `make layout`.
 
 ## Use
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with numpy, scipy, pytest
-and matplotlib (`requirements.txt`), the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff`
-command, which judges every figure against the specification. Only a last line of
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, KLayout, Python 3 with numpy,
+scipy, pytest, matplotlib, gdstk and the klayout module (`requirements.txt`), the IHP SG13G2 kit
+under `$PDK_ROOT`, and the `signoff` command. The project cannot be signed off without `signoff`,
+which runs DRC, LVS and extraction and judges every figure against the specification. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
 
 Run the whole circuit from enable through calibration into regulation:
@@ -103,6 +135,11 @@ Other targets:
 | `make rtl` | the SAR logic and its d_cosim wrapper compiled for Icarus |
 | `make pytest` | the tests of the sizing, measurement and search code and the logic's enable-phase test |
 | `make plot` | redraws `doc/calibration_tt.png` from the record of `make cal CORNER=tt` |
+| `make layout` | draws the core into `build/layout/ngcc_amp.gds` and prints its area |
+| `make extract` | the core's extraction by `signoff extract` |
+| `make rules` | LU.b and the wide-metal spacing on the core's GDS |
+| `make crossings` | the supply and temperature crossings and the passives against the transistors, outside CI, into `doc/crossings.md` |
+| `make yield` | the offset bench with 300 mismatch samples at ss_cold and ff_hot, outside CI, into `doc/yield.md` |
 
 ## Layout of the project
 
@@ -111,7 +148,8 @@ Other targets:
 | `spice/` | one subcircuit a block and the analog top level |
 | `rtl/` | SAR logic and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one a figure group |
-| `tools/` | sizing, gm/ID and measurement code |
+| `layout/` | the core's drawing script, its PCell helper and the rule script |
+| `tools/` | sizing, gm/ID, measurement and record code |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
 | `doc/` | design review, recorded runs and design notes |
