@@ -106,7 +106,8 @@ covered by the model and logic benches, which are not built yet and stand in ``s
    * - ``cm1_half_area`` patched only the schematic, so once the core is simulated as extracted
        from its layout the fault is not seen.
      - Major
-     - The fault patches the layout script as well and rebuilds with ``make layout``.
+     - The layout script takes every size from the schematic, so the fault draws the half-size
+       Cm1 too, and its fault entry rebuilds the core with ``make layout``.
      - The ``cm1_half_area`` fault entry of ``signoff/vilnestbuffer.toml`` in CI.
    * - A cascode-gate branch fed by a copy on VBP closes a loop through the source reference,
        and at ss_cold it stayed at zero current 500 us after EN.

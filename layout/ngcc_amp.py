@@ -5,32 +5,32 @@ import sys
 
 import gdstk
 
-# sizes as in spice/ngcc_amp.spice: kind, total width (um), length (um), fingers
-SIZES = {
-    "XM1": ("pmos", 21.0, 1.0, 5),
-    "XM2": ("pmos", 40.0, 0.5, 4),
-    "XM3": ("pmos", 40.0, 0.5, 4),
-    "XM4": ("nmos", 6.0, 1.0, 1),
-    "XM5": ("nmos", 6.0, 1.0, 1),
-    "XM6": ("nmos", 12.0, 0.25, 2),
-    "XM7": ("pmos", 12.0, 0.3, 2),
-    "XM8": ("pmos", 12.0, 0.3, 2),
-    "XM9": ("nmos", 14.0, 1.0, 7),
-    "XM10": ("nmos", 12.0, 0.25, 2),
-    "XM11": ("nmos", 39.0, 0.25, 4),
-    "XM12": ("pmos", 38.0, 0.3, 4),
-    "XM13": ("pmos", 38.0, 0.3, 4),
-    "XM14": ("nmos", 56.0, 1.0, 28),
-    "XM15": ("nmos", 39.0, 0.25, 4),
-    "XM16": ("nmos", 250.0, 0.13, 25),
-    "XM17": ("pmos", 357.0, 1.0, 84),
-    "XM18": ("pmos", 21.0, 1.0, 5),
-    "XM19": ("pmos", 24.5, 0.25, 4),
-    "XM20": ("pmos", 24.5, 0.25, 4),
-    "XM21": ("nmos", 5.0, 0.5, 1),
-    "XM22": ("nmos", 5.0, 0.5, 1),
-}
-CAP_SIDE = 36.45
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "spice/ngcc_amp.spice")
+
+
+def read_schematic(path):
+    """MOS as kind, total width, length and fingers, and capacitors as width and length (um)."""
+    devices, capacitors = {}, {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split("$")[0].split()
+            if not words or words[0][0].upper() != "X":
+                continue
+            values = {key: float(value.rstrip("u")) for key, value in
+                      (word.split("=") for word in words if "=" in word)}
+            model = [word for word in words if "=" not in word][-1]
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                devices[words[0]] = (model[-4:], values["w"], values["l"], int(values.get("ng", 1)))
+            elif model == "cap_cmim":
+                capacitors[words[0]] = (values["w"], values["l"])
+            else:
+                raise SystemExit(f"{path}: {words[0]} is a {model}, which the core does not draw")
+    return devices, capacitors
+
+
+SIZES, CAPACITORS = read_schematic(SCHEMATIC)
+CAP_SIDE = max(side for sizes in CAPACITORS.values() for side in sizes)
 # neighbouring top plates 5.7 um apart couple by 1.0 fF, against 2.4 fF at 2.1 um
 CAP_GAP = 5.8
 
@@ -47,7 +47,6 @@ TIE = 1.6
 BREAK = 0.42
 ROW_GAP = 1.3
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 library = gdstk.Library(unit=1e-6, precision=1e-9)
 top = library.new_cell("ngcc_amp")
 pcells = {}
@@ -321,7 +320,9 @@ def main(path):
 
     wrong = {device: drawn.get(device, 0) for device, size in SIZES.items() if drawn.get(device, 0) != size[3]}
     if wrong:
-        raise SystemExit(f"fingers drawn differ from the table: {wrong}")
+        raise SystemExit(f"fingers drawn differ from the schematic: {wrong}")
+    if sorted(CAPACITORS) != ["XC1", "XC2", "XC3"]:
+        raise SystemExit(f"the schematic has capacitors {', '.join(sorted(CAPACITORS))}, the layout XC1 to XC3")
 
     # first column, under Cm1
     stage_top = -5.3
@@ -354,11 +355,11 @@ def main(path):
     gm3_sinks[1].place(gm4.x, gm3_sinks[0].y - ROW_GAP - gm3_sinks[1].width)
 
     # miller capacitors, each with a TopMetal1 tab from its top plate down to the stage below
-    cap = pcell("cmim", w=um(CAP_SIDE), l=um(CAP_SIDE))
     drop = -3.6
     for index, (x, tab) in enumerate(zip(cap_x, (x_n1b, x_v02, x_v03))):
-        top.add(gdstk.Reference(cap, (snap(x), 0)))
-        if not x + 1.0 <= tab <= x + CAP_SIDE - 1.0:
+        width, length = CAPACITORS[f"XC{index + 1}"]
+        top.add(gdstk.Reference(pcell("cmim", w=um(width), l=um(length)), (snap(x), 0)))
+        if not x + 1.0 <= tab <= x + width - 1.0:
             raise SystemExit(f"the tab of Cm{index + 1} at x = {tab:.2f} misses its plate")
         box(LAYER[6], tab - 1.0, drop - 0.7, tab + 1.0, 1.5)
         box(LAYER[5], tab - 0.6, drop - 0.6, tab + 0.6, drop + 0.6)

@@ -58,74 +58,38 @@ def facing_lines(layer, wide, narrow, space, run):
 
 
 M1_E = dict(layer=METAL[1], wide=0.31, narrow=0.16, space=0.21, run=1.1)
-M1_F = dict(layer=METAL[1], wide=10.1, narrow=0.16, space=0.5, run=10.1)
 MN_E = dict(wide=0.40, narrow=0.2, space=0.23, run=1.1)
 MN_F = dict(wide=10.1, narrow=0.2, space=0.5, run=10.1)
 TM2 = dict(layer=TOPMETAL2, wide=5.1, narrow=2.0, space=4.9, run=50.1)
 
+# rule, a failing case just inside each bound, and the space, width and run at the bounds
+WIDE_CLASSES = [
+    ("M1.e", M1_E, (0.22, 0.30, 1.0)),
+    ("M1.f", dict(layer=METAL[1], wide=10.1, narrow=0.16, space=0.5, run=10.1), (0.6, 10.0, 10.0)),
+    *[(f"M{n}.e", dict(layer=METAL[n], **MN_E), (0.24, 0.39, 1.0)) for n in (2, 3, 4, 5)],
+    *[(f"M{n}.f", dict(layer=METAL[n], **MN_F), (0.6, 10.0, 10.0)) for n in (2, 3, 4, 5)],
+    ("TM2.bR", TM2, (5.0, 5.0, 50.0)),
+]
+CLASS_IDS = [rule for rule, _, _ in WIDE_CLASSES]
 
-def test_metal1_wide_space_fails(tmp_path, capsys):
-    assert violations(tmp_path, capsys, facing_lines(**M1_E)) == {"M1.e": 1}
+
+@pytest.mark.parametrize("rule, case, bounds", WIDE_CLASSES, ids=CLASS_IDS)
+def test_wide_space_fails(tmp_path, capsys, rule, case, bounds):
+    assert violations(tmp_path, capsys, facing_lines(**case)) == {rule: 1}
 
 
-@pytest.mark.parametrize("change", [dict(space=0.22), dict(wide=0.30), dict(run=1.0)],
+@pytest.mark.parametrize("bound", ["space", "wide", "run"],
                          ids=["space_at_limit", "width_at_threshold", "run_at_threshold"])
-def test_metal1_wide_space_bounds_pass(tmp_path, capsys, change):
-    assert violations(tmp_path, capsys, facing_lines(**{**M1_E, **change})) == {}
-
-
-def test_metal1_very_wide_space_fails(tmp_path, capsys):
-    assert violations(tmp_path, capsys, facing_lines(**M1_F)) == {"M1.f": 1}
-
-
-@pytest.mark.parametrize("change", [dict(space=0.6), dict(wide=10.0), dict(run=10.0)],
-                         ids=["space_at_limit", "width_at_threshold", "run_at_threshold"])
-def test_metal1_very_wide_space_bounds_pass(tmp_path, capsys, change):
-    assert violations(tmp_path, capsys, facing_lines(**{**M1_F, **change})) == {}
-
-
-@pytest.mark.parametrize("n", [2, 3, 4, 5])
-def test_metaln_wide_space_fails(tmp_path, capsys, n):
-    shapes = facing_lines(layer=METAL[n], **MN_E)
-    assert violations(tmp_path, capsys, shapes) == {f"M{n}.e": 1}
-
-
-@pytest.mark.parametrize("n", [2, 3, 4, 5])
-@pytest.mark.parametrize("change", [dict(space=0.24), dict(wide=0.39), dict(run=1.0)],
-                         ids=["space_at_limit", "width_at_threshold", "run_at_threshold"])
-def test_metaln_wide_space_bounds_pass(tmp_path, capsys, n, change):
-    shapes = facing_lines(layer=METAL[n], **{**MN_E, **change})
-    assert violations(tmp_path, capsys, shapes) == {}
-
-
-@pytest.mark.parametrize("n", [2, 3, 4, 5])
-def test_metaln_very_wide_space_fails(tmp_path, capsys, n):
-    shapes = facing_lines(layer=METAL[n], **MN_F)
-    assert violations(tmp_path, capsys, shapes) == {f"M{n}.f": 1}
-
-
-@pytest.mark.parametrize("n", [2, 5])
-@pytest.mark.parametrize("change", [dict(space=0.6), dict(wide=10.0), dict(run=10.0)],
-                         ids=["space_at_limit", "width_at_threshold", "run_at_threshold"])
-def test_metaln_very_wide_space_bounds_pass(tmp_path, capsys, n, change):
-    shapes = facing_lines(layer=METAL[n], **{**MN_F, **change})
-    assert violations(tmp_path, capsys, shapes) == {}
+@pytest.mark.parametrize("rule, case, bounds", WIDE_CLASSES, ids=CLASS_IDS)
+def test_wide_space_bounds_pass(tmp_path, capsys, rule, case, bounds, bound):
+    value = dict(zip(("space", "wide", "run"), bounds))[bound]
+    assert violations(tmp_path, capsys, facing_lines(**{**case, bound: value})) == {}
 
 
 def test_metal1_class_is_narrower_than_metal2(tmp_path, capsys):
     shapes = facing_lines(METAL[1], wide=0.35, narrow=0.16, space=0.21, run=1.1)
     shapes += facing_lines(METAL[2], wide=0.35, narrow=0.2, space=0.22, run=1.1)
     assert violations(tmp_path, capsys, shapes) == {"M1.e": 1}
-
-
-def test_topmetal2_wide_space_fails(tmp_path, capsys):
-    assert violations(tmp_path, capsys, facing_lines(**TM2)) == {"TM2.bR": 1}
-
-
-@pytest.mark.parametrize("change", [dict(space=5.0), dict(wide=5.0), dict(run=50.0)],
-                         ids=["space_at_limit", "width_at_threshold", "run_at_threshold"])
-def test_topmetal2_wide_space_bounds_pass(tmp_path, capsys, change):
-    assert violations(tmp_path, capsys, facing_lines(**{**TM2, **change})) == {}
 
 
 def test_two_wide_lines_count_once(tmp_path, capsys):

@@ -94,7 +94,8 @@ The plot shows EN, the six trials, CAL falling and DONE rising in the first mism
 ![The drawn NGCC core](doc/layout.png)
 
 `layout/ngcc_amp.py` places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), made by
-KLayout in a batch run one PCell at a time, and wires them with straight paths and vias. It writes
+KLayout in a batch run one PCell at a time with the sizes of `spice/ngcc_amp.spice`, and wires
+them with straight paths and vias. It writes
 `build/layout/ngcc_amp.gds` and prints the core's area, 125.7 um by 88.8 um (0.0112 mm2). Cm1 to
 Cm3 stand in a row with their bottom plates on the OUT bus. The Gm1 pair and the Gmf1 pair are
 common-centroid arrays, each in an n-well of its own tied to its own tail. The mirrors are
