@@ -109,6 +109,31 @@ kit's rules that the project checks itself on the GDS, LU.b (every N+ area outsi
 20 um of a substrate tie) and the wide-metal spacing, and exits nonzero on any violation. The
 picture is drawn by `tools/plot_layout.py` from the GDS of `make layout`.
 
+## SAR logic flow
+
+The SAR logic is taken through the stock OpenROAD flow in `$FLOW_HOME` on the ihp-sg13g2 platform
+by `make flow` (`tools/flow.py` with the configuration, constraints and scripts of `flow/`), which
+is also the command bench `flow` of `signoff/vilnestbuffer.toml`. The flow repairs the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's sg13g2_stdcell Liberty together,
+with a hold margin of 0.1 ns. The logic is timed at a 20 ns clock, because at the 50 us clock of
+use no setup path could fail, with derates of 0.95 early and 1.05 late. EN and CMP arrive 0.5 to
+4 ns after the clock edge and the outputs leave 4 ns before the next one into 10 fF, each through
+a kit buffer. The flow's own `make lvs` is not run. The flow needs Yosys, OpenROAD and KLayout
+on the path and the OpenROAD flow scripts with the ihp-sg13g2 platform under `$FLOW_HOME`.
+
+After the flow, OpenROAD loads the final database, the extracted parasitics and one corner's
+Liberty at a time, and prints the worst setup and hold slack. Violations are the detailed
+router's DRC markers, the nets that fail the antenna check, and the nets without wires.
+
+| figure | limit | result |
+|---|---|---|
+| worst setup slack | at least 0 ns | 14.698 ns (slow corner) |
+| worst hold slack | at least 0 ns | 0.126 ns (fast corner) |
+| routing DRC, antenna and unrouted nets | at most 0 | 0 |
+
+The figures are from `make flow` on this configuration, with 16 registers, 2 flow threads and
+about 60 s for the flow.
+
 ## Use
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, KLayout, Python 3 with numpy,
@@ -141,6 +166,7 @@ Other targets:
 | `make rules` | LU.b and the wide-metal spacing on the core's GDS |
 | `make crossings` | the supply and temperature crossings and the passives against the transistors, outside CI, into `doc/crossings.md` |
 | `make yield` | the offset bench with 300 mismatch samples at ss_cold and ff_hot, outside CI, into `doc/yield.md` |
+| `make flow` | the SAR logic through the stock OpenROAD flow into `build/flow/`, with its worst slack and violations |
 
 ## Layout of the project
 
