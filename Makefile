@@ -10,8 +10,12 @@ CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := loopgain psrr step bias offset calibration
 YIELD_CORNERS := ss_cold ff_hot
 JOBS ?= 4
+SHEET_RUN ?= build/signoff/vilnestbuffer/spec
+SHEET_COMMAND ?= signoff run $(CONFIG)
+NOISE_RUN := build/signoff/vilnestbuffer.sim.noise/spec
 
-.PHONY: all rtl gmid size sim cal test pytest signoff plot layout extract rules crossings yield
+.PHONY: all rtl gmid size sim cal model test pytest signoff plot layout extract rules crossings yield logic flow
+.PHONY: corners noise plots characteristics
 
 all: rtl gmid size layout
 
@@ -33,6 +37,16 @@ sim:
 cal: rtl
 	signoff sim $(CONFIG) calibration --corner $(CORNER) $(AT)
 
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	if [ "$(CORNER)" = tt ]; then \
+	  mkdir -p model/tt; \
+	  cp build/signoff/vilnestbuffer.sim.model/spec/model/tt/vilnestbuffer_params.svh model/tt/; \
+	fi
+
+logic:
+	signoff sim $(CONFIG) logic
+
 layout:
 	$(PYTHON) layout/ngcc_amp.py build/layout/ngcc_amp.gds
 
@@ -44,6 +58,9 @@ rules: layout
 
 pytest:
 	$(PYTHON) -m pytest -q
+
+flow:
+	$(PYTHON) tools/flow.py
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -75,3 +92,19 @@ yield:
 
 plot:
 	$(PYTHON) tools/plot_calibration.py build/signoff/vilnestbuffer.sim.calibration/spec/calibration/tt_sample_1/calibration.txt doc/calibration_tt.png --title "make cal CORNER=tt, mismatch sample 1, extracted core"
+
+corners:
+	signoff sim $(CONFIG) openloop loopgain psrr step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS)
+
+noise:
+	signoff sim $(CONFIG) noise --corner tt -j 1
+
+plots:
+	$(PYTHON) tools/plot_loopgain.py $(SHEET_RUN) doc/loopgain.png --command "$(SHEET_COMMAND)"
+	$(PYTHON) tools/plot_psrr.py $(SHEET_RUN) doc/psrr.png --command "$(SHEET_COMMAND)"
+	$(PYTHON) tools/plot_step.py $(SHEET_RUN) doc/step.png --command "$(SHEET_COMMAND)"
+	$(PYTHON) tools/plot_offset.py build/yield doc/offset.png --corners $(YIELD_CORNERS) --command "make yield"
+	$(PYTHON) tools/plot_noise.py $(NOISE_RUN) doc/noise_tt.png --command "make noise"
+
+characteristics:
+	$(PYTHON) tools/characteristics.py $(SHEET_RUN) doc/datasheet.md --config $(CONFIG) --command "$(SHEET_COMMAND)" --by "make characteristics"

@@ -172,3 +172,46 @@ def test_start_up_outside_band_fails():
 def test_trim_code_bit_order():
     assert measure.trim_code([1.2, 0, 0, 0, 0, 1.2], 1.2) == 33
     assert measure.trim_code([0, 0, 0, 0, 0, 0], 1.2) == 0
+
+
+def flicker_and_white(f, corner=10e3, white=15e-9):
+    return white * np.sqrt(1 + corner / np.asarray(f))
+
+
+def test_noise_density_between_points():
+    f = np.logspace(1, 7, 121)
+    density = flicker_and_white(f)
+    assert measure.density_at(f, density, 1e3) == pytest.approx(15e-9 * math.sqrt(11), rel=1e-3)
+    assert measure.density_at(f, density, 1.3e5) == pytest.approx(flicker_and_white(1.3e5), rel=1e-3)
+    assert measure.density_at(f, 2 * density, 1e3) != pytest.approx(15e-9 * math.sqrt(11), rel=0.1)
+
+
+def test_noise_density_refuses_bad_sweeps():
+    f = np.logspace(1, 7, 121)
+    with pytest.raises(MeasureError):
+        measure.density_at(f, flicker_and_white(f), 1e8)
+    with pytest.raises(MeasureError):
+        measure.density_at(f[::-1], flicker_and_white(f), 1e3)
+    with pytest.raises(MeasureError):
+        measure.density_at(f, np.zeros_like(f), 1e3)
+
+
+@pytest.mark.parametrize("hz, label", [(1e3, "1khz"), (1e5, "100khz"), (2.5e6, "2.5mhz"), (10.0, "10hz")])
+def test_frequency_labels(hz, label):
+    assert measure.frequency_label(hz) == label
+
+
+def test_resistor_noise_from_ngspice(tmp_path, capsys):
+    shutil.copy(os.path.join(CASES, "resistor_noise.sp"), tmp_path)
+    subprocess.run(["ngspice", "-b", "resistor_noise.sp"], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=120)
+    expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 10e3)
+    assert measure.main(["noise", str(tmp_path / "resistor_noise.txt"), "--at", "1e3"]) == 0
+    name, value = capsys.readouterr().out.split("=")
+    assert name.strip() == "density_1khz_nv"
+    assert float(value) == pytest.approx(expected * 1e9, rel=0.01)
+
+
+def test_noise_command_without_table_fails(capsys):
+    assert measure.main(["noise", os.path.join(CASES, "absent_noise.txt"), "--at", "1e3"]) == 1
+    assert "measure:" in capsys.readouterr().err

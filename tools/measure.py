@@ -117,6 +117,26 @@ def rejection_db(freq, transfer, at_hz):
     return -float(np.interp(math.log10(at_hz), np.log10(freq), magnitude_db))
 
 
+def density_at(freq, density, at_hz):
+    """Noise density at one frequency, interpolated on log-log axes."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("noise density needs two or more points at rising frequency")
+    if np.any(density <= 0):
+        raise MeasureError("noise density is zero or negative")
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise MeasureError(f"{at_hz:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(10 ** np.interp(math.log10(at_hz), np.log10(freq), np.log10(density)))
+
+
+def frequency_label(hz):
+    for scale, unit in ((1e6, "mhz"), (1e3, "khz"), (1.0, "hz")):
+        if hz >= scale:
+            return f"{hz / scale:g}{unit}"
+    raise MeasureError(f"{hz:g} Hz is not a frequency")
+
+
 def step_response(time, value, t_step, v_before, v_after, band):
     """Settling time into +-band of v_after for good, and the overshoot in percent of the step."""
     time = np.asarray(time, dtype=float)
@@ -245,6 +265,13 @@ def _step(args):
     print(f"overshoot_pct = {overshoot:.2f}")
 
 
+def _noise(args):
+    table = read_table(_path(args.file))
+    freq, density = column(table, "frequency"), column(table, args.vector)
+    for at_hz in args.at:
+        print(f"density_{frequency_label(at_hz)}_nv = {density_at(freq, density, at_hz) * 1e9:.2f}")
+
+
 def _calibration(args):
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
@@ -288,6 +315,12 @@ def main(argv=None):
     step.add_argument("--band", type=float, default=1e-3, help="fraction of the step")
     step.add_argument("--tail", type=float, default=50e-9, help="final-value window, s")
     step.set_defaults(run=_step)
+
+    noise = sub.add_parser("noise")
+    noise.add_argument("file")
+    noise.add_argument("--vector", default="onoise_spectrum")
+    noise.add_argument("--at", type=float, action="append", required=True, help="Hz, once a frequency")
+    noise.set_defaults(run=_noise)
 
     start = sub.add_parser("calibration")
     start.add_argument("file")

@@ -1,0 +1,12 @@
+operating point of the buffer regulating at code 32, node voltages and stage bias currents
+.include benches/model_circuit.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+wrdata operating_point.txt v(n1b) v(v02) v(v03) v(out) v(vref) v(vdd)
+.include stage_currents.ctl
+wrnodev operating_point.ic
+.endc
+.end

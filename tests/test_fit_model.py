@@ -1,0 +1,300 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import fit_model
+import model_bench
+from fit_model import FitError
+from measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# a four-pole buffer near the drawn core at tt
+KNOWN = {
+    "gm1": 0.40e-3, "gmf1": 0.42e-3, "gm2": 0.90e-3, "gm3": 3.4e-3, "gm4": 11.5e-3,
+    "gmf2": 0.80e-3, "gmf3": 3.2e-3,
+    "go1": 17e-6, "go2": 37e-6, "go3": 144e-6, "go4": 1.3e-3,
+    "c1": 0.11e-12, "c2": 0.21e-12, "c3": 0.76e-12, "c4": 2.1e-12,
+    "cm1": 2.0e-12, "cm2": 2.05e-12, "cm3": 2.2e-12,
+    "supply1": 0.3e-6, "supply2": 50e-6, "supply3": 190e-6, "supply4": 96e-6,
+}
+LOAD_S, LOAD_F = 1e-4, 10e-12
+VDD, VREF = 1.2, 0.3
+STEP_V = 0.38e-3
+BIAS = {"gm1": 52e-6, "gm2": 70e-6, "gm3": 280e-6, "gm4": 900e-6,
+        "gmf1": 52e-6, "gmf2": 51e-6, "gmf3": 220e-6}
+
+
+def node_equations(p):
+    """G + sC of the four nodes with the loop open, and the currents leaving per volt of input."""
+    cm1, cm2, cm3 = p["cm1"], p["cm2"], p["cm3"]
+    conductance = np.array([
+        [p["go1"], 0, 0, 0],
+        [-p["gm2"], p["go2"], 0, 0],
+        [0, -p["gm3"], p["go3"], 0],
+        [p["gmf2"], p["gmf3"], p["gm4"], p["go4"] + LOAD_S],
+    ])
+    capacitance = np.array([
+        [p["c1"] + cm1, 0, 0, -cm1],
+        [0, p["c2"] + cm2, 0, -cm2],
+        [0, 0, p["c3"] + cm3, -cm3],
+        [-cm1, -cm2, -cm3, p["c4"] + LOAD_F + cm1 + cm2 + cm3],
+    ])
+    leaving = np.array([p["gm1"], 0, 0, -p["gmf1"]])
+    supply = np.array([p[f"supply{k}"] for k in range(1, 5)])
+    return conductance, capacitance, leaving, supply
+
+
+def own_poles(p):
+    conductance, capacitance, _, _ = node_equations(p)
+    roots = np.linalg.eigvals(-np.linalg.solve(capacitance, conductance))
+    return sorted(abs(roots) / (2 * math.pi))
+
+
+def write_table(path, names, frequency, columns):
+    header = ["frequency"]
+    data = [np.asarray(frequency, dtype=float)]
+    for name, values in zip(names, columns):
+        values = np.asarray(values, dtype=complex)
+        header += [name, name]
+        data += [values.real, values.imag]
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in np.array(data).T:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_plain(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.array(columns, dtype=float).T:
+            handle.write(" ".join(f"{value:.12e}" for value in np.atleast_1d(row)) + "\n")
+
+
+NAMES = ["v(n1b)", "v(v02)", "v(v03)", "v(out)", "v(inn)", "v(vref)", "v(vdd)"]
+
+
+def write_run(path, frequency, nodes, inn, vref, vdd):
+    ones = np.ones(len(frequency))
+    write_table(path, NAMES, frequency, list(nodes) + [inn * ones, vref * ones, vdd * ones])
+
+
+def gray_path_code(position):
+    n = int(position)
+    return (n ^ (n >> 1)) ^ 32
+
+
+def correction_of(code):
+    return STEP_V * (code - 31.5) + 0.02 * STEP_V * math.sin(code)
+
+
+def write_folder(folder, stages, loop=None):
+    """Every table of the model decks for the node equations of stages, the loop gain of loop."""
+    loop = stages if loop is None else loop
+    frequency = np.logspace(3, 9, 121)
+
+    write_plain(os.path.join(folder, "operating_point.txt"),
+                ["supply"] + NAMES[:4] + ["v(vref)", "v(vdd)"], [[VDD], [0.39], [0.40], [0.43], [VREF], [VREF], [VDD]])
+    write_plain(os.path.join(folder, "stage_bias.txt"), ["supply"] + [f"bias_{s}" for s in BIAS],
+                [[VDD]] + [[value] for value in BIAS.values()])
+
+    conductance, capacitance, leaving, supply = node_equations(stages)
+    admittance = [conductance + 2j * math.pi * f * capacitance for f in frequency]
+    drive = np.array([np.linalg.solve(y, leaving) for y in admittance]).T
+    write_run(os.path.join(folder, "drive.txt"), frequency, drive, 1.0, 0.0, 0.0)
+    for k in range(4):
+        unit = np.eye(4)[k]
+        nodes = np.array([np.linalg.solve(y, unit) for y in admittance]).T
+        write_run(os.path.join(folder, f"node{k + 1}.txt"), frequency, nodes, 0.0, 0.0, 0.0)
+    nodes = np.array([np.linalg.solve(y, supply) for y in admittance]).T
+    write_run(os.path.join(folder, "supply_open.txt"), frequency, nodes, 0.0, 0.0, 1.0)
+    closed = [y - np.outer(leaving, np.eye(4)[3]) for y in admittance]
+    nodes = np.array([np.linalg.solve(y, supply) for y in closed]).T
+    write_run(os.path.join(folder, "supply_closed.txt"), frequency, nodes, 0.0, 0.0, 1.0)
+
+    conductance, capacitance, leaving, _ = node_equations(loop)
+    loop_frequency = np.logspace(0, 10, 501)
+    gain = [np.linalg.solve(conductance + 2j * math.pi * f * capacitance, -leaving)[3] for f in loop_frequency]
+    write_table(os.path.join(folder, "loopgain.txt"), ["loop"], loop_frequency, [gain])
+
+    positions = np.arange(0, 64.25, 0.25)
+    codes = [gray_path_code(min(u, 63)) for u in np.floor(positions)]
+    half = np.clip(positions - 63, 0, 1)
+    out = [VREF - correction_of(c) + h * STEP_V / 2 for c, h in zip(codes, half)]
+    bits = [[VDD * ((c >> k) & 1) for c in codes] for k in range(6)]
+    write_plain(os.path.join(folder, "trim.txt"),
+                ["v-sweep", "v(out)", "v(vref)"] + [f"v(t{k})" for k in range(6)] + ["v(cal_dac)"],
+                [positions, out, VREF * np.ones(len(positions))] + bits + [VDD * half])
+
+    level = np.arange(0, 1.0001, 0.005)
+    write_plain(os.path.join(folder, "detector.txt"), ["v-sweep", "v(cmp_test)", "v(vdd)"],
+                [level, VDD / (1 + np.exp(-(level - 0.55) / 0.01)), VDD * np.ones(len(level))])
+
+
+@pytest.fixture(scope="module")
+def known_fit(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("known")
+    write_folder(str(folder), KNOWN)
+    return fit_model.fit_folder(str(folder)), folder
+
+
+def test_known_parameters_come_back(known_fit):
+    fit, _ = known_fit
+    for name, value in KNOWN.items():
+        assert fit["params"][name] == pytest.approx(value, rel=0.02), name
+    assert fit["bias"] == pytest.approx(BIAS, rel=1e-6)
+    assert fit["fit_error_pct"] < 1.0
+
+
+def test_known_poles_come_back(known_fit):
+    fit, _ = known_fit
+    assert fit["poles_hz"] == pytest.approx(own_poles(KNOWN), rel=0.02)
+    assert fit["poles_hz"][0] < 1e3 < 50e6 < fit["poles_hz"][1]
+
+
+def test_supply_gain_keeps_its_sign(known_fit):
+    fit, folder = known_fit
+    table = fit_model.read_table(str(folder / "supply_closed.txt"))
+    measured = table["v(out)"][0] / table["v(vdd)"][0]
+    model = fit_model.transfer(fit["params"], True, [table["frequency"][0].real], 1)[0]
+    assert model.real == pytest.approx(measured.real, rel=0.02)
+    assert fit["model_psrr_db"] == pytest.approx(fit["psrr_db"], abs=0.2)
+
+
+def test_stage_frequency_slip_fails(tmp_path):
+    slipped = dict(KNOWN, gm1=2 * KNOWN["gm1"])
+    write_folder(str(tmp_path), slipped, loop=KNOWN)
+    with pytest.raises(FitError, match="departs"):
+        fit_model.fit_folder(str(tmp_path))
+
+
+def test_pole_slip_is_seen(tmp_path):
+    slipped = dict(KNOWN, cm3=KNOWN["cm3"] / 2)
+    write_folder(str(tmp_path), slipped)
+    fit = fit_model.fit_folder(str(tmp_path))
+    assert fit["poles_hz"] != pytest.approx(own_poles(KNOWN), rel=0.02)
+    assert fit["poles_hz"] == pytest.approx(own_poles(slipped), rel=0.02)
+
+
+def test_trim_table_and_half_step(known_fit):
+    fit, _ = known_fit
+    expected = [correction_of(code) for code in range(64)]
+    assert fit["correction_v"] == pytest.approx(expected, abs=1e-9)
+    assert fit["half_step_v"] == pytest.approx(STEP_V / 2, rel=1e-6)
+    assert fit["mean_step_v"] == pytest.approx((expected[-1] - expected[0]) / 63, rel=1e-9)
+    assert fit["trim_dnl_v"] == pytest.approx(max(abs(np.diff(expected) - fit["mean_step_v"])), rel=1e-6)
+    assert fit["threshold_v"] == pytest.approx(0.55, abs=1e-3)
+
+
+def test_trim_sweep_missing_a_code_fails():
+    positions = np.arange(0, 65.0)
+    bits = [np.zeros(65) for _ in range(6)]
+    with pytest.raises(FitError, match="visit"):
+        fit_model.trim_table(positions, np.zeros(65), np.zeros(65), bits, np.r_[np.zeros(64), VDD], VDD)
+
+
+def test_discrete_step_is_exact_and_stable(known_fit):
+    fit, _ = known_fit
+    a, _, _ = fit_model.state_space(fit["params"], closed=True)
+    state, _, _ = fit_model.discrete(fit["params"], True, 5e-9)
+    expected = np.exp(np.linalg.eigvals(a) * 5e-9)
+    assert sorted(abs(np.linalg.eigvals(state))) == pytest.approx(sorted(abs(expected)), rel=1e-6)
+    assert max(abs(np.linalg.eigvals(state))) < 1
+    assert max(abs(np.linalg.eigvals(np.eye(4) + a * 1e-9))) > 1
+
+
+def test_missing_table_fails(tmp_path):
+    write_folder(str(tmp_path), KNOWN)
+    os.remove(tmp_path / "node3.txt")
+    with pytest.raises(MeasureError, match="no such file"):
+        fit_model.fit_folder(str(tmp_path))
+
+
+@pytest.mark.parametrize("text", ["frequency v(n1b) v(n1b)\n1e3 0.5 oops\n", "frequency v(n1b)\n", ""])
+def test_garbled_table_fails(tmp_path, text):
+    write_folder(str(tmp_path), KNOWN)
+    (tmp_path / "drive.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        fit_model.fit_folder(str(tmp_path))
+
+
+def test_command_line_exits_nonzero_on_missing_table(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "fit_model.py"), str(tmp_path)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+def tones(frequency, ugb_hz, step_s):
+    """Phasors of OUT and of the drive for a one-pole loop, as the loop gain bench sees them."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop = ugb_hz / (1j * frequency)
+    x = math.pi * frequency * step_s
+    drive = np.ones(len(frequency), dtype=complex)
+    held = drive * np.exp(-2j * x) * np.sin(x) / x
+    return loop / (1 + loop) * held, drive
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ugb_from_tones_either_order(order):
+    frequency = np.array([5, 7, 10, 14, 20, 28, 40, 56, 80, 112]) * 1e6
+    output, drive = tones(frequency, 31e6, 2e-9)
+    found = fit_model.ugb_from_tones(frequency[::order], output[::order], drive[::order], 2e-9)
+    assert found == pytest.approx(31e6, rel=0.01)
+    doubled = fit_model.ugb_from_tones(frequency, *tones(frequency, 62e6, 2e-9), 2e-9)
+    assert doubled == pytest.approx(62e6, rel=0.01)
+
+
+def test_ugb_outside_the_tones_fails():
+    frequency = np.array([5, 7, 10]) * 1e6
+    with pytest.raises(FitError):
+        fit_model.ugb_from_tones(frequency, *tones(frequency, 31e6, 2e-9), 2e-9)
+
+
+CORE = """* core
+.subckt ngcc_amp VDD VSS INP INN OUT N1A N1B VBP VBN
+XM1 TAIL1 VBP VDD VDD sg13_lv_pmos w=21u l=1u ng=5
+XM9 V02 VBN VSS VSS sg13_lv_nmos w=14u l=1u ng=7
+X14 VSS VBN v03 VSS sg13_lv_nmos w=2u l=1u
+X17 VDD VBP OUT VDD sg13_lv_pmos w=4.25u l=1u
+X18 TAILF VBP VDD VDD sg13_lv_pmos w=4.2u l=1u
+X10 OUT N1B VSS VSS sg13_lv_nmos w=12u l=0.25u
+X15 VSS V02 OUT VSS sg13_lv_nmos w=39u l=0.25u
+X0 VSS VSS VSS VSS sg13_lv_nmos w=2u l=1u
+C1 V02 OUT 1f
+.ends
+.subckt other A B
+R1 A B 1k
+.ends
+"""
+
+
+def test_core_gets_its_stage_ports():
+    text = model_bench.core_subcircuit(CORE)
+    lines = text.splitlines()
+    assert lines[0].split()[2:] == ["VDD", "VSS", "INP", "INN", "OUT", "N1A", "N1B", "VBP", "VBN", "v02", "v03"]
+    assert lines[0].split()[0] == ".subckt" and "ngcc_amp_stages" in lines[0]
+    assert lines[-1] == ".ends ngcc_amp_stages"
+    assert "R1" not in text
+
+
+def test_stage_devices_by_connection():
+    devices = model_bench.stage_devices(CORE)
+    assert devices["gm1"] == [("xm1", "sg13_lv_pmos")]
+    assert devices["gm3"] == [("x14", "sg13_lv_nmos")]
+    assert devices["gm4"] == [("x17", "sg13_lv_pmos")]
+    assert devices["gmf3"] == [("x15", "sg13_lv_nmos")]
+    assert all(("x0", "sg13_lv_nmos") not in found for found in devices.values())
+    lines = model_bench.stage_current_lines(devices)
+    assert "abs(@n.xamp.xm9.nsg13_lv_nmos[ids])" in lines
+
+
+@pytest.mark.parametrize("text", [CORE.replace("ngcc_amp", "other_amp"), CORE.replace("X10 OUT N1B", "X10 OUT N1A"),
+                                  CORE.replace(".ends\n.subckt other", ".subckt other")])
+def test_broken_core_netlist_fails(text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.stage_devices(text)

@@ -1,0 +1,174 @@
+"""Electrical characteristics table of the datasheet from a run's spec/table.md and spec/values.csv."""
+
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+from measure import MeasureError, worst
+from runs import RecordError, read_table
+
+BEGIN = "<!-- characteristics begin -->"
+END = "<!-- characteristics end -->"
+WHERE = re.compile(r"^(\S+)(?: sample (\d+))?$")
+
+
+class SheetError(Exception):
+    pass
+
+
+def spec_rows(config):
+    """Name to description of every [[spec]] row of a configuration and the files it includes."""
+    rows = {}
+    pending = [config]
+    while pending:
+        path = pending.pop()
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SheetError(f"{path}: {error}") from None
+        includes = data.get("include", [])
+        pending += [includes] if isinstance(includes, str) else includes
+        for row in data.get("spec", []):
+            rows[row["name"]] = row.get("about", row["name"])
+    return rows
+
+
+def table_rows(path):
+    """Description to (limit, status) of every row of spec/table.md."""
+    try:
+        header, body = read_table(path)
+    except RecordError as error:
+        raise SheetError(str(error)) from None
+    names = [cell.strip() for cell in re.split(r"(?<!\\)\|", header)[1:-1]]
+    if names[:2] != ["Row", "Limit"] or "Status" not in names:
+        raise SheetError(f"{path}: columns {names} are not those of a specification table")
+    rows = {}
+    for line in body:
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
+        if len(cells) != len(names):
+            raise SheetError(f"{path}: a row has {len(cells)} cells for {len(names)} columns")
+        rows[cells[0]] = (cells[1], cells[names.index("Status")])
+    return rows
+
+
+def read_values(path):
+    """Rows of spec/values.csv as (row, corner, sample or None, value, unit, netlist)."""
+    if not os.path.isfile(path):
+        raise SheetError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise SheetError(f"{path}: columns {reader.fieldnames} are not those of values.csv")
+        values = []
+        for entry in reader:
+            match = WHERE.match(entry["where"] or "")
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise SheetError(f"{path}: {entry['row']} at {entry['where']} is not a number") from None
+            if match is None or value != value:
+                raise SheetError(f"{path}: unreadable entry {entry}")
+            sample = int(match.group(2)) if match.group(2) else None
+            values.append((entry["row"], match.group(1), sample, value, entry["unit"], entry["netlist"]))
+    if not values:
+        raise SheetError(f"{path}: no values")
+    return values
+
+
+def sense(limit):
+    if limit.startswith("at least"):
+        return "min"
+    if limit.startswith("at most"):
+        return "max"
+    raise SheetError(f"limit {limit!r} is neither 'at least' nor 'at most'")
+
+
+def number(value):
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+
+def characteristics(values, table, about):
+    """Markdown lines: one row a figure, one column a corner, in the order of table.md."""
+    corners = list(dict.fromkeys(corner for _, corner, _, _, _, _ in values))
+    measured = {}
+    for name, corner, sample, value, unit, netlist in values:
+        if name not in about:
+            raise SheetError(f"values.csv has row {name}, which no configuration defines")
+        if about[name] not in table:
+            raise SheetError(f"table.md has no row '{about[name]}' for {name}")
+        entry = measured.setdefault(about[name], {"unit": unit, "netlist": set(), "corners": {}})
+        if entry["unit"] != unit:
+            raise SheetError(f"{name} is given in {entry['unit']} and in {unit}")
+        entry["netlist"].add(netlist)
+        entry["corners"].setdefault(corner, []).append((sample, value))
+
+    lines = ["| figure | limit | unit | " + " | ".join(corners) + " | per corner | netlist |",
+             "|---" * (len(corners) + 5) + "|"]
+    for description, (limit, status) in table.items():
+        if description not in measured:
+            continue
+        entry = measured[description]
+        cells, counts = [], set()
+        for corner in corners:
+            found = entry["corners"].get(corner, [])
+            samples = [value for sample, value in found if sample is not None]
+            if samples and len(samples) != len(found):
+                raise SheetError(f"{description} at {corner} mixes samples and a nominal run")
+            if len(found) > 1 and not samples:
+                raise SheetError(f"{description} has {len(found)} nominal values at {corner}")
+            try:
+                cells.append(number(worst([value for _, value in found], sense(limit))) if found else "")
+            except MeasureError as error:
+                raise SheetError(f"{description} at {corner}: {error}") from None
+            if found:
+                counts.add(len(samples))
+        basis = ", ".join("nominal" if count == 0 else f"worst of {count} samples" for count in sorted(counts))
+        shown_limit = f"{limit} (stretch)" if status.endswith("(stretch)") else limit
+        lines.append(f"| {description.replace('|', chr(92) + '|')} | {shown_limit} | {entry['unit']} | "
+                     + " | ".join(cells) + f" | {basis} | {', '.join(sorted(entry['netlist']))} |")
+    missing = [description for description in table if description not in measured]
+    if missing:
+        lines += ["", "The run left these rows of the specification without a figure: "
+                  + "; ".join(missing) + "."]
+    return lines
+
+
+def splice(document, block):
+    if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
+        raise SheetError(f"the datasheet needs exactly one '{BEGIN}' and one '{END}', in that order")
+    head, rest = document.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the characteristics table into the datasheet")
+    parser.add_argument("run", help="the spec folder that holds table.md and values.csv")
+    parser.add_argument("datasheet")
+    parser.add_argument("--config", required=True, help="the sign-off configuration of the run")
+    parser.add_argument("--command", required=True, help="the command that made the run")
+    parser.add_argument("--by", default="tools/characteristics.py", help="the command that writes the table")
+    args = parser.parse_args(argv)
+    try:
+        about = spec_rows(args.config)
+        table = table_rows(os.path.join(args.run, "table.md"))
+        values = read_values(os.path.join(args.run, "values.csv"))
+        block = [f"Generated by `{args.by}` from `table.md` and `values.csv` in "
+                 f"`{os.path.normpath(args.run)}`, written by `{args.command}`.", ""]
+        block += characteristics(values, table, about)
+        with open(args.datasheet) as handle:
+            document = splice(handle.read(), block)
+    except (OSError, SheetError) as error:
+        print(f"characteristics: {error}", file=sys.stderr)
+        return 1
+    with open(args.datasheet, "w") as handle:
+        handle.write(document)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,209 @@
+# vilnestbuffer datasheet
+
+vilnestbuffer is a self-calibrating 0.3 V reference buffer on IHP SG13G2. It drives 10 kOhm in
+parallel with 10 pF from a single 1.08 to 1.32 V supply over -40 to 85 C. The amplifier is a
+four-stage nested Gm-C (NGCC) design whose feedforward stages cancel the numerator zeros, so the
+loop of the unity-gain follower is all-pole with a unity-gain bandwidth above 20 MHz. At power-up a
+6-bit SAR search trims the input offset through a binary current DAC into the first-stage loads.
+During the search the amplifier runs open loop with its inputs shorted and an inverter pair reads
+its output as a comparator. The code is held as logic, so no clock runs and nothing is stored on a
+capacitor after calibration.
+
+The IP consists of the analog top level (`spice/vilnestbuffer.spice`) and the SAR logic
+(`rtl/sar_logic.sv`). The NGCC core is drawn, 125.7 um by 88.8 um (0.0112 mm2), and every figure
+below was simulated on its capacitance extraction. The bias tree, trim DAC, calibration switch and
+output detector are schematics with estimated wire loads.
+
+## Block diagram
+
+```
+ VREF ──┬──────────────────► INP ┌──────────────────────────┐
+        │                        │ ngcc_amp                 │
+        │   cal_switch           │ Gm1..Gm4, Gmf1..Gmf3     ├──┬── OUT ── 10k || 10p
+        └── S_short (CAL) ─────► INN   Cm1..Cm3 (2 pF)      │  │
+            S_fb (CAL low) ◄─────┤                          │  │
+                                 └──▲──────▲───────▲────────┘  │
+ IBIAS ── bias_tree ── VBP, VBN ────┘      │ N1A, N1B          │
+                       VBD ─── trim_dac ───┘                   │
+                                 ▲ T0..T5, CAL                 │
+ CLK, EN ──► sar_logic ──────────┘      CMP ◄── out_detector ◄─┘
+```
+
+| block | function |
+|---|---|
+| bias_tree | Takes IBIAS and makes the source, sink and DAC references VBP, VBN and VBD. EN low turns it off. |
+| ngcc_amp | Four gain stages Gm1 to Gm4, feedforward stages Gmf1 to Gmf3 and three 2 pF Miller capacitors. |
+| trim_dac | 63 binary-weighted long PMOS units, steered into N1A or N1B by T0 to T5, and one more unit into N1A while CAL is high (the half step). |
+| cal_switch | S_fb closes the follower loop from OUT to INN while CAL is low. S_short ties INN to VREF while CAL is high. Break-before-make delays keep both from conducting at once. |
+| out_detector | Two inverters from OUT to CMP, powered only while CAL is high. CMP is held low otherwise. |
+| sar_logic | EN synchroniser and the six-trial search on CLK. |
+
+## Pins
+
+### Analog top level
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | Supply of every analog block |
+| VSS | supply | 0 V | Ground |
+| VREF | analog input | 0.3 V | Reference to be buffered, the gate of the noninverting input. It is tied to INN through S_short while CAL is high. |
+| IBIAS | analog input | 0.36 to 0.48 V | Sinks the 10 uA bias current from a source in the system. The pin sits one NMOS gate-source voltage above VSS. |
+| EN | digital input | VDD CMOS | High turns the bias tree on. Low turns it off and clamps IBIAS to VSS. |
+| CAL | digital input | VDD CMOS | High selects calibration (loop open, inputs shorted, detector and half-step unit on). Low closes the follower loop. |
+| T0 to T5 | digital input | VDD CMOS | Trim code, T5 the most significant bit. Code 32 is the start of the search. |
+| OUT | analog output | 0.3 V | Buffered reference, for 10 kOhm in parallel with 10 pF |
+| CMP | digital output | VDD CMOS | High while OUT is above the detector threshold near mid-supply and CAL is high. Low while CAL is low. It drives one standard-cell input. |
+
+### SAR logic
+
+| port | direction | level | function |
+|---|---|---|---|
+| clk | input | VDD CMOS | 20 kHz calibration clock, rising edge |
+| en | input | VDD CMOS | Enable. Low clears the synchroniser and holds the search in reset at once. |
+| cmp | input | VDD CMOS | Detector output CMP, through a standard-cell buffer |
+| trim[5:0] | output | VDD CMOS | Trim code to T5 to T0, 100000 in reset |
+| cal | output | VDD CMOS | To CAL, high in reset and during the search |
+| done | output | VDD CMOS | High one clock period after CAL falls, until EN falls |
+
+The logic runs from the same supply as the analog top level, and every testbench connects it
+through sg13g2_buf_1 cells of the kit's standard-cell library.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply VDD | 1.08 to 1.32 V, 1.2 V typical |
+| temperature | -40 to 85 C, 27 C typical |
+| reference VREF | 0.3 V |
+| load on OUT | 10 kOhm in parallel with 10 pF |
+| bias current IBIAS | 10 uA sunk from the system, at least 0.4 V of headroom left to its source |
+| clock CLK | 20 kHz |
+
+The characteristics are given at the five corners below. The worst-case and best-case passives
+are the kit's wcs and bcs sets for resistors, capacitors and HBTs.
+
+| corner | MOS | VDD | temperature | passives |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss_cold | ss | 1.08 V | -40 C | wcs |
+| ss_hot | ss | 1.08 V | 85 C | wcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+| ff_hot | ff | 1.32 V | 85 C | bcs |
+
+In every testbench IBIAS is fed from a kit PMOS mirror (w = 4 um, l = 2 um) from VDD and VREF from
+a source with 1 kOhm in series.
+
+## Calibration
+
+While EN is low the logic is held in reset with CAL high and TRIM at 100000, and the bias tree is
+off. After EN rises, it passes a two-stage synchroniser on CLK, which also gives the bias and the
+amplifier a full period to settle. The search then judges bits 5 down to 0, one on each rising
+CLK edge, each a full period after its trial code was set. A trial bit is kept while CMP is high,
+and the next lower bit is set for its trial. On the edge that judges bit 0, CAL falls, S_fb closes
+the loop, S_short opens and the detector powers down. DONE rises on the next edge. The half-step
+unit is on only while CAL is high, so the search rounds to the nearest code instead of truncating.
+
+| event | CLK rising edges after EN | time after EN at 20 kHz |
+|---|---|---|
+| synchroniser released | 2 | 50 to 100 us |
+| bit 5 judged | 3 | 100 to 150 us |
+| bit 0 judged, CAL falls | 8 | 350 to 400 us |
+| DONE rises | 9 | 400 to 450 us |
+
+The range in each row is set by the phase of EN against CLK. With EN rising 0.1 us after a CLK
+edge, the worst phase, DONE rose 449.9 us after EN in every run of the calibration testbench on
+transistors, and OUT was within 1 mV of VREF by then (the calibration time in the electrical
+characteristics). The code is held until EN falls, and a new calibration starts with the next
+rising edge of EN.
+
+![Start-up of the whole buffer at tt](calibration_tt.png)
+
+The start-up plot shows EN, CAL, DONE, the trim code and OUT in the first mismatch sample of
+`make cal CORNER=tt` on the extracted core, drawn by `make plot`.
+
+## Electrical characteristics
+
+The table is taken from one run of the sign-off command, which its first line names. A row with
+mismatch samples gives the worst sample of each corner, and a row that the specification bounds at
+tt alone has no other corner. A limit marked stretch is a goal of the specification and gates
+nothing. The netlist column is the sign-off command's own. It reads schematic because the bias
+tree, trim DAC, calibration switch, detector and the kit's sg13g2_buf_1 were simulated from their
+netlists, while the NGCC core was extracted from its layout.
+
+<!-- characteristics begin -->
+Generated by `make characteristics` from `table.md` and `values.csv` in `build/signoff/vilnestbuffer/spec`, written by `signoff run signoff/vilnestbuffer.toml -j 2`.
+
+| figure | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | per corner | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| Open-loop DC gain | at least 80 | dB | 102.1 | 103.6 | 99.54 | 104.9 | 99.45 | nominal | schematic |
+| Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | MHz | 31.55 | 32.66 | 24.42 | 42.53 | 31.62 | nominal | schematic |
+| Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | deg | 58.44 | 58.92 | 59.16 | 57.2 | 57.62 | nominal | schematic |
+| PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | dB | 48.36 | 47.05 | 44.62 | 51.48 | 48.53 | nominal | schematic |
+| Offset magnitude after trim, each mismatch sample | at most 600 | uV | 181 | 147.9 | 198 | 126.9 | 186.7 | worst of 20 samples | schematic |
+| Enable to calibration done with the output within 1 mV of the reference | at most 500 | us | 449.9 | 449.9 | 449.9 | 449.9 | 449.9 | worst of 3 samples | schematic |
+| Output error after calibration, whole circuit | at most 1000 | uV | 108.1 | 174.6 | 260.3 | 154.5 | 220.6 | worst of 3 samples | schematic |
+| Output error after calibration, whole circuit, typical | at most 1000 | uV | 21.6 |  |  |  |  | nominal | schematic |
+| Supply current while regulating, typical | at most 2 | mA | 1.748 |  |  |  |  | nominal | schematic |
+| PSRR from VDD at 1 MHz, stretch | at least 40 (stretch) | dB | 48.36 | 47.05 | 44.62 | 51.48 | 48.53 | nominal | schematic |
+| Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 (stretch) | ns | 30.65 | 29.95 | 38.75 | 23.55 | 37.95 | nominal | schematic |
+| Offset magnitude before trim, each mismatch sample (reported) | at most 8000 (stretch) | uV | 4710 | 6649 | 4682 | 5049 | 6123 | worst of 20 samples | schematic |
+| Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | dB | 9.44 | 9.7 | 10.09 | 8.56 | 9.07 | nominal | schematic |
+| Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | V | 0.7804 | 0.5988 | 0.6266 | 0.9301 | 0.9589 | nominal | schematic |
+| Input-referred trim correction from the start code to code 0 | at least 8 | mV | 12.1 | 9.869 | 13.56 | 10.38 | 13.79 | nominal | schematic |
+| Input-referred trim correction from the start code to code 63 | at least 8 | mV | 11.76 | 9.583 | 13.19 | 10.08 | 13.42 | nominal | schematic |
+
+The run left these rows of the specification without a figure: Model unity-gain bandwidth against the extracted core; Self-checking calibration bench on the model, failures; Outputs unknown after reset; Worst setup slack, slow and fast corners, 5% derate; Worst hold slack, slow and fast corners, 5% derate; Routing and DRC violations of the routed logic.
+<!-- characteristics end -->
+
+## Output noise
+
+The output noise is an estimate from a small-signal `.noise` analysis of the unity-gain follower
+in regulation at tt, with CAL low and the trim at mid-code (testbench `benches/noise.sp`, run by
+`make noise`). ngspice has no periodic noise analysis. In regulation no clock runs and no switch
+moves, so the estimate covers the regulating buffer only. It includes the thermal noise of the
+1 kOhm in series with the testbench's reference source and the noise of the kit mirror that feeds
+IBIAS. The kit's rsil poly resistor may make no noise in `.noise`, but no netlist under `spice/`
+uses rsil or any other kit resistor, so every noise source of the IP is a MOS device.
+
+| figure | bench figure | tt |
+|---|---|---|
+| output noise, 10 Hz to 10 MHz | `noise_uv` | 56.8 uV rms |
+| the 1 kOhm reference source resistance alone, 10 Hz to 10 MHz | `reference_noise_uv` | 12.9 uV rms |
+| output noise density at 1 kHz | `density_1khz_nv` | 311 nV/rtHz |
+| output noise density at 100 kHz | `density_100khz_nv` | 33.7 nV/rtHz |
+
+The two totals add in quadrature. Flicker noise sets the density up to a few hundred kilohertz,
+and above 1 MHz the density stays near 15 nV/rtHz.
+
+![Output noise density at tt](noise_tt.png)
+
+The density is drawn by `make plots` from the run of `make noise`
+(`build/signoff/vilnestbuffer.sim.noise/spec`). The sign-off run leaves this testbench out,
+because no row of the specification uses its figures.
+
+## Plots
+
+Every plot below is drawn by `make plots` from a recorded run, which its title names.
+
+![Loop gain at the five corners](loopgain.png)
+
+The loop gain of the follower, broken at INN behind S_fb, is from the loopgain testbench of
+`signoff run signoff/vilnestbuffer.toml -j 2`. The legend gives the unity-gain bandwidth and the
+phase margin of each corner.
+
+![PSRR at the five corners](psrr.png)
+
+The PSRR is -20 log10 of the gain from VDD to OUT in the psrr testbench of the same run, and the
+legend gives its value at 1 MHz.
+
+![Follower step at the five corners](step.png)
+
+The step of VREF from 0.25 to 0.35 V reaches the buffer through 1 kOhm, in the step testbench of
+the same run. The levels differ between corners by the untrimmed offset, because that testbench
+holds the trim at mid-code.
+
+![Offset before and after trim](offset.png)
+
+The histograms hold the input offset before and after trim of 300 mismatch samples at ss_cold and
+300 at ff_hot, from the records of `make yield`. The dashed lines mark the 600 uV bound of the
+specification.

@@ -1,0 +1,17 @@
+# Step time of the model in Icarus
+
+## Failure
+
+The first model took 89 us of Icarus time per step of 2 ns. Three calibrations, 1.49 ms of simulated time, took 66 s, and the whole model bench 80 s at tt.
+
+## Cause
+
+The step was written as loops over real arrays with variable indices. Icarus evaluates such a loop element by element in its interpreter, and a 4 by 4 matrix product took 31 us in a loop against 3 us written out with constant indices. The model also stepped through the whole 50 us of every clock period, although it settles within a few microseconds of each code change.
+
+## Fix
+
+The node updates are written out term by term with constant indices, and the matrices of the present mode are copied only when CAL changes. Once no node moves by more than 1e-12 V in a step, the model waits for its next input change and then rejoins its own step grid. The three calibrations now take 3 s and the loop-gain tones 1 s, with the same figures as before.
+
+## Run
+
+Small Icarus benches of a matrix product in loops, unrolled on arrays and on parameters, and the model bench at tt before and after.
