@@ -100,6 +100,7 @@ noise:
 	signoff sim $(CONFIG) noise --corner tt -j 1
 
 plots:
+	$(PYTHON) tools/plot_calibration.py $(SHEET_RUN)/calibration/tt_sample_1/calibration.txt doc/calibration_tt.png --title "$(SHEET_COMMAND), calibration at tt, mismatch sample 1, extracted core"
 	$(PYTHON) tools/plot_loopgain.py $(SHEET_RUN) doc/loopgain.png --command "$(SHEET_COMMAND)"
 	$(PYTHON) tools/plot_psrr.py $(SHEET_RUN) doc/psrr.png --command "$(SHEET_COMMAND)"
 	$(PYTHON) tools/plot_step.py $(SHEET_RUN) doc/step.png --command "$(SHEET_COMMAND)"

@@ -126,9 +126,13 @@ covered by the model and logic benches, which are not built yet and stand in ``s
      - Major
      - The model advances by its exact discrete-time matrices, and the offset sweep takes each
        decision from the model's trim table.
-     - Open: the ``model`` bench's time in the first whole CI run with it.
+     - The ``model`` bench at every corner in CI (rows ``model_agreement``, ``trim_residual`` and
+       ``model_calibration_time``), 15 to 20 s a corner on one core, and 598 s for every row of
+       the buffer in the CI run on ``92e86bc`` (``doc/runs.rst``).
    * - A logic bench with a 1 mV or one-step tolerance passes a search that never judges bit 0.
      - Major
      - The logic bench demands the nearest code, with test offsets at least a tenth of a step
        from a transition, and bounds the residual at half a step plus the table's DNL.
-     - Open: the ``logic`` bench and a planted logic fault of this kind.
+     - The ``logic`` bench in CI (rows ``logic_bench`` and ``logic_reset``), and the planted fault
+       ``sar_search_ends_early``, which ends the search after bit 1 and fails 32 of the 64
+       calibrations.

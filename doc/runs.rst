@@ -385,3 +385,76 @@ at every corner (24.43 MHz at ss_hot to 42.55 MHz) and the planted layout fault
 fault ``cm1_half_area`` caught, and the model, logic and flow rows open as listed in
 ``signoff/pending``. The README's results table comes from this run. ``make cal CORNER=tt`` was run
 again on the same commit to redraw ``doc/calibration_tt.png`` (1 min 40 s).
+
+Model bench at every corner
+---------------------------
+
+``signoff sim signoff/vilnestbuffer.toml model`` at each corner, one corner at a time, with the
+extracted core, on the files of commit ``92e86bc`` (``make model CORNER=tt`` for tt). The bench
+time is the command's own, of which ngspice took about 14 s and Icarus about 3 s at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ugb_error_pct
+     - core / model UGB (MHz)
+     - fit_error_pct
+     - trim_residual_uv
+     - cal_time_us
+     - bench time (s)
+   * - tt
+     - 0.51
+     - 31.55 / 31.39
+     - 1.08
+     - 198.4
+     - 449.9
+     - 17.2
+   * - ss_cold
+     - 0.45
+     - 32.66 / 32.52
+     - 0.81
+     - 160.6
+     - 449.9
+     - 15.6
+   * - ss_hot
+     - 0.25
+     - 24.42 / 24.36
+     - 0.89
+     - 223.0
+     - 449.9
+     - 14.8
+   * - ff_cold
+     - 0.83
+     - 42.54 / 42.18
+     - 1.27
+     - 169.7
+     - 449.9
+     - 19.8
+   * - ff_hot
+     - 0.42
+     - 31.62 / 31.48
+     - 1.56
+     - 230.7
+     - 449.9
+     - 17.6
+
+With ``tests/faults/trim_bit4_double.patch`` applied to a copy, the bench at tt printed
+``trim_residual_uv = 6225.7`` against 198.4 clean. With ``tests/faults/sar_search_ends_early.patch``
+applied to a copy, ``tools/logic_bench.py`` counted 32 failures in 64 calibrations, every one a
+code one step from the nearest, with a worst residual of 495.6 uV. The clean logic bench took
+28 s, two shards of 32 calibrations on two cores.
+
+Whole CI run with the model, logic and flow
+-------------------------------------------
+
+``.ci/run`` on a clean clone of commit ``92e86bc`` with an empty HOME ran green, and ``make test``
+took 733 s. Both configurations ended ``SIGNOFF PASS``, and ``signoff/pending`` was empty. The
+buffer's 21 specification items took 598 s, and its three planted faults 49 s: ``cm1_half_area``
+failed the phase margin, ``trim_bit4_double`` failed the trim residual at every corner, and
+``sar_search_ends_early`` failed the logic bench. The core's configuration passed as before, with
+``gm1_drains_swapped`` caught by LVS. pytest ran 195 tests. The README's results table, the
+datasheet's characteristics and its plots come from this run, and ``make noise`` on the same commit
+gave the noise estimate. The 300-sample offset histograms come from the ``make yield`` run on commit
+``2ce9dc6`` (section Mismatch yield). Since that commit no netlist or offset bench has changed,
+and the layout script changed only in where it reads its sizes, with an identical GDS.
