@@ -6,8 +6,8 @@ XMenn ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
 
 * sink reference
 * IBIAS drives the reference diode itself, so the pin sits one gate voltage above VSS and the
-* system's source keeps at least 0.6 V. XMlink carries no current and only passes the diode's
-* voltage to the VBN port while EN is high.
+* system's source keeps about 0.6 V at the lowest supply. XMlink carries no current and only
+* passes the diode's voltage to the VBN port while EN is high.
 XMnref IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u $ sink reference at 5 ua per um
 XMlink VBN EN IBIAS VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ 2.4 kohm at ss_cold, 0.3 kohm at tt
 XMclamp IBIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u $ sinks ibias while off

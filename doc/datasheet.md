@@ -10,8 +10,8 @@ its output as a comparator. The code is held as logic, so no clock runs and noth
 capacitor after calibration.
 
 The IP consists of the analog top level (`spice/vilnestbuffer.spice`) and the SAR logic
-(`rtl/sar_logic.sv`). The NGCC core is drawn, 125.7 um by 88.8 um (0.0112 mm2), and every figure
-below was simulated on its capacitance extraction. The bias tree, trim DAC, calibration switch and
+(`rtl/sar_logic.sv`). The NGCC core is drawn, 125.7 um by 88.8 um (0.0112 mm2), and every
+transistor-level figure below was simulated on its capacitance extraction. The bias tree, trim DAC, calibration switch and
 output detector are schematics with estimated wire loads.
 
 ## Block diagram
@@ -245,5 +245,11 @@ holds the trim at mid-code.
 ![Offset before and after trim](offset.png)
 
 The histograms hold the input offset before and after trim of 300 mismatch samples at ss_cold and
-300 at ff_hot, from the records of `make yield`. The dashed lines mark the 600 uV bound of the
+300 at ff_hot, from the records of `make yield` on commit `2ce9dc6`. The dashed lines mark the 600 uV bound of the
 specification.
+
+![The drawn NGCC core](layout.png)
+
+The drawn core is 125.7 um by 88.8 um. Cm1 to Cm3 stand in a row with their bottom plates on the
+OUT bus, and the Gm1 and Gmf1 pairs are common-centroid arrays, each in an n-well of its own. The
+picture is drawn by `tools/plot_layout.py` from the GDS of `make layout`.
