@@ -17,6 +17,7 @@ module logic_tb;
 
     integer first = 0;
     integer last = 63;
+    real phase_ns = -1.0;
     integer failures = 0;
     integer calibrations = 0;
     integer misplaced = 0;
@@ -59,7 +60,7 @@ module logic_tb;
     endfunction
 
     task automatic calibrate(integer index, real value, bit interrupt);
-        real t_enable, t_done, residual, bound;
+        real t_enable, t_done, residual, bound, settle;
         integer expected;
         string verdict;
 
@@ -67,8 +68,9 @@ module logic_tb;
         en = 1'b0;
         #(PERIOD_NS * 1.3);
 
-        // EN rises at a phase of CLK that moves with the index
-        #(1000.0 * ((index * 7.3) - 50.0 * $floor(index * 7.3 / 50.0)));
+        // EN rises at a fixed phase after a CLK edge, or at one that moves with the index
+        @(posedge clk);
+        #(phase_ns >= 0.0 ? phase_ns : 1000.0 * ((index * 7.3) - 50.0 * $floor(index * 7.3 / 50.0)));
         en = 1'b1;
         t_enable = $realtime;
 
@@ -87,7 +89,14 @@ module logic_tb;
         join_any
         disable fork;
         t_done = done === 1'b1 ? $realtime : -1.0;
-        #(SETTLE_NS);
+
+        // OUT against VREF at every model step after DONE
+        settle = 0.0;
+        repeat ($rtoi(SETTLE_NS / STEP_NS)) begin
+            #(STEP_NS);
+            if ((out - VREF_V) ** 2 > settle ** 2)
+                settle = out > VREF_V ? out - VREF_V : VREF_V - out;
+        end
 
         expected = nearest_code(value);
         residual = out - VREF_V;
@@ -106,15 +115,16 @@ module logic_tb;
         else if (verdict != "ok")
             failures++;
         calibrations++;
-        $display("calibration %0d offset_uv %0.2f margin_uv %0.2f interrupted %0d done_us %0.3f code %0d nearest %0d residual_uv %0.2f bound_uv %0.2f %s",
+        $display("calibration %0d offset_uv %0.2f margin_uv %0.2f interrupted %0d done_us %0.3f code %0d nearest %0d residual_uv %0.2f settle_uv %0.2f bound_uv %0.2f %s",
                  index, value * 1e6, transition_distance(value) * 1e6, interrupt,
                  t_done < 0.0 ? -1.0 : (t_done - t_enable) / 1000.0, trim, expected,
-                 residual * 1e6, bound * 1e6, verdict);
+                 residual * 1e6, settle * 1e6, bound * 1e6, verdict);
     endtask
 
     initial begin
         void'($value$plusargs("first=%d", first));
         void'($value$plusargs("last=%d", last));
+        void'($value$plusargs("phase_ns=%f", phase_ns));
 
         // every code once, the offset a fifth, half or four fifths across its span
         for (int code = first; code <= last; code++)

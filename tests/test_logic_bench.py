@@ -3,7 +3,7 @@ import pytest
 import logic_bench
 
 RECORD = ("calibration {index} offset_uv -100.00 margin_uv 150.00 interrupted 0 done_us 449.300 "
-          "code 31 nearest {nearest} residual_uv 20.00 bound_uv 190.00 {verdict}")
+          "code 31 nearest {nearest} residual_uv 20.00 settle_uv 21.00 bound_uv 190.00 {verdict}")
 SUMMARY = "logic failures {failures} of {count} calibrations, {misplaced} offsets too close to a transition"
 RESET = ("release_ns 12500.000 trim 100000 cal 1 done 0 unknown {unknown} "
          "unknown_outputs {count}")

@@ -19,7 +19,7 @@ RELEASE_NS = [1.0, 12500.0, 24999.0, 25000.0, 37500.0, 49998.0, 49999.0]
 
 CALIBRATION = re.compile(
     r"calibration (\d+) offset_uv (\S+) margin_uv (\S+) interrupted ([01]) done_us (\S+) "
-    r"code (\d+) nearest (\d+) residual_uv (\S+) bound_uv (\S+) (\w+)$")
+    r"code (\d+) nearest (\d+) residual_uv (\S+) settle_uv (\S+) bound_uv (\S+) (\w+)$")
 SWEEP_SUMMARY = re.compile(
     r"logic failures (\d+) of (\d+) calibrations, (\d+) offsets too close to a transition$")
 RESET = re.compile(r"release_ns (\S+) trim (\S+) cal (\S+) done (\S+) unknown ([01]{8}) "

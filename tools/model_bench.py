@@ -9,6 +9,7 @@ import time
 import numpy as np
 
 import fit_model
+import logic_bench
 from fit_model import FitError
 from measure import MeasureError, worst
 
@@ -18,10 +19,12 @@ HEADER_NAME = "vilnestbuffer_params.svh"
 TESTBENCHES = {
     "loop_gain": ("model/loop_gain_tb.sv", "model/vilnestbuffer.sv"),
     "trim_sweep": ("model/trim_sweep_tb.sv", "rtl/sar_logic.sv"),
-    "calibration": ("model/calibration_tb.sv", "model/vilnestbuffer.sv", "rtl/sar_logic.sv"),
 }
 SETTLE_BAND_V = 1e-3
-CALIBRATIONS = 3
+
+# the span's ends and middle, EN 0.1 us after a CLK edge, the slowest phase
+CALIBRATION_CODES = (0, 32, 63)
+CALIBRATION_PHASE_NS = 100.0
 
 # gate, channel and rail net of each stage's bias devices
 STAGE_DEVICES = {
@@ -226,14 +229,24 @@ def main():
         icarus_seconds += seconds
         sweep = records(text, "sweep", ("offsets", "worst_residual_v", "worst_offset_v", "worst_code"))[-1]
 
-        text, seconds = run_icarus(folder, "calibration", TESTBENCHES["calibration"])
-        icarus_seconds += seconds
-        runs = records(text, "calibration", ("offset_v", "done_s", "code", "worst_error_v"))
-        if len(runs) != CALIBRATIONS:
-            raise BenchError(f"{len(runs)} calibrations ran, not {CALIBRATIONS}")
-        cal_time_s = worst([row["done_s"] for row in runs], "max")
-        settled_error_v = worst([row["worst_error_v"] for row in runs], "max")
-    except (BenchError, FitError, MeasureError, OSError) as error:
+        # full calibrations on the logic bench's testbench, with this corner's header
+        calibration_started = time.monotonic()
+        binary = logic_bench.compile_bench("logic_tb", folder, folder)
+        runs = []
+        for code in CALIBRATION_CODES:
+            lines = logic_bench.run(binary, [f"+first={code}", f"+last={code}",
+                                             f"+phase_ns={CALIBRATION_PHASE_NS}"],
+                                    os.path.join(folder, f"calibration_{code}.log"))
+            runs += logic_bench.parse_sweep(lines)[0]
+        icarus_seconds += time.monotonic() - calibration_started
+        done_us = [float(record[4]) for record in runs]
+        if min(done_us) < 0.0:
+            raise BenchError("a calibration of the model never raised DONE")
+        cal_time_s = worst(done_us, "max") * 1e-6
+        settled = [(float(record[1]), float(record[8]) * 1e-6) for record in runs]
+        settled_error_v = worst([error for _, error in settled], "max")
+    except (BenchError, logic_bench.BenchError, FitError, MeasureError, OSError,
+            subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -260,9 +273,10 @@ def main():
     print(f"bench_s = {time.monotonic() - started:.1f}")
 
     if not settled_error_v <= SETTLE_BAND_V:
-        for row in (row for row in runs if not row["worst_error_v"] <= SETTLE_BAND_V):
-            print(f"model: OUT left the 1 mV band after DONE at offset {row['offset_v'] * 1e3:.3f} mV "
-                  f"({row['worst_error_v'] * 1e6:.0f} uV)", file=sys.stderr)
+        for offset_uv, error in settled:
+            if not error <= SETTLE_BAND_V:
+                print(f"model: OUT left the 1 mV band after DONE at offset {offset_uv / 1e3:.3f} mV "
+                      f"({error * 1e6:.0f} uV)", file=sys.stderr)
         return 1
     return 0
 

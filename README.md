@@ -198,13 +198,13 @@ the capacitances by least squares from a tenth of the core's unity-gain frequenc
 fit fails when a transconductance, an output conductance of the first three stages or a Miller
 capacitance is not positive, or when the fitted open loop departs by more than 10 % in magnitude
 from the core's loop gain between 1 kHz and the unity-gain frequency. The bench then writes the
-header and runs three testbenches in Icarus.
+header and runs three testbenches in Icarus, the last of them shared with the logic bench.
 
 | testbench | what it does |
 |---|---|
 | `model/loop_gain_tb.sv` | closed loop with sine tones of 5 to 112 MHz at `vin`, from which the model's loop gain and its unity-gain frequency follow |
 | `model/trim_sweep_tb.sv` | `rtl/sar_logic.sv` searches 6301 offsets across the span from the correction of code 0 to that of code 63, each decision taken from the table, the half-step, the DC gain and the threshold |
-| `model/calibration_tb.sv` | `rtl/sar_logic.sv` and the model calibrate at the span's ends and middle, with EN 0.1 us after a CLK edge, and OUT is checked against VREF for 20 us after DONE |
+| `benches/logic_tb.sv` | the logic bench's testbench with this corner's header: `rtl/sar_logic.sv` and the model calibrate at codes 0, 32 and 63, with EN 0.1 us after a CLK edge, and OUT is checked against VREF at every step for 20 us after DONE |
 
 | figure | meaning | row |
 |---|---|---|
@@ -223,8 +223,8 @@ The command bench `logic` (`tools/logic_bench.py`) runs the SAR logic around the
 committed tt header in Icarus. `benches/logic_tb.sv` calibrates once for each of the 64 codes, with
 the offset a fifth, a half or four fifths of the way across the span of offsets for which that code
 is the nearest. In the run of commit `92e86bc` every offset lay at least 72.8 uV (0.19 of a step)
-from a transition. EN rises at a
-phase of CLK that moves with the offset, and in one calibration of eight EN falls for 7.5 us in
+from a transition. EN is held low across at least one CLK edge and rises at a delay after a rising
+edge of CLK that moves with the offset, and in one calibration of eight EN falls for 7.5 us in
 mid-search and rises again. A calibration fails when DONE comes later than 500 us after the last
 rise of EN, when the code is not the nearest, or when the residual 20 us after DONE exceeds half the
 mean step plus the table's DNL. `benches/logic_reset_tb.sv` starts with every register and EN
