@@ -8,6 +8,8 @@ rreference reference vref 1k
 .include benches/regulating.inc
 
 .include benches/broken_loop.inc
+cload out 0 {cload}
+.param cload=10p
 
 * injection at the break, feedback side to amplifier side
 vinject feedback inn dc 0 ac {ac_voltage}

@@ -8,6 +8,7 @@ rreference reference vref 1k
 .include benches/regulating.inc
 
 .include benches/broken_loop.inc
+cload out 0 10p
 
 * loop break
 lbreak feedback inn 1g

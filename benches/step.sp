@@ -11,7 +11,8 @@ rreference reference vref 1k
 xbuffer vdd 0 vref ibias en cal t0 t1 t2 t3 t4 t5 out cmp vilnestbuffer
 xcmp cmp_buffered cmp vdd 0 sg13g2_buf_1
 rload out 0 10k
-cload out 0 10p
+cload out 0 {cload}
+.param cload=10p
 
 .control
 set wr_singlescale

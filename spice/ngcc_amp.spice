@@ -1,5 +1,5 @@
 * four-stage nested gm-c amplifier
-.subckt ngcc_amp VDD VSS INP INN OUT N1A N1B VBP VBN
+.subckt ngcc_amp VDD VSS INP INN OUT N1A N1B VBP VBN EN
 
 * gm1 input pair and mirror
 XM1 TAIL1 VBP VDD VDD sg13_lv_pmos w=21u l=1u ng=5 $ 52 uA tail in 4.2 um fingers
@@ -18,9 +18,15 @@ XM12 P3 P3 VDD VDD sg13_lv_pmos w=38u l=0.3u ng=4 $ short channel for mirror pol
 XM13 V03 P3 VDD VDD sg13_lv_pmos w=38u l=0.3u ng=4 $ same as its diode
 XM14 V03 VBN VSS VSS sg13_lv_nmos w=56u l=1u ng=28 $ 280 uA in reference-width fingers
 
-* gm4 and output source
+* gm4 and driven output source
+* XC4 holds the source's gate a fixed step above V03, so the source pushes while Gm4 pulls.
+* At DC the gate sits on the replica diode XM23, which sets the branch current. The gate
+* follows the replica, and so VDD, below about 30 MHz, which keeps the supply rejection.
 XM16 OUT V03 VSS VSS sg13_lv_nmos w=250u l=0.13u ng=25 $ minimum length keeps v03 light
-XM17 OUT VBP VDD VDD sg13_lv_pmos w=357u l=1u ng=84 $ 0.9 mA for gm4 and sinks
+XM17 OUT PG VDD VDD sg13_lv_pmos w=146.4u l=0.13u ng=32 $ 0.9 mA, short for a light gate
+XM23 PG PG VDD VDD sg13_lv_pmos w=4.575u l=0.13u ng=1 $ one finger of the source
+XM24 PG VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ 22 uA in reference-width fingers
+XC4 V03 PG cap_cmim w=30u l=30u $ 1.35 pF, six times the source gate
 
 * feedforward
 XM18 TAILF VBP VDD VDD sg13_lv_pmos w=21u l=1u ng=5 $ 52 uA tail like gm1
@@ -30,6 +36,18 @@ XM21 NF NF VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 $ saturates with out at 0.25 V
 XM22 OUT NF VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 $ same as its diode
 XM10 OUT N1B VSS VSS sg13_lv_nmos w=12u l=0.25u ng=2 $ twin of gm2 input
 XM15 OUT V02 VSS VSS sg13_lv_nmos w=39u l=0.25u ng=4 $ twin of gm3 input
+
+* power-down holds
+* With the bias off, every stage output is held where the next stage is off. A floating V02
+* drifted high enough to turn on stage 3.
+XM25 ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum inverter
+XM26 ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum inverter
+XM27 N1B ENB VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 $ long, little leakage on n1b
+XM28 V02 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, off in regulation
+XM29 V03 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, off in regulation
+XM30 P2 EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, off in regulation
+XM31 P3 EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, off in regulation
+XM32 PG EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, off in regulation
 
 * miller capacitors
 XC1 N1B OUT cap_cmim w=36.45u l=36.45u $ 2 pF, alpha 0.2

@@ -70,6 +70,138 @@ def test_three_pole_gain_margin():
     assert margins["gm_db"] < 0
 
 
+FR, ZETA = 138e6, 0.02
+
+
+def resonant(f):
+    s = 2j * math.pi * np.asarray(f)
+    wr = 2 * math.pi * FR
+    return A0 / (1 + s / (2 * math.pi * F1)) * wr ** 2 / (s ** 2 + 2 * ZETA * wr * s + wr ** 2)
+
+
+def resonant_phase(f):
+    x = f / FR
+    return -math.degrees(math.atan(f / F1) + math.atan2(2 * ZETA * x, 1 - x * x))
+
+
+def distance_from_minus_one(phase):
+    turned = (phase + 180) % 360
+    return min(turned, 360 - turned)
+
+
+def expected_margins(unity):
+    return [180 + resonant_phase(unity[0])] + [distance_from_minus_one(resonant_phase(hz)) for hz in unity[1:]]
+
+
+def expected_resonant():
+    unity = [brentq(lambda f: abs(resonant(f)) - 1, low, high, xtol=1.0)
+             for low, high in ((F1, FR / 2), (FR / 2, FR), (FR, 10 * FR))]
+    f180 = brentq(lambda f: resonant_phase(f) + 180, FR / 2, 10 * FR, xtol=1.0)
+    return unity, f180
+
+
+def test_resonance_above_the_first_crossing():
+    unity, f180 = expected_resonant()
+    f = np.logspace(3, 10, 7001)
+    margins = measure.loop_margins(f, resonant(f))
+    crossings = margins["unity_crossings"]
+    assert len(crossings) == 3
+    for crossing, hz, margin in zip(crossings, unity, expected_margins(unity)):
+        assert crossing["hz"] == pytest.approx(hz, rel=1e-3)
+        assert crossing["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert margins["ugb_hz"] == pytest.approx(unity[0], rel=1e-3)
+    assert crossings[0]["pm_deg"] == pytest.approx(89.9, abs=0.1)
+    # the third crossing lies 54 degrees from -1, past it by the unwrapped phase
+    assert margins["pm_deg"] == crossings[2]["pm_deg"]
+    assert margins["pm_deg"] == pytest.approx(54.3, abs=0.5)
+    assert 180 + resonant_phase(unity[2]) == pytest.approx(-54.3, abs=0.5)
+
+    assert len(margins["phase_crossings"]) == 1
+    assert margins["f180_hz"] == pytest.approx(f180, rel=1e-3)
+    assert margins["gm_db"] == pytest.approx(-20 * math.log10(abs(resonant(f180))), abs=0.1)
+    assert margins["gm_db"] < -3
+
+
+def test_loopgain_command_names_every_crossing(tmp_path, capsys):
+    unity, f180 = expected_resonant()
+    f = np.logspace(3, 10, 7001)
+    gain = resonant(f)
+    path = tmp_path / "loopgain.txt"
+    np.savetxt(path, np.column_stack([f, gain.real, gain.imag]), fmt="%.9e",
+               header="frequency loop loop", comments="")
+    assert measure.main(["loopgain", str(path)]) == 0
+    lines = [line.split("=") for line in capsys.readouterr().out.splitlines()]
+    names = [name.strip() for name, _ in lines]
+    assert len(names) == len(set(names))
+    figures = {name.strip(): float(value) for name, value in lines}
+    assert figures["unity_crossings"] == 3
+    assert figures["ugb_mhz"] == pytest.approx(unity[0] / 1e6, rel=1e-3)
+    for k, (hz, margin) in enumerate(zip(unity, expected_margins(unity)), start=1):
+        assert figures[f"unity{k}_mhz"] == pytest.approx(hz / 1e6, rel=1e-3)
+        assert figures[f"unity{k}_pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["pm_deg"] == figures["unity3_pm_deg"]
+    assert figures["phase1_mhz"] == pytest.approx(f180 / 1e6, rel=1e-3)
+    assert figures["gm_db"] == figures["phase1_gm_db"] < 0
+    assert "phase2_mhz" not in figures and "unity4_mhz" not in figures
+
+
+def record(magnitude_knots, phase_knots):
+    """Loop gain record piecewise linear in log frequency, dB and degrees."""
+    u = np.linspace(3, 9, 601)
+    magnitude = np.interp(u, *zip(*magnitude_knots))
+    phase = np.interp(u, *zip(*phase_knots))
+    return 10 ** u, 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("margins", [(30.0, 60.0, 45.0), (45.0, 60.0, 30.0)])
+def test_least_phase_margin_in_either_order(margins):
+    # flat phase around each crossing keeps the interpolated margins exact
+    first, second, third = (margin - 180 for margin in margins)
+    f, gain = record(
+        [(3, 40), (5.4, 4), (5.6, -4), (6, -10), (6.9, -4), (7.1, 4), (7.5, 10), (7.9, 4), (8.1, -4), (9, -30)],
+        [(3, 0), (5.3, first), (5.7, first), (6.8, second), (7.2, second), (7.8, third), (8.2, third),
+         (9, -170)])
+    result = measure.loop_margins(f, gain, need_gain_margin=False)
+    crossings = result["unity_crossings"]
+    assert [crossing["hz"] for crossing in crossings] == pytest.approx([10 ** 5.5, 1e7, 1e8], rel=1e-6)
+    assert [crossing["pm_deg"] for crossing in crossings] == pytest.approx(list(margins), abs=1e-6)
+    assert result["pm_deg"] == pytest.approx(30.0, abs=1e-6)
+    assert result["ugb_hz"] == pytest.approx(10 ** 5.5, rel=1e-6)
+    assert result["gm_db"] is None and result["phase_crossings"] == []
+    with pytest.raises(MeasureError):
+        measure.loop_margins(f, gain)
+
+
+@pytest.mark.parametrize("margins", [(6.0, 20.0, 12.0), (12.0, 20.0, 6.0)])
+def test_least_gain_margin_in_either_order(margins):
+    # flat magnitude around each -180 degree crossing
+    first, second, third = (-margin for margin in margins)
+    f, gain = record(
+        [(3, 40), (5, 0), (5.8, first), (6.2, first), (6.8, second), (7.2, second), (7.8, third),
+         (8.2, third), (9, -40)],
+        [(3, 0), (5, -120), (5.9, -170), (6.1, -190), (6.9, -190), (7.1, -170), (7.9, -170), (8.1, -190),
+         (9, -200)])
+    result = measure.loop_margins(f, gain)
+    crossings = result["phase_crossings"]
+    assert [crossing["hz"] for crossing in crossings] == pytest.approx([1e6, 1e7, 1e8], rel=1e-6)
+    assert [crossing["gm_db"] for crossing in crossings] == pytest.approx(list(margins), abs=1e-6)
+    assert result["gm_db"] == pytest.approx(6.0, abs=1e-6)
+    assert result["f180_hz"] == pytest.approx(1e6, rel=1e-6)
+    assert result["pm_deg"] == pytest.approx(60.0, abs=1e-6)
+    assert len(result["unity_crossings"]) == 1
+
+
+def test_phase_past_minus_540_degrees():
+    a0, fp = 1e4, 1e6
+    f = np.logspace(3, 10, 1401)
+    result = measure.loop_margins(f, a0 / (1 + 1j * f / fp) ** 8)
+    crossings = result["phase_crossings"]
+    assert [crossing["hz"] for crossing in crossings] == pytest.approx(
+        [fp * math.tan(math.pi / 8), fp * math.tan(3 * math.pi / 8)], rel=2e-3)
+    assert [crossing["gm_db"] for crossing in crossings] == pytest.approx(
+        [80 * math.log10(1 + math.tan(angle) ** 2) - 80 for angle in (math.pi / 8, 3 * math.pi / 8)], abs=0.05)
+
+
 def test_rejection_at_one_megahertz():
     f = np.logspace(3, 8, 501)
     transfer = 1e-7 * f * (1 + 0j)
@@ -121,13 +253,14 @@ def test_worst_refuses_nan_and_nothing():
         measure.worst([], "max")
 
 
-@pytest.mark.parametrize("name", ["garbled_ac.txt", "truncated_ac.txt", "headless_ac.txt", "absent_ac.txt"])
+@pytest.mark.parametrize("name", ["garbled_ac.txt", "truncated_ac.txt", "headless_ac.txt", "absent_ac.txt",
+                                  "short_row_ac.txt"])
 def test_bad_tables_fail(name):
     with pytest.raises(MeasureError):
         measure.read_table(os.path.join(CASES, name))
 
 
-@pytest.mark.parametrize("name", ["garbled_ac.txt", "absent_ac.txt"])
+@pytest.mark.parametrize("name", ["garbled_ac.txt", "absent_ac.txt", "short_row_ac.txt"])
 def test_command_line_exits_nonzero(name, capsys):
     assert measure.main(["loopgain", os.path.join(CASES, name)]) == 1
     assert "measure:" in capsys.readouterr().err

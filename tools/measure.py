@@ -23,12 +23,12 @@ def read_table(path):
     header, rows = lines[0], lines[1:]
     if any(_is_number(word) for word in header):
         raise MeasureError(f"{path}: the first line is not a header of vector names")
+    if len({len(row) for row in rows}) > 1:
+        raise MeasureError(f"{path}: rows of unequal length")
     try:
         data = np.array([[float(word) for word in row] for row in rows])
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable number ({error})") from None
-    except Exception:
-        raise MeasureError(f"{path}: rows of unequal length") from None
     if data.ndim != 2 or data.shape[1] != len(header):
         raise MeasureError(f"{path}: {len(header)} names but rows of another length")
     if not np.all(np.isfinite(data)):
@@ -62,21 +62,25 @@ def column(table, name, path="table"):
     return table[key]
 
 
-def _crossing(x, y, level):
-    """First x where y falls through level, interpolated linearly."""
-    below = np.nonzero(y <= level)[0]
-    if len(below) == 0 or below[0] == 0:
-        return None
-    k = below[0]
-    x0, x1, y0, y1 = x[k - 1], x[k], y[k - 1], y[k]
-    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+def _crossings(x, y, level):
+    """Every x where y passes through level, falling or rising, interpolated linearly."""
+    above = y > level
+    found = []
+    for k in np.nonzero(above[1:] != above[:-1])[0] + 1:
+        x0, x1, y0, y1 = x[k - 1], x[k], y[k - 1], y[k]
+        found.append(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+    return found
 
 
 def loop_margins(freq, gain, need_gain_margin=True):
-    """Unity-gain frequency, phase and gain margin of a loop gain T with T(0) > 0.
+    """Unity-gain frequency, phase and gain margins of a loop gain T with T(0) > 0.
 
-    A loop whose phase stays above -180 degrees has no gain margin; that is an error
-    unless need_gain_margin is False, when gm_db is None.
+    unity_crossings lists every 0 dB crossing of |T| with its phase margin, and
+    phase_crossings every pass of the phase through an odd multiple of -180 degrees
+    with its gain margin, both by rising frequency. ugb_hz and f180_hz are the lowest
+    crossings, pm_deg and gm_db the least margins over all crossings. A loop whose
+    phase never reaches -180 degrees has no gain margin, which is an error unless
+    need_gain_margin is False, when gm_db and f180_hz are None.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -91,20 +95,33 @@ def loop_margins(freq, gain, need_gain_margin=True):
     magnitude_db = 20 * np.log10(np.abs(gain))
     phase_deg = np.degrees(np.unwrap(np.angle(gain)))
 
-    log_ugb = _crossing(logf, magnitude_db, 0.0)
-    if log_ugb is None:
+    unity = [{"hz": 10 ** x, "pm_deg": 180.0 + float(np.interp(x, logf, phase_deg))}
+             for x in _crossings(logf, magnitude_db, 0.0)]
+    if not unity:
         raise MeasureError("loop gain never falls to unity within the sweep")
-    phase_at_ugb = np.interp(log_ugb, logf, phase_deg)
 
-    margins = {"ugb_hz": 10 ** log_ugb, "pm_deg": 180.0 + phase_at_ugb,
-               "gm_db": None, "f180_hz": None}
-    log_180 = _crossing(logf, phase_deg, -180.0)
-    if log_180 is None:
+    # Past the first crossing the unwrapped phase no longer tells which side of -1 the loop
+    # passes, so each later margin is the angle between T and -1 there.
+    for crossing in unity[1:]:
+        turned = crossing["pm_deg"] % 360.0
+        crossing["pm_deg"] = min(turned, 360.0 - turned)
+
+    # turns from -180 degrees, integer at every odd multiple of 180
+    turns = (phase_deg + 180.0) / 360.0
+    found = []
+    for level in range(math.floor(turns.min()), math.ceil(turns.max()) + 1):
+        found.extend(_crossings(logf, turns, level))
+    phase = [{"hz": 10 ** x, "gm_db": -float(np.interp(x, logf, magnitude_db))} for x in sorted(found)]
+
+    margins = {"ugb_hz": unity[0]["hz"], "pm_deg": min(crossing["pm_deg"] for crossing in unity),
+               "gm_db": None, "f180_hz": None,
+               "unity_crossings": unity, "phase_crossings": phase}
+    if not phase:
         if need_gain_margin:
             raise MeasureError("loop phase never reaches -180 degrees within the sweep")
         return margins
-    margins["gm_db"] = -float(np.interp(log_180, logf, magnitude_db))
-    margins["f180_hz"] = 10 ** log_180
+    margins["gm_db"] = min(crossing["gm_db"] for crossing in phase)
+    margins["f180_hz"] = phase[0]["hz"]
     return margins
 
 
@@ -244,6 +261,13 @@ def _loopgain(args):
     print(f"ugb_mhz = {margins['ugb_hz'] / 1e6:.3f}")
     print(f"pm_deg = {margins['pm_deg']:.2f}")
     print(f"gm_db = {margins['gm_db']:.2f}")
+    print(f"unity_crossings = {len(margins['unity_crossings'])}")
+    for k, crossing in enumerate(margins["unity_crossings"], start=1):
+        print(f"unity{k}_mhz = {crossing['hz'] / 1e6:.3f}")
+        print(f"unity{k}_pm_deg = {crossing['pm_deg']:.2f}")
+    for k, crossing in enumerate(margins["phase_crossings"], start=1):
+        print(f"phase{k}_mhz = {crossing['hz'] / 1e6:.3f}")
+        print(f"phase{k}_gm_db = {crossing['gm_db']:.2f}")
 
 
 def _psrr(args):
