@@ -7,7 +7,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 VVP := build/rtl/sar_cosim.vvp
 RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := loopgain psrr step bias offset calibration
+CROSSING_BENCHES := loopgain psrr step bias powerdown offset calibration
 YIELD_CORNERS := ss_cold ff_hot
 JOBS ?= 4
 SHEET_RUN ?= build/signoff/vilnestbuffer/spec
@@ -104,6 +104,7 @@ plots:
 	$(PYTHON) tools/plot_loopgain.py $(SHEET_RUN) doc/loopgain.png --command "$(SHEET_COMMAND)"
 	$(PYTHON) tools/plot_psrr.py $(SHEET_RUN) doc/psrr.png --command "$(SHEET_COMMAND)"
 	$(PYTHON) tools/plot_step.py $(SHEET_RUN) doc/step.png --command "$(SHEET_COMMAND)"
+	$(PYTHON) tools/plot_step.py $(SHEET_RUN) doc/step_22p.png --load 22p --command "$(SHEET_COMMAND)"
 	$(PYTHON) tools/plot_offset.py build/yield doc/offset.png --corners $(YIELD_CORNERS) --command "make yield"
 	$(PYTHON) tools/plot_noise.py $(NOISE_RUN) doc/noise_tt.png --command "make noise"
 

@@ -19,9 +19,11 @@ let headroom = v(vdd) - v(ibias)
 let pin_level = v(ibias)
 let vbp_level = v(xbuffer.vbp)
 let vbn_level = v(xbuffer.vbn)
+let supply = -i(vsupply) * 1e3
 echo "ibias_headroom_v = $&headroom"
 echo "ibias_v = $&pin_level"
 echo "vbp_v = $&vbp_level"
 echo "vbn_v = $&vbn_level"
+echo "supply_ma = $&supply"
 .endc
 .end

@@ -7,11 +7,11 @@ vlogic logic_supply 0 {vdd}
 vreference reference 0 {vref}
 rreference reference vref 1k
 
-* clock and enable, EN just after a CLK edge (worst phase)
+* clock and enable, EN just after a CLK edge (worst phase) and after 120 us of power-down
 vclock clock_drive 0 pulse(0 {vdd} 20u 10n 10n 24.99u 50u)
 rclock clock_drive clock_in 1k
 xclock clk clock_in logic_supply 0 sg13g2_buf_1
-venable enable_drive 0 pwl(0 0 20.1u 0 20.11u {vdd})
+venable enable_drive 0 pwl(0 0 120.1u 0 120.11u {vdd})
 renable enable_drive enable_in 1k
 xenable en enable_in logic_supply 0 sg13g2_buf_1
 
@@ -48,7 +48,7 @@ cdone done 0 5f
 set wr_singlescale
 set wr_vecnames
 * the step may grow to 50 ns between clock edges
-tran 10n 570.1u 0 50n
+tran 10n 670.1u 0 50n
 let idd = -i(vsupply)
 wrdata calibration.txt v(out) v(vref) v(en) v(cal) v(done) idd v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 .endc

@@ -1,5 +1,5 @@
-* the five blocks as in the top level, with V02 and V03 of the core brought out to ports, the loop
-* broken at INN and the DAC's CAL on a net of its own
+* the five blocks as in the top level, with V02, V03 and PG of the core brought out to ports, the
+* loop broken at INN and the DAC's CAL on a net of its own
 vsupply supply 0 dc {vdd} ac 0
 rsupply supply vdd 0.2
 .include benches/ibias_source.inc
@@ -7,7 +7,7 @@ vreference reference 0 {vref}
 rreference reference vref 1k
 
 xbias vdd 0 ibias en vbp vbn vbd bias_tree
-xamp vdd 0 vref inn out n1a n1b vbp vbn v02 v03 ngcc_amp_stages
+xamp vdd 0 vref inn out n1a n1b vbp vbn en v02 v03 pg ngcc_amp_stages
 xdac vdd 0 vbd cal_dac t0 t1 t2 t3 t4 t5 n1a n1b trim_dac
 xsw vdd 0 cal vref out feedback cal_switch
 xdet vdd 0 cal out cmp out_detector
@@ -58,6 +58,7 @@ inode1 0 n1b dc 0 ac 0
 inode2 0 v02 dc 0 ac 0
 inode3 0 v03 dc 0 ac 0
 inode4 0 out dc 0 ac 0
+inode5 0 pg dc 0 ac 0
 
 * copy of the detector for its threshold
 vlevel level 0 0

@@ -5,7 +5,7 @@ operating point of the buffer regulating at code 32, node voltages and stage bia
 set wr_singlescale
 set wr_vecnames
 op
-wrdata operating_point.txt v(n1b) v(v02) v(v03) v(out) v(vref) v(vdd)
+wrdata operating_point.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(vref) v(vdd)
 .include stage_currents.ctl
 wrnodev operating_point.ic
 .endc

@@ -69,7 +69,7 @@ Review of the first circuit and of the plan for the drawn core
 The first whole circuit was reviewed again as netlists, benches and waveforms, and the plan for the
 drawn core, the model, the logic and the flow was reviewed by a reviewer who had the requirements,
 the plan and the first circuit. The findings and their coverage are below. Findings 14 and 15 are
-covered by the model and logic benches, which are not built yet and stand in ``signoff/pending``.
+covered by the model and logic benches, which were built after this review.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +136,52 @@ covered by the model and logic benches, which are not built yet and stand in ``s
      - The ``logic`` bench in CI (rows ``logic_bench`` and ``logic_reset``), and the planted fault
        ``sar_search_ends_early``, which ends the search after bit 1 and fails 32 of the 64
        calibrations.
+
+Review of the buffer in use
+---------------------------
+
+The built buffer was run, with the core extracted, in cases of use that no row of the
+specification covers: EN low, the code held while the temperature moves, and loads other than
+10 pF. A reviewer who had the requirements, the plan and the built circuit then worked cases
+through the plan for these cases and for the drawn blocks. The findings on power-down and on the
+load range are closed below. Findings 17, 19, 22 and 23 (the code held over temperature and the
+drawn blocks) are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - With EN low the buffer drew 0.62 mA at tt and 3.25 mA at ff_hot, because V02 floated up
+       to 0.92 V and turned on stage 3.
+     - Major
+     - The core takes EN as a port. Switches hold N1B, V02 and V03 at VSS and P2, P3 and the
+       output source's gate at VDD while EN is low.
+     - ``powerdown`` (a transient with EN low, the system's bias mirror on a supply of its own)
+       and the project's row ``powerdown_current``, at most 5 uA at every corner in CI. The
+       calibration rows start after 120 us with EN low, and one ``make cal CORNER=ss_cold`` is
+       recorded in ``doc/runs.rst``.
+   * - At ff_cold with 22 pF the follower rang at 137 MHz (gain margin 2.6 dB, a second 0 dB
+       crossing at 138 MHz), and at 47 and 100 pF it oscillated.
+     - Major
+     - A push-pull output (next rows). The loop-gain measurement reports the margins at every
+       0 dB and every -180 degree crossing and counts the 0 dB crossings.
+     - The project's rows ``phase_margin_cload``, ``gain_margin_cload`` and ``loop_crossings``
+       at 0 and 22 pF at every corner in CI, and the stretch row ``settling_cload`` (step at
+       22 pF). ``tests/test_measure.py`` checks a resonance that crosses 0 dB three times.
+   * - Scaling the output stage by 1.29 reached 6.3 dB at 22 pF at ff_cold but took the tt supply
+       to 2.006 mA.
+     - Major
+     - The output source is driven, so it adds transconductance without more current.
+     - The project's row ``supply_current_budget``, at most 1.9 mA at tt in CI, beside the
+       specification's 2.0 mA, and the load rows.
+   * - Driving the 357/1 um output source from V03 put its 3.19 pF gate on V03 and took the
+       phase margin to -41 degrees at tt.
+     - Major
+     - A short source (146.4/0.13 um) whose gate is coupled to V03 by 1.35 pF and held at DC by a
+       one-finger replica diode, so V03 sees about 0.2 pF and the quiescent current is a mirror's.
+     - ``loopgain`` and the load rows at every corner in CI, ``bias`` prints the supply current
+       at every corner, the model's agreement row, and ``make crossings`` (``doc/crossings.md``).

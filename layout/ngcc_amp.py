@@ -150,7 +150,7 @@ class Row:
     terminal on the rail.
     """
 
-    def __init__(self, name, units, tracks, rail, dummy_side="top", tie_below=0.0, strap=False):
+    def __init__(self, name, units, tracks, rail, dummy_side="top", tie_below=0.0):
         devices = {unit[0] for unit in units}
         shapes = {(SIZES[device][0], finger_width(device), SIZES[device][2]) for device in devices}
         if len(shapes) != 1:
@@ -162,8 +162,11 @@ class Row:
 
         self.cell = library.new_cell(name)
         self.width = width
-        pitch = length + 0.38
         device = pcell(kind, w=um(width), l=um(length), ng="1")
+        # under 0.3 um the PCell widens the active area at the contacts, so height and pitch are read from it
+        active = device.get_polygons(layer=1, datatype=0)
+        self.height = max(point[1] for polygon in active for point in polygon.points)
+        pitch = max(point[0] for polygon in active for point in polygon.points) - 0.3
         strips, gates = {}, []
         position = TIE
         for index, (name, gate, left, right, side) in enumerate(units):
@@ -183,20 +186,24 @@ class Row:
             for tie_x in (0, self.size - 1.0):
                 self.cell.add(gdstk.Reference(tie, (snap(tie_x), -tie_below)))
                 strips[snap(tie_x + 0.5)] = rail
-        well_top = width + 0.31
-        if strap:
-            # a long row also needs a tie along its side (LU.a)
-            strap_y = width + 1.0
-            self.cell.add(gdstk.Reference(pcell(tie_kind, w=um(self.size - 2.0), l="1u"), (1.0, strap_y)))
-            well_top = strap_y + 1.24
         if kind == "pmos":
             # one implant over the whole row, since the gaps at the dummies are below pSD.b
-            box(LAYER["nwell"], -0.24, -0.31, self.size + 0.24, well_top, self.cell)
-            box(LAYER["psd"], TIE - 0.18, -0.3, self.size - TIE + 0.18, width + 0.3, self.cell)
+            box(LAYER["nwell"], -0.24, -0.31, self.size + 0.24, max(self.height, 1.0) + 0.31, self.cell)
+            box(LAYER["psd"], TIE - 0.18, -0.3, self.size - TIE + 0.18, self.height + 0.3, self.cell)
 
-        # source and drain tracks
-        spacing = (width - 0.8) / max(len(tracks) - 1, 1)
-        self.tracks = {net: snap(0.4 + index * spacing) for index, net in enumerate(tracks)}
+        # source and drain tracks, beyond the far side of the gates where the finger is too narrow for them
+        if self.height >= 1.0:
+            spacing = (width - 0.8) / max(len(tracks) - 1, 1)
+            self.tracks = {net: snap(0.4 + index * spacing) for index, net in enumerate(tracks)}
+        else:
+            sides = {unit[4] for unit in units}
+            if len(sides) != 1:
+                raise SystemExit(f"{self.cell.name} is too narrow for gates on both sides")
+            out = -1 if sides.pop() == "top" else 1
+            edge = 0 if out < 0 else self.height
+            self.tracks = {net: snap(edge + out * (0.5 + index * 0.6)) for index, net in enumerate(tracks)}
+            for strip_x, net in strips.items():
+                box(LAYER[1], strip_x - 0.08, self.height / 2, strip_x + 0.08, self.tracks[net], self.cell)
         self.spans = {}
         for strip_x, net in strips.items():
             low, high = self.spans.get(net, (strip_x, strip_x))
@@ -207,22 +214,17 @@ class Row:
         for strip_x, net in strips.items():
             cut(1, strip_x, self.tracks[net], self.cell)
             pad(1, strip_x, self.tracks[net], self.cell)
-        if strap:
-            for x in range(3, int(self.size) - 2, 15):
-                stack(x, strap_y + 0.5, 1, 3, self.cell)
-                stack(x, self.tracks[rail], 2, 3, self.cell)
-                box(LAYER[3], x - WIRE / 2, self.tracks[rail], x + WIRE / 2, strap_y + 0.5, self.cell)
 
         # gate contacts on poly pads beyond the active area
         self.bars = {}
         for gate_x, name, gate, side, outer in gates:
-            edge, out = (width, 1) if side == "top" else (0, -1)
+            edge, out = (self.height, 1) if side == "top" else (0, -1)
             half = max(length, 0.3) / 2
             box(LAYER["poly"], gate_x - half, edge + out * 0.1, gate_x + half, edge + out * 0.5, self.cell)
             box(LAYER["cont"], gate_x - 0.08, edge + out * 0.26, gate_x + 0.08, edge + out * 0.42, self.cell)
             box(LAYER[1], gate_x - 0.13, edge + out * 0.21, gate_x + 0.13, edge + out * 0.47, self.cell)
             if name is None:
-                box(LAYER[1], outer - 0.08, edge, outer + 0.08, edge + out * 0.47, self.cell)
+                box(LAYER[1], outer - 0.08, edge - out * 0.1, outer + 0.08, edge + out * 0.47, self.cell)
                 box(LAYER[1], outer - 0.08, edge + out * 0.21, gate_x, edge + out * 0.47, self.cell)
                 continue
             bar_y = snap(edge + out * 0.34)
@@ -235,7 +237,7 @@ class Row:
 
     def place(self, x, y):
         self.x, self.y = snap(x), snap(y)
-        self.right, self.top = self.x + self.size, self.y + self.width
+        self.right, self.top = self.x + self.size, self.y + self.height
         top.add(gdstk.Reference(self.cell, (self.x, self.y)))
         return self
 
@@ -288,6 +290,12 @@ def place_pair(rows, x, top_edge):
     return upper, lower
 
 
+def switch(name, device, gate, node, rail, node_side="left"):
+    """One finger between two dummies, with the strip of its node on the given side."""
+    ends = (node, rail) if node_side == "left" else (rail, node)
+    return Row(name, chain(fingers(device, gate, *ends, "top")), [node, rail], rail)
+
+
 def main(path):
     # first stage and feedforward input
     gmf1 = pair("gmf1", "XM19", "XM20", ("INN", "INP"), ("OUT", "NF"), "TAILF")
@@ -316,13 +324,29 @@ def main(path):
 
     # output stage
     gm4 = Row("gm4", chain(fingers("XM16", "V03", "OUT", "VSS", "bottom")), ["VSS", "OUT"], "VSS")
-    source = Row("source", chain(fingers("XM17", "VBP", "OUT", "VDD", "top")), ["OUT", "VDD"], "VDD", "bottom", strap=True)
+    # the replica in the middle of the source's own row
+    split = SIZES["XM17"][3] // 2
+    source = Row("source", chain(fingers("XM17", "PG", "OUT", "VDD", "top", split),
+                                 fingers("XM23", "PG", "PG", "VDD", "top"),
+                                 fingers("XM17", "PG", "OUT", "VDD", "top", SIZES["XM17"][3] - split)),
+                 ["OUT", "VDD", "PG"], "VDD")
+    pg_sink = Row("pg_sink", chain(fingers("XM24", "VBN", "PG", "VSS", "bottom")), ["VSS", "PG"], "VSS", "bottom")
+
+    # power-down inverter and holds
+    inverter_n = switch("inverter_n", "XM26", "EN", "ENB", "VSS", "right")
+    inverter_p = switch("inverter_p", "XM25", "EN", "ENB", "VDD", "right")
+    n1b_hold = switch("n1b_hold", "XM27", "ENB", "N1B", "VSS")
+    v02_hold = switch("v02_hold", "XM28", "ENB", "V02", "VSS")
+    v03_hold = switch("v03_hold", "XM29", "ENB", "V03", "VSS", "right")
+    p2_hold = switch("p2_hold", "XM30", "EN", "P2", "VDD", "right")
+    p3_hold = switch("p3_hold", "XM31", "EN", "P3", "VDD")
+    pg_hold = switch("pg_hold", "XM32", "EN", "PG", "VDD")
 
     wrong = {device: drawn.get(device, 0) for device, size in SIZES.items() if drawn.get(device, 0) != size[3]}
     if wrong:
         raise SystemExit(f"fingers drawn differ from the schematic: {wrong}")
-    if sorted(CAPACITORS) != ["XC1", "XC2", "XC3"]:
-        raise SystemExit(f"the schematic has capacitors {', '.join(sorted(CAPACITORS))}, the layout XC1 to XC3")
+    if sorted(CAPACITORS) != ["XC1", "XC2", "XC3", "XC4"]:
+        raise SystemExit(f"the schematic has capacitors {', '.join(sorted(CAPACITORS))}, the layout XC1 to XC4")
 
     # first column, under Cm1
     stage_top = -5.3
@@ -354,6 +378,21 @@ def main(path):
     gm3_sinks[0].place(gm4.x, gm3_mirror.y - ROW_GAP - gm3_sinks[0].width)
     gm3_sinks[1].place(gm4.x, gm3_sinks[0].y - ROW_GAP - gm3_sinks[1].width)
 
+    # holds beside the nodes they hold, in two bands with the inverter among them
+    # 2.3 um keeps the buried layer of the upper n-well ties 1 um off the N+ above (NBL.e)
+    upper, lower = gm2_input.y - 2.3, gm2_input.y - 5.5
+    p2_hold.place(x_n1b + 0.8, upper)
+    n1b_hold.place(x_n1b + 1.3, lower)
+    v02_hold.place(x_p3 + 0.85, upper)
+    p3_hold.place(v02_hold.x + 0.8, lower)
+    x_vdd_hold = p3_hold.right + 0.6
+    x_vss_hold = x_vdd_hold + 0.8
+    inverter_n.place(x_vss_hold + 0.6, upper)
+    x_en = inverter_n.x + inverter_n.bars["EN"][1]
+    inverter_p.place(x_en - inverter_p.bars["EN"][1], lower)
+    # clear of the V03 stubs of Gm4 and the Gm3 mirror
+    v03_hold.place(x_v03 - 0.7 - v03_hold.size, lower - 0.7)
+
     # miller capacitors, each with a TopMetal1 tab from its top plate down to the stage below
     drop = -3.6
     for index, (x, tab) in enumerate(zip(cap_x, (x_n1b, x_v02, x_v03))):
@@ -367,30 +406,52 @@ def main(path):
         cut(4, tab, drop)
         stack(tab, drop, 3, 4)
 
-    # OUT bus along both edges of the capacitor row, the upper one over the output source
+    # XC4 beside Cm3, its top plate joined to that of Cm3 over a TopMetal1 bridge
+    # both top plates are V03, so XC4 stands closer than CAP_GAP
+    width, length = CAPACITORS["XC4"]
+    x_c4 = cap_x[2] + CAP_SIDE + 4.0
+    top.add(gdstk.Reference(pcell("cmim", w=um(width), l=um(length)), (snap(x_c4), CAP_SIDE - length)))
+    middle = CAP_SIDE - length / 2
+    box(LAYER[6], cap_x[2] + CAP_SIDE - 1.0, middle - 1.0, x_c4 + 1.0, middle + 1.0)
+
+    # output source under XC4, its PG bar running on to the replica's hold and sink
+    source.place(cap_x[2] + CAP_SIDE + 1.0, 0.2)
+    bar_y = source.y + source.bars["PG"][0]
+    pg_hold.place(source.right + 2.0, bar_y - pg_hold.tracks["PG"])
+    pg_sink.place(pg_hold.right + 0.8, bar_y - pg_sink.tracks["PG"])
+    x_pg = source.x + source.spans["PG"][0]
+    spine(x_pg, source.tap("PG", x_pg))
+    stack(x_pg, bar_y, 3, 5)
+    box(LAYER[5], x_pg - 0.2, bar_y, x_pg + 0.2, CAP_SIDE - length - 0.3)
+    end = source.x + source.bars["PG"][2]
+    stack(end, bar_y, 1, 2)
+    hwire(2, bar_y, end, pg_sink.x + pg_sink.spans["PG"][1])
+
+    # OUT bus along the lower edge of the capacitor row, reaching up under the output source
     left, right = cap_x[0] - 0.6, cap_x[2] + CAP_SIDE + 0.6
     bus_low, bus_high = -2.6, -0.6
     bus_y = (bus_low + bus_high) / 2
-    upper_low, upper_high = CAP_SIDE + 0.6, CAP_SIDE + 2.4
-    source.place(2.0, upper_high + 0.8)
     out_track = source.y + source.tracks["OUT"]
+    low, high = source.spans["OUT"]
     box(LAYER[5], left, bus_low, right, bus_high)
     box(LAYER[4], left, bus_low + 0.2, right, bus_high - 0.2)
-    box(LAYER[5], left, upper_low, right, upper_high)
-    box(LAYER[4], left, upper_low + 0.2, right, out_track + 0.4)
+    box(LAYER[4], right - 1.0, bus_low + 0.2, source.x + high + 0.2, out_track + 0.4)
     for step in range(int(right - left - 1.0)):
         cut(4, left + 0.6 + step, bus_y)
-        cut(4, left + 0.6 + step, (upper_low + upper_high) / 2)
-    low, high = source.spans["OUT"]
     for step in range(int((high - low) / 2.76) + 1):
         stack(source.x + low + step * 2.76, out_track, 2, 4)
 
-    # supplies down the left edge
+    # supplies down the left edge and along a Metal4 rail over the stages
     x_vdd, x_vbp, vdd_rail = 1.0, 2.4, -4.6
-    vdd = spine(x_vdd, source.tap("VDD", x_vdd), tails.tap("VDD", x_vdd))
-    vbp = spine(x_vbp, source.tap("VBP", x_vbp), tails.tap("VBP", x_vbp))
-    hwire(4, vdd_rail, x_vdd, gm3_mirror.right + 0.7, RAIL)
+    x_vdd_source = source.right + 1.0
+    vdd = spine(x_vdd, vdd_rail, tails.tap("VDD", x_vdd))
+    vbp = spine(x_vbp, tails.tap("VBP", x_vbp))
+    hwire(4, vdd_rail, x_vdd, x_vdd_source, RAIL)
     stack(x_vdd, vdd_rail, 3, 4)
+    for x, rows in ((x_vdd_source, [source, pg_hold]), (p2_hold.right + 0.6, [p2_hold]),
+                    (x_vdd_hold, [p3_hold, inverter_p])):
+        spine(x, vdd_rail, *[part.tap("VDD", x) for part in rows])
+        stack(x, vdd_rail, 3, 4)
 
     # first column
     x_inn, x_inp = gmf1_upper.right + 0.8, gmf1_upper.right + 1.6
@@ -407,26 +468,28 @@ def main(path):
     spine(centre, gm1_upper.tap("TAIL1", centre), gm1_lower.tap("TAIL1", centre), tails.tap("TAIL1", centre))
     n1a = spine(x_n1a, gm1_upper.tap("N1A", x_n1a), gm1_lower.tap("N1A", x_n1a), stage1_mirror.tap("N1A", x_n1a))
     n1b = spine(x_n1b, drop, gm1_upper.tap("N1B", x_n1b), gm1_lower.tap("N1B", x_n1b), stage1_mirror.tap("N1B", x_n1b),
-          gm2_input.tap("N1B", x_n1b))
-    spine(x_p2, gm2_input.tap("P2", x_p2), gm2_mirror.tap("P2", x_p2))
+          gm2_input.tap("N1B", x_n1b), n1b_hold.tap("N1B", x_n1b))
+    spine(x_p2, gm2_input.tap("P2", x_p2), gm2_mirror.tap("P2", x_p2), p2_hold.tap("P2", x_p2))
     x = (gm2_input.x + gm2_input.right) / 2
     spine(x, bus_y, gm2_input.tap("OUT", x))
     stack(x, bus_y, 3, 4)
 
     # second column
-    spine(x_v02, drop, gm2_mirror.tap("V02", x_v02), gm3_input.tap("V02", x_v02), gm2_sink.tap("V02", x_v02))
+    spine(x_v02, drop, gm2_mirror.tap("V02", x_v02), gm3_input.tap("V02", x_v02), gm2_sink.tap("V02", x_v02),
+          v02_hold.tap("V02", x_v02))
     spine(x_vdd2, vdd_rail, gm2_mirror.tap("VDD", x_vdd2))
     stack(x_vdd2, vdd_rail, 3, 4)
     x = (gm2_mirror.x + gm2_mirror.right) / 2
     spine(x, bus_y, gm3_input.tap("OUT", x))
     stack(x, bus_y, 3, 4)
     p3_y = gm3_mirror.y + gm3_mirror.bars["P3"][0]
-    spine(x_p3, gm3_input.tap("P3", x_p3), p3_y)
+    spine(x_p3, gm3_input.tap("P3", x_p3), p3_hold.tap("P3", x_p3), p3_y)
     hwire(4, p3_y, x_p3, x_p3_right)
     stack(x_p3, p3_y, 3, 4)
 
     # third column
-    spine(x_v03, drop, gm4.tap("V03", x_v03), gm3_mirror.tap("V03", x_v03), *[sink.tap("V03", x_v03) for sink in gm3_sinks])
+    spine(x_v03, drop, gm4.tap("V03", x_v03), gm3_mirror.tap("V03", x_v03), *[sink.tap("V03", x_v03) for sink in gm3_sinks],
+          v03_hold.tap("V03", x_v03))
     spine(x_p3_right, gm3_mirror.tap("P3", x_p3_right), p3_y)
     stack(x_p3_right, p3_y, 3, 4)
     x = (gm4.x + gm4.right) / 2
@@ -436,25 +499,44 @@ def main(path):
     spine(x, vdd_rail, gm3_mirror.tap("VDD", x))
     stack(x, vdd_rail, 3, 4)
 
+    # EN and ENB on Metal4 under the holds, one spine up to each gate
+    en_y, enb_y = lower - 2.8, lower - 3.6
+    x_enb = inverter_n.right + 0.6
+    spine(x_en, en_y, inverter_n.tap("EN", x_en), inverter_p.tap("EN", x_en))
+    spine(x_enb, enb_y, inverter_n.tap("ENB", x_enb), inverter_p.tap("ENB", x_enb))
+    en, enb = [x_en], [x_enb]
+    for gate, y, xs, rows in (("EN", en_y, en, (p2_hold, p3_hold, pg_hold)),
+                              ("ENB", enb_y, enb, (n1b_hold, v02_hold, v03_hold))):
+        for part in rows:
+            x = part.x + part.bars[gate][1]
+            spine(x, y, part.tap(gate, x))
+            xs.append(x)
+        hwire(4, y, min(xs), max(xs))
+        for x in xs:
+            stack(x, y, 3, 4)
+
     # VBN and VSS along the bottom
     ground = min(stage1_mirror.y, nf_mirror.y, gm3_sinks[1].y) - 2.0
     vbn_y = gm3_sinks[1].y - 1.4
-    x_vbn2, x_vbn3 = gm2_sink.right + 0.7, max(sink.right for sink in gm3_sinks) + 0.7
+    x_vbn2, x_vbn3, x_vbn4 = gm2_sink.right + 0.7, max(sink.right for sink in gm3_sinks) + 0.7, pg_sink.right + 0.7
     spine(x_vbn2, gm2_sink.tap("VBN", x_vbn2), vbn_y)
     spine(x_vbn3, *[sink.tap("VBN", x_vbn3) for sink in gm3_sinks], vbn_y)
-    hwire(4, vbn_y, x_vbn2, x_vbn3)
-    hwire(4, ground, left, x_vbn3, RAIL)
-    for x in (x_vbn2, x_vbn3):
+    spine(x_vbn4, pg_sink.tap("VBN", x_vbn4), vbn_y)
+    hwire(4, vbn_y, x_vbn2, x_vbn4)
+    hwire(4, ground, left, x_vbn4 + 0.8, RAIL)
+    for x in (x_vbn2, x_vbn3, x_vbn4):
         stack(x, vbn_y, 3, 4)
     for x, rows in ((nf_mirror.x + 0.5, [nf_mirror]), (stage1_mirror.x + 0.5, [stage1_mirror]),
-                    (gm2_input.right - 0.5, [gm2_input]), (gm3_input.x + 0.5, [gm3_input, gm2_sink]),
-                    (gm4.right - 0.5, [gm4] + gm3_sinks)):
+                    (gm2_input.right - 0.5, [gm2_input, n1b_hold]), (gm3_input.x + 0.5, [gm3_input, gm2_sink]),
+                    (x_vss_hold, [v02_hold, inverter_n]), (v03_hold.x - 0.6, [v03_hold]),
+                    (gm4.right - 0.5, [gm4] + gm3_sinks), (x_vbn4 + 0.8, [pg_sink])):
         spine(x, ground, *[part.tap("VSS", x) for part in rows])
         stack(x, ground, 3, 4)
 
     # ports
     ports = [("VDD", 3, vdd), ("VBP", 3, vbp), ("INN", 3, inn), ("INP", 3, inp), ("N1A", 3, n1a), ("N1B", 3, n1b),
-             ("OUT", 4, (left + 2.0, bus_y)), ("VSS", 4, (left + 2.0, ground)), ("VBN", 4, ((x_vbn2 + x_vbn3) / 2, vbn_y))]
+             ("OUT", 4, (left + 2.0, bus_y)), ("VSS", 4, (left + 2.0, ground)), ("VBN", 4, ((x_vbn2 + x_vbn3) / 2, vbn_y)),
+             ("EN", 4, ((min(en) + max(en)) / 2, en_y))]
     for text, metal, (x, y) in ports:
         top.add(gdstk.Label(text, (snap(x), snap(y)), layer=PIN_TEXT[metal][0], texttype=PIN_TEXT[metal][1]))
 

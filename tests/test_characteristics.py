@@ -65,6 +65,22 @@ def test_worst_sample_in_either_order(run, order):
     assert row(text, "Offset magnitude")[3:5] == ["176.8", "420"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_load_in_either_order(run, order):
+    lines = (run / "values.csv").read_text().splitlines()
+    loads = [line for line in lines if line.startswith("gain_margin_cload")]
+    others = [line for line in lines if not line.startswith("gain_margin_cload")]
+    (run / "values.csv").write_text("\n".join(others + loads[::order]) + "\n")
+    _, text = generate(run)
+    assert row(text, "Least gain margin")[3:6] == ["8.42", "7.81", "nominal, worst of cload=0p and cload=22p"]
+
+
+def test_one_load_given_twice_fails(run):
+    with open(run / "values.csv", "a") as handle:
+        handle.write("gain_margin_cload,tt cload=22p,9.1,dB,schematic\n")
+    assert generate(run)[0] == 1
+
+
 def test_lowest_is_worst_for_an_at_least_row(run):
     with open(run / "values.csv", "a") as handle:
         handle.write("gain_margin,ss_hot,10.09,dB,schematic\n")

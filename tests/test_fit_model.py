@@ -13,39 +13,41 @@ from measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# a four-pole buffer near the drawn core at tt
+# a buffer near the schematic core at tt, its output source driven from V03 through cc
 KNOWN = {
-    "gm1": 0.40e-3, "gmf1": 0.42e-3, "gm2": 0.90e-3, "gm3": 3.4e-3, "gm4": 11.5e-3,
-    "gmf2": 0.80e-3, "gmf3": 3.2e-3,
-    "go1": 17e-6, "go2": 37e-6, "go3": 144e-6, "go4": 1.3e-3,
-    "c1": 0.11e-12, "c2": 0.21e-12, "c3": 0.76e-12, "c4": 2.1e-12,
-    "cm1": 2.0e-12, "cm2": 2.05e-12, "cm3": 2.2e-12,
-    "supply1": 0.3e-6, "supply2": 50e-6, "supply3": 190e-6, "supply4": 96e-6,
+    "gm1": 0.41e-3, "gmf1": 0.42e-3, "gm2": 0.92e-3, "gm3": 3.5e-3, "gm4": 11.9e-3,
+    "gmf2": 0.83e-3, "gmf3": 3.3e-3, "gmp": 11.3e-3,
+    "go1": 17e-6, "go2": 37e-6, "go3": 144e-6, "go4": 1.8e-3, "go5": 0.31e-3,
+    "c1": 0.09e-12, "c2": 0.20e-12, "c3": 0.71e-12, "c4": 0.19e-12, "c5": 0.21e-12,
+    "cm1": 2.0e-12, "cm2": 2.02e-12, "cm3": 2.1e-12, "cc": 1.32e-12,
+    "supply1": 0.27e-6, "supply2": 50e-6, "supply3": 190e-6, "supply4": 11.8e-3, "supply5": 0.31e-3,
 }
 LOAD_S, LOAD_F = 1e-4, 10e-12
 VDD, VREF = 1.2, 0.3
 STEP_V = 0.38e-3
 BIAS = {"gm1": 52e-6, "gm2": 70e-6, "gm3": 280e-6, "gm4": 900e-6,
-        "gmf1": 52e-6, "gmf2": 51e-6, "gmf3": 220e-6}
+        "gmf1": 52e-6, "gmf2": 51e-6, "gmf3": 220e-6, "gmp": 900e-6}
 
 
 def node_equations(p):
-    """G + sC of the four nodes with the loop open, and the currents leaving per volt of input."""
-    cm1, cm2, cm3 = p["cm1"], p["cm2"], p["cm3"]
+    """G + sC of the five nodes with the loop open, and the currents leaving per volt of input."""
+    cm1, cm2, cm3, cc = p["cm1"], p["cm2"], p["cm3"], p["cc"]
     conductance = np.array([
-        [p["go1"], 0, 0, 0],
-        [-p["gm2"], p["go2"], 0, 0],
-        [0, -p["gm3"], p["go3"], 0],
-        [p["gmf2"], p["gmf3"], p["gm4"], p["go4"] + LOAD_S],
+        [p["go1"], 0, 0, 0, 0],
+        [-p["gm2"], p["go2"], 0, 0, 0],
+        [0, -p["gm3"], p["go3"], 0, 0],
+        [p["gmf2"], p["gmf3"], p["gm4"], p["go4"] + LOAD_S, p["gmp"]],
+        [0, 0, 0, 0, p["go5"]],
     ])
     capacitance = np.array([
-        [p["c1"] + cm1, 0, 0, -cm1],
-        [0, p["c2"] + cm2, 0, -cm2],
-        [0, 0, p["c3"] + cm3, -cm3],
-        [-cm1, -cm2, -cm3, p["c4"] + LOAD_F + cm1 + cm2 + cm3],
+        [p["c1"] + cm1, 0, 0, -cm1, 0],
+        [0, p["c2"] + cm2, 0, -cm2, 0],
+        [0, 0, p["c3"] + cm3 + cc, -cm3, -cc],
+        [-cm1, -cm2, -cm3, p["c4"] + LOAD_F + cm1 + cm2 + cm3, 0],
+        [0, 0, -cc, 0, p["c5"] + cc],
     ])
-    leaving = np.array([p["gm1"], 0, 0, -p["gmf1"]])
-    supply = np.array([p[f"supply{k}"] for k in range(1, 5)])
+    leaving = np.array([p["gm1"], 0, 0, -p["gmf1"], 0])
+    supply = np.array([p[f"supply{k}"] for k in range(1, 6)])
     return conductance, capacitance, leaving, supply
 
 
@@ -75,7 +77,7 @@ def write_plain(path, names, columns):
             handle.write(" ".join(f"{value:.12e}" for value in np.atleast_1d(row)) + "\n")
 
 
-NAMES = ["v(n1b)", "v(v02)", "v(v03)", "v(out)", "v(inn)", "v(vref)", "v(vdd)"]
+NAMES = ["v(n1b)", "v(v02)", "v(v03)", "v(out)", "v(pg)", "v(inn)", "v(vref)", "v(vdd)"]
 
 
 def write_run(path, frequency, nodes, inn, vref, vdd):
@@ -98,7 +100,8 @@ def write_folder(folder, stages, loop=None):
     frequency = np.logspace(3, 9, 121)
 
     write_plain(os.path.join(folder, "operating_point.txt"),
-                ["supply"] + NAMES[:4] + ["v(vref)", "v(vdd)"], [[VDD], [0.39], [0.40], [0.43], [VREF], [VREF], [VDD]])
+                ["supply"] + NAMES[:5] + ["v(vref)", "v(vdd)"],
+                [[VDD], [0.39], [0.40], [0.43], [VREF], [0.69], [VREF], [VDD]])
     write_plain(os.path.join(folder, "stage_bias.txt"), ["supply"] + [f"bias_{s}" for s in BIAS],
                 [[VDD]] + [[value] for value in BIAS.values()])
 
@@ -106,13 +109,13 @@ def write_folder(folder, stages, loop=None):
     admittance = [conductance + 2j * math.pi * f * capacitance for f in frequency]
     drive = np.array([np.linalg.solve(y, leaving) for y in admittance]).T
     write_run(os.path.join(folder, "drive.txt"), frequency, drive, 1.0, 0.0, 0.0)
-    for k in range(4):
-        unit = np.eye(4)[k]
+    for k in range(5):
+        unit = np.eye(5)[k]
         nodes = np.array([np.linalg.solve(y, unit) for y in admittance]).T
         write_run(os.path.join(folder, f"node{k + 1}.txt"), frequency, nodes, 0.0, 0.0, 0.0)
     nodes = np.array([np.linalg.solve(y, supply) for y in admittance]).T
     write_run(os.path.join(folder, "supply_open.txt"), frequency, nodes, 0.0, 0.0, 1.0)
-    closed = [y - np.outer(leaving, np.eye(4)[3]) for y in admittance]
+    closed = [y - np.outer(leaving, np.eye(5)[3]) for y in admittance]
     nodes = np.array([np.linalg.solve(y, supply) for y in closed]).T
     write_run(os.path.join(folder, "supply_closed.txt"), frequency, nodes, 0.0, 0.0, 1.0)
 
@@ -153,7 +156,7 @@ def test_known_parameters_come_back(known_fit):
 def test_known_poles_come_back(known_fit):
     fit, _ = known_fit
     assert fit["poles_hz"] == pytest.approx(own_poles(KNOWN), rel=0.02)
-    assert fit["poles_hz"][0] < 1e3 < 50e6 < fit["poles_hz"][1]
+    assert fit["poles_hz"][0] < 1e3 < 10e6 < fit["poles_hz"][1]
 
 
 def test_supply_gain_keeps_its_sign(known_fit):
@@ -180,6 +183,40 @@ def test_pole_slip_is_seen(tmp_path):
     assert fit["poles_hz"] == pytest.approx(own_poles(slipped), rel=0.02)
 
 
+def test_source_joins_gm4_above_its_corner(known_fit):
+    fit, _ = known_fit
+    capacitance, conductance, distribution, control, _, _ = fit_model.matrices(fit["params"], closed=False)
+
+    # current leaving OUT per volt at V03, PG left to follow through cc
+    def pull(frequency):
+        y = conductance + 2j * math.pi * frequency * capacitance - distribution @ control
+        return (y[3, 2] - y[3, 4] * y[4, 2] / y[4, 4]).real
+
+    share = KNOWN["cc"] / (KNOWN["cc"] + KNOWN["c5"])
+    corner = KNOWN["go5"] / (2 * math.pi * (KNOWN["cc"] + KNOWN["c5"]))
+    assert 25e6 < corner < 40e6
+    assert pull(1e3) == pytest.approx(KNOWN["gm4"], rel=0.02)
+    assert pull(corner) == pytest.approx(KNOWN["gm4"] + KNOWN["gmp"] * share / 2, rel=0.02)
+    assert pull(100 * corner) == pytest.approx(KNOWN["gm4"] + KNOWN["gmp"] * share, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["gmp", "go5", "cc"])
+def test_flipped_source_fails(tmp_path, name):
+    write_folder(str(tmp_path), dict(KNOWN, **{name: -KNOWN[name]}), loop=KNOWN)
+    with pytest.raises(FitError, match=f"{name} came out"):
+        fit_model.fit_folder(str(tmp_path))
+
+
+def test_tables_without_pg_fail(tmp_path):
+    write_folder(str(tmp_path), KNOWN)
+    path = tmp_path / "node5.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    kept = [k for k, name in enumerate(rows[0]) if name != "v(pg)"]
+    path.write_text("\n".join(" ".join(row[k] for k in kept) for row in rows) + "\n")
+    with pytest.raises(MeasureError, match="v\\(pg\\)"):
+        fit_model.fit_folder(str(tmp_path))
+
+
 def test_trim_table_and_half_step(known_fit):
     fit, _ = known_fit
     expected = [correction_of(code) for code in range(64)]
@@ -204,12 +241,13 @@ def test_discrete_step_is_exact_and_stable(known_fit):
     expected = np.exp(np.linalg.eigvals(a) * 5e-9)
     assert sorted(abs(np.linalg.eigvals(state))) == pytest.approx(sorted(abs(expected)), rel=1e-6)
     assert max(abs(np.linalg.eigvals(state))) < 1
-    assert max(abs(np.linalg.eigvals(np.eye(4) + a * 1e-9))) > 1
+    assert max(abs(np.linalg.eigvals(np.eye(5) + a * 1e-9))) > 1
 
 
-def test_missing_table_fails(tmp_path):
+@pytest.mark.parametrize("name", ["node3.txt", "node5.txt"])
+def test_missing_table_fails(tmp_path, name):
     write_folder(str(tmp_path), KNOWN)
-    os.remove(tmp_path / "node3.txt")
+    os.remove(tmp_path / name)
     with pytest.raises(MeasureError, match="no such file"):
         fit_model.fit_folder(str(tmp_path))
 
@@ -256,11 +294,16 @@ def test_ugb_outside_the_tones_fails():
 
 
 CORE = """* core
-.subckt ngcc_amp VDD VSS INP INN OUT N1A N1B VBP VBN
+.subckt ngcc_amp VDD VSS INP INN OUT N1A N1B VBP VBN EN
 XM1 TAIL1 VBP VDD VDD sg13_lv_pmos w=21u l=1u ng=5
 XM9 V02 VBN VSS VSS sg13_lv_nmos w=14u l=1u ng=7
 X14 VSS VBN v03 VSS sg13_lv_nmos w=2u l=1u
-X17 VDD VBP OUT VDD sg13_lv_pmos w=4.25u l=1u
+XM16 OUT V03 VSS VSS sg13_lv_nmos w=250u l=0.13u ng=25
+X17 VDD PG OUT VDD sg13_lv_pmos w=146.4u l=0.13u ng=32
+XM23 PG PG VDD VDD sg13_lv_pmos w=4.575u l=0.13u ng=1
+XM24 PG VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+XC4 V03 PG cap_cmim w=30u l=30u
+XM32 PG EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 X18 TAILF VBP VDD VDD sg13_lv_pmos w=4.2u l=1u
 X10 OUT N1B VSS VSS sg13_lv_nmos w=12u l=0.25u
 X15 VSS V02 OUT VSS sg13_lv_nmos w=39u l=0.25u
@@ -276,7 +319,8 @@ R1 A B 1k
 def test_core_gets_its_stage_ports():
     text = model_bench.core_subcircuit(CORE)
     lines = text.splitlines()
-    assert lines[0].split()[2:] == ["VDD", "VSS", "INP", "INN", "OUT", "N1A", "N1B", "VBP", "VBN", "v02", "v03"]
+    assert lines[0].split()[2:] == ["VDD", "VSS", "INP", "INN", "OUT", "N1A", "N1B", "VBP", "VBN", "EN",
+                                    "v02", "v03", "pg"]
     assert lines[0].split()[0] == ".subckt" and "ngcc_amp_stages" in lines[0]
     assert lines[-1] == ".ends ngcc_amp_stages"
     assert "R1" not in text
@@ -286,15 +330,79 @@ def test_stage_devices_by_connection():
     devices = model_bench.stage_devices(CORE)
     assert devices["gm1"] == [("xm1", "sg13_lv_pmos")]
     assert devices["gm3"] == [("x14", "sg13_lv_nmos")]
-    assert devices["gm4"] == [("x17", "sg13_lv_pmos")]
+    assert devices["gm4"] == [("xm16", "sg13_lv_nmos")]
+    assert devices["gmp"] == [("x17", "sg13_lv_pmos")]
     assert devices["gmf3"] == [("x15", "sg13_lv_nmos")]
-    assert all(("x0", "sg13_lv_nmos") not in found for found in devices.values())
+    for device in ("x0", "xm23", "xm24", "xm32"):
+        assert all(device not in dict(found) for found in devices.values()), device
     lines = model_bench.stage_current_lines(devices)
     assert "abs(@n.xamp.xm9.nsg13_lv_nmos[ids])" in lines
 
 
 @pytest.mark.parametrize("text", [CORE.replace("ngcc_amp", "other_amp"), CORE.replace("X10 OUT N1B", "X10 OUT N1A"),
-                                  CORE.replace(".ends\n.subckt other", ".subckt other")])
+                                  CORE.replace(".ends\n.subckt other", ".subckt other"),
+                                  CORE.replace("X17 VDD PG OUT", "X17 VDD VBP OUT"),
+                                  CORE.replace("XM16 OUT V03 VSS", "XM16 OUT V02 VSS")])
 def test_broken_core_netlist_fails(text):
     with pytest.raises(model_bench.BenchError):
         model_bench.stage_devices(text)
+
+
+@pytest.fixture(scope="module")
+def output_transcript(known_fit, tmp_path_factory):
+    fit, _ = known_fit
+    folder = tmp_path_factory.mktemp("model")
+    (folder / "vilnestbuffer_params.svh").write_text(fit_model.header(fit, "tt", fit_model.STEP_S, VDD, VREF))
+    binary = folder / "model_output_tb.vvp"
+    sources = [os.path.join(ROOT, "tests", "cases", "model_output_tb.sv"),
+               os.path.join(ROOT, "model", "vilnestbuffer.sv")]
+    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary), *sources],
+                   check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
+                            text=True, timeout=120)
+    return fit, result.stdout
+
+
+def transcript_values(text, tag):
+    rows = [line.split() for line in text.splitlines() if line.startswith(tag + " ")]
+    return [dict(zip(row[1::2], map(float, row[2::2]))) for row in rows]
+
+
+def test_model_rests_and_regulates(output_transcript):
+    fit, text = output_transcript
+    rest, = transcript_values(text, "rest")
+    assert rest["out"] == 0.0
+    assert rest["pg"] == pytest.approx(VDD - 0.69, abs=1e-12)
+    regulation, = transcript_values(text, "regulation")
+    gain = fit["dc_gain"]
+    assert regulation["out"] == pytest.approx(VREF + 1e-3 * gain / (1 + gain), abs=1e-9)
+
+
+def test_output_pair_cuts_off_on_one_side(output_transcript):
+    fit, text = output_transcript
+    p, bias = fit["params"], fit["bias"]
+    rows = {(row["v03"], row["pg"]): row for row in transcript_values(text, "excess")}
+    assert len(rows) == 4
+
+    # V03 down: Gm4 would push 0.3 gm4 into OUT, past its bias, V03 up: it pulls freely
+    assert rows[-0.3, 0.0]["gm4"] == pytest.approx(0.3 * p["gm4"] - bias["gm4"], rel=1e-6)
+    assert rows[0.3, 0.0]["gm4"] == 0.0
+
+    # PG up: the source would pull 0.3 gmp out of OUT, past its bias, PG down: it pushes freely
+    assert rows[0.0, 0.3]["gmp"] == pytest.approx(-(0.3 * p["gmp"] - bias["gmp"]), rel=1e-6)
+    assert rows[0.0, -0.3]["gmp"] == 0.0
+    assert rows[-0.3, 0.0]["gmp"] == rows[0.3, 0.0]["gmp"] == 0.0
+    assert rows[0.0, -0.3]["gm4"] == rows[0.0, 0.3]["gm4"] == 0.0
+
+
+def test_model_steps_by_the_fitted_matrices(output_transcript):
+    fit, text = output_transcript
+    state, inputs, currents = fit_model.discrete(fit["params"], True, fit_model.STEP_S)
+    for row, after in zip(transcript_values(text, "excess"), transcript_values(text, "next")):
+        before = np.array([0.0, 0.0, row["v03"], 0.0, row["pg"]])
+        excess = np.zeros(len(fit_model.STAGES))
+        excess[fit_model.STAGES.index("gm4")] = row["gm4"]
+        excess[fit_model.STAGES.index("gmp")] = row["gmp"]
+        expected = state @ before + inputs[:, 0] * row["error"] - currents @ excess
+        found = [after[name] for name in ("n1b", "v02", "v03", "vout", "pg")]
+        assert found == pytest.approx(expected, abs=1e-9)

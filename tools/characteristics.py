@@ -12,7 +12,7 @@ from runs import RecordError, read_table
 
 BEGIN = "<!-- characteristics begin -->"
 END = "<!-- characteristics end -->"
-WHERE = re.compile(r"^(\S+)(?: sample (\d+))?$")
+WHERE = re.compile(r"^(\S+)((?: \S+=\S+)*)(?: sample (\d+))?$")
 
 
 class SheetError(Exception):
@@ -71,7 +71,7 @@ def table_rows(path):
 
 
 def read_values(path):
-    """Rows of spec/values.csv as (row, corner, sample or None, value, unit, netlist)."""
+    """Rows of spec/values.csv as (row, corner, condition, sample or None, value, unit, netlist)."""
     if not os.path.isfile(path):
         raise SheetError(f"{path}: no such file")
     with open(path, newline="") as handle:
@@ -87,8 +87,9 @@ def read_values(path):
                 raise SheetError(f"{path}: {entry['row']} at {entry['where']} is not a number") from None
             if match is None or value != value:
                 raise SheetError(f"{path}: unreadable entry {entry}")
-            sample = int(match.group(2)) if match.group(2) else None
-            values.append((entry["row"], match.group(1), sample, value, entry["unit"], entry["netlist"]))
+            sample = int(match.group(3)) if match.group(3) else None
+            values.append((entry["row"], match.group(1), match.group(2).strip(), sample, value, entry["unit"],
+                           entry["netlist"]))
     if not values:
         raise SheetError(f"{path}: no values")
     return values
@@ -102,15 +103,19 @@ def sense(limit):
     raise SheetError(f"limit {limit!r} is neither 'at least' nor 'at most'")
 
 
+def natural(text):
+    return [float(part) if index % 2 else part for index, part in enumerate(re.split(r"(\d+(?:\.\d+)?)", text))]
+
+
 def number(value):
     return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
 def characteristics(values, table, about, source=None):
     """Markdown lines: one row a figure, one column a corner, in the order of table.md."""
-    corners = list(dict.fromkeys(corner for _, corner, _, _, _, _ in values))
+    corners = list(dict.fromkeys(corner for _, corner, _, _, _, _, _ in values))
     measured = {}
-    for name, corner, sample, value, unit, netlist in values:
+    for name, corner, condition, sample, value, unit, netlist in values:
         if name not in about:
             raise SheetError(f"values.csv has row {name}, which no configuration defines")
         if about[name] not in table:
@@ -119,7 +124,7 @@ def characteristics(values, table, about, source=None):
         if entry["unit"] != unit:
             raise SheetError(f"{name} is given in {entry['unit']} and in {unit}")
         entry["netlist"].add(netlist)
-        entry["corners"].setdefault(corner, []).append((sample, value))
+        entry["corners"].setdefault(corner, []).append((condition, sample, value))
 
     lines = ["| figure | limit | unit | " + " | ".join(corners) + " | per corner | netlist |"
              + (" figure from |" if source else ""),
@@ -128,21 +133,25 @@ def characteristics(values, table, about, source=None):
         if description not in measured:
             continue
         entry = measured[description]
-        cells, counts = [], set()
+        cells, counts, conditions = [], set(), {}
         for corner in corners:
             found = entry["corners"].get(corner, [])
-            samples = [value for sample, value in found if sample is not None]
+            samples = [value for _, sample, value in found if sample is not None]
             if samples and len(samples) != len(found):
                 raise SheetError(f"{description} at {corner} mixes samples and a nominal run")
-            if len(found) > 1 and not samples:
-                raise SheetError(f"{description} has {len(found)} nominal values at {corner}")
+            nominal = [condition for condition, sample, _ in found if sample is None]
+            if len(nominal) != len(set(nominal)):
+                raise SheetError(f"{description} has {len(nominal)} nominal values at {corner}")
             try:
-                cells.append(number(worst([value for _, value in found], sense(limit))) if found else "")
+                cells.append(number(worst([value for _, _, value in found], sense(limit))) if found else "")
             except MeasureError as error:
                 raise SheetError(f"{description} at {corner}: {error}") from None
             if found:
-                counts.add(len(samples))
+                counts.add(len(samples) // max(len({condition for condition, _, _ in found}), 1))
+                conditions.update(dict.fromkeys(condition for condition, _, _ in found if condition))
         basis = ", ".join("nominal" if count == 0 else f"worst of {count} samples" for count in sorted(counts))
+        if conditions:
+            basis += ", worst of " + " and ".join(sorted(conditions, key=natural))
         shown_limit = f"{limit} (stretch)" if status.endswith("(stretch)") else limit
         lines.append(f"| {description.replace('|', chr(92) + '|')} | {shown_limit} | {entry['unit']} | "
                      + " | ".join(cells) + f" | {basis} | {', '.join(sorted(entry['netlist']))} |"

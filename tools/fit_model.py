@@ -13,9 +13,14 @@ from measure import MeasureError, column, loop_margins, read_table
 STEP_S = 2e-9
 LOAD_S = 1e-4
 LOAD_F = 10e-12
-NODES = ("n1b", "v02", "v03", "out")
-STAGES = ("gm1", "gm2", "gm3", "gm4", "gmf1", "gmf2", "gmf3")
-STAGE_NODE = (0, 1, 2, 3, 3, 3, 3)
+NODES = ("n1b", "v02", "v03", "out", "pg")
+OUT = 3
+STAGES = ("gm1", "gm2", "gm3", "gm4", "gmf1", "gmf2", "gmf3", "gmp")
+STAGE_NODE = (0, 1, 2, 3, 3, 3, 3, 3)
+
+# capacitors between two nodes, the Miller capacitors and the source's level shift XC4
+COUPLING = {"cm1": (0, 3), "cm2": (1, 3), "cm3": (2, 3), "cc": (2, 4)}
+
 CODES = 64
 LOW_BAND_HZ = (1e3, 1e5)
 PSRR_HZ = 1e6
@@ -42,7 +47,7 @@ def nodesets(ic_path, nodeset_path):
 
 
 def node_responses(table, path):
-    """Node voltages of one run (N1B, V02, V03, OUT) and its input, INP less INN, and supply."""
+    """Node voltages of one run (N1B, V02, V03, OUT, PG) and its input, INP less INN, and supply."""
     nodes = np.array([column(table, f"v({node})", path) for node in NODES], dtype=complex)
     differential = column(table, "v(vref)", path) - column(table, "v(inn)", path)
     return nodes, np.asarray(differential, dtype=complex), np.asarray(column(table, "v(vdd)", path), dtype=complex)
@@ -93,50 +98,57 @@ def fit_stages(frequency, node_admittance, input_current, supply_current, ugb_hz
         "gm1": float(input_current[low, 0].real.mean()),
         "gmf1": float(-input_current[low, 3].real.mean()),
         "gm2": -conductance[1, 0], "gm3": -conductance[2, 1], "gm4": conductance[3, 2],
-        "gmf2": conductance[3, 0], "gmf3": conductance[3, 1],
+        "gmf2": conductance[3, 0], "gmf3": conductance[3, 1], "gmp": conductance[3, 4],
         "go1": conductance[0, 0], "go2": conductance[1, 1], "go3": conductance[2, 2],
-        "go4": conductance[3, 3] - LOAD_S,
+        "go4": conductance[3, 3] - LOAD_S, "go5": conductance[4, 4],
     }
 
-    # node and Miller capacitances, c1 c2 c3 c4 cm1 cm2 cm3, jointly over the structural entries
-    entries = [
-        ((0, 0), (1, 0, 0, 0, 1, 0, 0), 0.0), ((0, 3), (0, 0, 0, 0, -1, 0, 0), 0.0),
-        ((1, 1), (0, 1, 0, 0, 0, 1, 0), 0.0), ((1, 3), (0, 0, 0, 0, 0, -1, 0), 0.0),
-        ((2, 2), (0, 0, 1, 0, 0, 0, 1), 0.0), ((2, 3), (0, 0, 0, 0, 0, 0, -1), 0.0),
-        ((3, 0), (0, 0, 0, 0, -1, 0, 0), 0.0), ((3, 1), (0, 0, 0, 0, 0, -1, 0), 0.0),
-        ((3, 2), (0, 0, 0, 0, 0, 0, -1), 0.0), ((3, 3), (0, 0, 0, 1, 1, 1, 1), LOAD_F),
-    ]
-    design = np.array([row for _, row, _ in entries for _ in range(len(omega))], dtype=float)
-    target = np.concatenate([capacitance[:, i, j] - known for (i, j), _, known in entries])
+    # node and coupling capacitances jointly over the entries they appear in
+    unknowns = [f"c{k}" for k in range(1, len(NODES) + 1)] + list(COUPLING)
+    known = capacitance_matrix(dict.fromkeys(unknowns, 0.0))
+    basis = [capacitance_matrix(dict.fromkeys(unknowns, 0.0) | {name: 1.0}) - known for name in unknowns]
+    entries = [(i, j) for i in range(len(NODES)) for j in range(len(NODES)) if any(m[i, j] for m in basis)]
+    design = np.array([[m[i, j] for m in basis] for i, j in entries for _ in range(len(omega))])
+    target = np.concatenate([capacitance[:, i, j] - known[i, j] for i, j in entries])
     solution, _, rank, _ = linalg.lstsq(design, target)
     if rank < design.shape[1]:
         raise FitError("the capacitances are not determined by the admittance entries")
-    for name, value in zip(("c1", "c2", "c3", "c4", "cm1", "cm2", "cm3"), solution):
+    for name, value in zip(unknowns, solution):
         p[name] = float(value)
 
     for index, value in enumerate(supply_current[low].real.mean(axis=0), start=1):
         p[f"supply{index}"] = float(value)
 
-    for name in STAGES + ("go1", "go2", "go3", "cm1", "cm2", "cm3"):
+    for name in STAGES + ("go1", "go2", "go3", "go5") + tuple(COUPLING):
         if not p[name] > 0:
             raise FitError(f"{name} came out {p[name]:.4g}, not positive")
     return {name: float(value) for name, value in p.items()}
 
 
+def capacitance_matrix(p):
+    """C of the node equations, the load at OUT included."""
+    capacitance = np.diag([p[f"c{k}"] for k in range(1, len(NODES) + 1)])
+    capacitance[OUT, OUT] += LOAD_F
+    for name, (a, b) in COUPLING.items():
+        capacitance[a, a] += p[name]
+        capacitance[b, b] += p[name]
+        capacitance[a, b] -= p[name]
+        capacitance[b, a] -= p[name]
+    return capacitance
+
+
 def matrices(p, closed):
     """C, G, D, K, L and S of the node equations, with i = K v + L error."""
-    cm = (p["cm1"], p["cm2"], p["cm3"])
-    capacitance = np.diag([p["c1"] + cm[0], p["c2"] + cm[1], p["c3"] + cm[2],
-                           p["c4"] + LOAD_F + sum(cm)])
-    for k in range(3):
-        capacitance[k, 3] = capacitance[3, k] = -cm[k]
-    conductance = np.diag([p["go1"], p["go2"], p["go3"], p["go4"] + LOAD_S])
-    distribution = np.zeros((4, len(STAGES)))
+    n = len(NODES)
+    capacitance = capacitance_matrix(p)
+    conductance = np.diag([p[f"go{k}"] for k in range(1, n + 1)])
+    conductance[OUT, OUT] += LOAD_S
+    distribution = np.zeros((n, len(STAGES)))
     for stage, node in enumerate(STAGE_NODE):
         distribution[node, stage] = 1.0
 
     # stage currents into their nodes, from the error less OUT when closed
-    control = np.zeros((len(STAGES), 4))
+    control = np.zeros((len(STAGES), n))
     error = np.zeros(len(STAGES))
     error[0], error[4] = -p["gm1"], p["gmf1"]
     if closed:
@@ -146,7 +158,8 @@ def matrices(p, closed):
     control[3, 2] = -p["gm4"]
     control[5, 0] = -p["gmf2"]
     control[6, 1] = -p["gmf3"]
-    supply = np.array([p[f"supply{k}"] for k in range(1, 5)])
+    control[7, 4] = -p["gmp"]
+    supply = np.array([p[f"supply{k}"] for k in range(1, n + 1)])
     return capacitance, conductance, distribution, control, error, supply
 
 
@@ -176,13 +189,13 @@ def transfer(p, closed, frequency, column_index):
     a, b, _ = state_space(p, closed)
     result = []
     for s in 2j * math.pi * np.asarray(frequency, dtype=float):
-        result.append(linalg.solve(s * np.eye(4) - a, b[:, column_index])[3])
+        result.append(linalg.solve(s * np.eye(len(a)) - a, b[:, column_index])[OUT])
     return np.array(result)
 
 
 def dc_gain(p):
     a, b, _ = state_space(p, closed=False)
-    return float(-linalg.solve(a, b[:, 0])[3])
+    return float(-linalg.solve(a, b[:, 0])[OUT])
 
 
 def poles(p):
@@ -287,7 +300,7 @@ def fit_folder(folder):
     margins = loop_margins(column(loop, "frequency", path), column(loop, "loop", path))
 
     runs = {}
-    for name in ("drive", "node1", "node2", "node3", "node4", "supply_open", "supply_closed"):
+    for name in ("drive", *(f"node{k}" for k in range(1, len(NODES) + 1)), "supply_open", "supply_closed"):
         table, path = _table(folder, f"{name}.txt")
         runs[name] = (column(table, "frequency", path).real, node_responses(table, path))
     frequency = runs["drive"][0]
@@ -295,7 +308,7 @@ def fit_folder(folder):
         if len(other) != len(frequency) or not np.allclose(other, frequency):
             raise FitError(f"{name}.txt is not on the frequencies of drive.txt")
     node_admittance, input_current, supply_current = admittance(
-        runs["drive"][1], [runs[f"node{k}"][1][0] for k in range(1, 5)], runs["supply_open"][1])
+        runs["drive"][1], [runs[f"node{k}"][1][0] for k in range(1, len(NODES) + 1)], runs["supply_open"][1])
     p = fit_stages(frequency, node_admittance, input_current, supply_current, margins["ugb_hz"])
 
     loop_frequency = column(loop, "frequency").real
@@ -307,7 +320,7 @@ def fit_folder(folder):
     pole_hz, damping = poles(p)
 
     nodes, _, rail = runs["supply_closed"][1]
-    supply_gain = nodes[3] / rail
+    supply_gain = nodes[OUT] / rail
     psrr_db = -20 * math.log10(abs(np.interp(PSRR_HZ, frequency, supply_gain.real)
                                    + 1j * np.interp(PSRR_HZ, frequency, supply_gain.imag)))
     model_psrr_db = -20 * math.log10(abs(transfer(p, True, [PSRR_HZ], 1)[0]))
@@ -360,15 +373,15 @@ def header(fit, corner, step_s, vdd=None, vref=None):
         "",
         "// operating point of the stage nodes in regulation",
     ]
-    lines += [f"localparam real {node.upper()}_V = {_real(levels[node])};" for node in NODES[:3]]
+    lines += [f"localparam real {node.upper()}_V = {_real(levels[node])};" for node in NODES if node != "out"]
     lines += ["", "// stage transconductances and their bias currents"]
     lines += [f"localparam real {stage.upper()}_S = {_real(p[stage])};" for stage in STAGES]
     lines += [f"localparam real {stage.upper()}_BIAS_A = {_real(fit['bias'][stage])};" for stage in STAGES]
     lines += ["", "// node equations, 10 kOhm || 10 pF load included at OUT"]
-    lines += [f"localparam real GO{k}_S = {_real(p[f'go{k}'])};" for k in range(1, 5)]
-    lines += [f"localparam real C{k}_F = {_real(p[f'c{k}'])};" for k in range(1, 5)]
-    lines += [f"localparam real CM{k}_F = {_real(p[f'cm{k}'])};" for k in range(1, 4)]
-    lines += [f"localparam real SUPPLY{k}_S = {_real(p[f'supply{k}'])};" for k in range(1, 5)]
+    lines += [f"localparam real GO{k}_S = {_real(p[f'go{k}'])};" for k in range(1, len(NODES) + 1)]
+    lines += [f"localparam real C{k}_F = {_real(p[f'c{k}'])};" for k in range(1, len(NODES) + 1)]
+    lines += [f"localparam real {name.upper()}_F = {_real(p[name])};" for name in COUPLING]
+    lines += [f"localparam real SUPPLY{k}_S = {_real(p[f'supply{k}'])};" for k in range(1, len(NODES) + 1)]
     lines += [f"localparam real LOAD_S = {_real(LOAD_S)};", f"localparam real LOAD_F = {_real(LOAD_F)};"]
     lines += [
         "",

@@ -31,10 +31,11 @@ STAGE_DEVICES = {
     "gm1": ("vbp", "tail1", "vdd"),
     "gm2": ("vbn", "v02", "vss"),
     "gm3": ("vbn", "v03", "vss"),
-    "gm4": ("vbp", "out", "vdd"),
+    "gm4": ("v03", "out", "vss"),
     "gmf1": ("vbp", "tailf", "vdd"),
     "gmf2": ("n1b", "out", "vss"),
     "gmf3": ("v02", "out", "vss"),
+    "gmp": ("pg", "out", "vdd"),
 }
 
 
@@ -42,7 +43,7 @@ class BenchError(Exception):
     pass
 
 
-def core_subcircuit(netlist_text, name="ngcc_amp", copy="ngcc_amp_stages", ports=("v02", "v03")):
+def core_subcircuit(netlist_text, name="ngcc_amp", copy="ngcc_amp_stages", ports=("v02", "v03", "pg")):
     """The core's subcircuit under a new name, with inner nets added to its ports."""
     lines = netlist_text.splitlines()
     start = None

@@ -41,7 +41,7 @@ def main(argv=None):
         phase.semilogx(freq, np.degrees(np.unwrap(np.angle(loop))), linewidth=1)
     magnitude.axhline(0, color="0.5", linewidth=0.6)
     magnitude.set_ylabel("|T| (dB)")
-    magnitude.legend(fontsize=7, title="UGB, phase margin", title_fontsize=7)
+    magnitude.legend(fontsize=7, title="UGB, least phase margin", title_fontsize=7)
     phase.axhline(-180, color="0.5", linewidth=0.6)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")

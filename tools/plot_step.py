@@ -21,12 +21,14 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--command", required=True, help="the command that made the run")
     parser.add_argument("--t-step", type=float, default=100e-9, help="time of the input step, s")
+    parser.add_argument("--load", default="10p", help="load capacitance; another than 10p is read from its own runs")
     args = parser.parse_args(argv)
 
     curves = []
     try:
         for corner in args.corners:
-            path = os.path.join(args.run, "step", corner, "step.txt")
+            folder = corner if args.load == "10p" else f"{corner}_cload_{args.load}"
+            path = os.path.join(args.run, "step", folder, "step.txt")
             table = read_table(path)
             curves.append((corner, column(table, "time", path), column(table, "v(out)", path)))
     except MeasureError as error:
@@ -41,7 +43,7 @@ def main(argv=None):
     axes.set_ylabel("OUT (V)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"Follower step, 0.25 to 0.35 V, {args.command}\n{os.path.normpath(args.run)}",
+    axes.set_title(f"Follower step, 0.25 to 0.35 V, 10 kOhm || {args.load}F, {args.command}\n{os.path.normpath(args.run)}",
                    fontsize=8)
     figure.tight_layout()
     figure.savefig(args.png, dpi=100)

@@ -7,3 +7,4 @@
 | Self-checking calibration bench on the model, failures | at most 0 |  |  |  |  |  | not measured |
 | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 38.75 | ns | ff_cold | 30.65 | 38.75 | met on the schematic (stretch) |
 | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 8.56 | dB | ff_cold | 8.56 | 9.44 | met on the schematic |
+| Least gain margin, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 7.81 | dB | ff_cold cload=22p | 7.81 | 11.57 | met on the schematic |
