@@ -25,6 +25,10 @@ rt4 t4_drive t4 1k
 vt5 t5_drive 0 {t5*vdd}
 rt5 t5_drive t5 1k
 
+* With the core extracted the closed loop at code 0 found no operating point at ss with 1.32 V and
+* -40 C. A 1 TOhm shunt on every node gives the solver a path and moves OUT by nanovolts.
+.options rshunt=1e12
+
 xbuffer vdd 0 vref ibias en cal t0 t1 t2 t3 t4 t5 out cmp vilnestbuffer
 xcmp cmp_buffered cmp vdd 0 sg13g2_buf_1
 rload out 0 10k

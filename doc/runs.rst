@@ -458,3 +458,76 @@ datasheet's characteristics and its plots come from this run, and ``make noise``
 gave the noise estimate. The 300-sample offset histograms come from the ``make yield`` run on commit
 ``2ce9dc6`` (section Mismatch yield). Since that commit no netlist or offset bench has changed,
 and the layout script changed only in where it reads its sizes, with an identical GDS.
+
+Calibration at ss_cold after a power-down
+-----------------------------------------
+
+``make cal CORNER=ss_cold`` at commit ``6813e6f``, with the core extracted and the other blocks as
+schematics. Each transient starts with EN low, whose operating point is the power-down state, and
+EN rises at 120.1 us, 0.1 us after a CLK edge, so every calibration follows 120 us of power-down.
+The four transients of 670 us (three mismatch samples and the nominal circuit) took 86 s of wall
+time, while ``make crossings`` ran beside them on four cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - ready_us
+     - error_uv
+     - idd_ma
+     - final_code
+   * - nominal
+     - 449.9
+     - 37.2
+     - 1.611
+     - 37
+   * - sample 1
+     - 449.9
+     - 119.0
+     - 1.597
+     - 28
+   * - sample 2
+     - 449.9
+     - 87.0
+     - 1.567
+     - 33
+   * - sample 3
+     - 449.9
+     - 7.8
+     - 1.676
+     - 22
+
+Load range beyond 22 pF
+-----------------------
+
+``signoff sim signoff/vilnestbuffer.toml loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+cload=33p,47p,100p`` at commit ``6813e6f``, with the core extracted. The rows hold the follower at 0
+and 22 pF, and these loads lie beyond them. The gain margin is the least over the -180 degree
+crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - least gain margin
+     - where
+     - 0 dB crossings
+     - least phase margin
+   * - 33 pF
+     - 6.02 dB
+     - ff_cold
+     - 1 at every corner
+     - 56.1 deg
+   * - 47 pF
+     - 3.47 dB
+     - ff_cold
+     - 1 at every corner
+     - 55.5 deg
+   * - 100 pF
+     - -10.89 dB
+     - ff_cold
+     - 3 at every corner
+     - 22.6 deg
+
+At 100 pF the gain margin is negative at every corner (-2.97 dB at ss_hot at best), so the
+follower is not stable there. The datasheet gives 0 to 22 pF as the load range.

@@ -11,6 +11,9 @@ zeros, so the loop is all-pole and its margins follow from the four stage freque
 (F = 1 2 5 7 at GB = 30 MHz). At power-up a SAR search trims the input offset through a 6-bit
 current DAC into the first-stage loads and reads the open-loop amplifier through an inverter pair.
 The code is held as logic, so nothing is stored on a capacitor and no clock runs after calibration.
+The output source is driven from the third stage through a capacitive level shift, so the output
+stage pushes and pulls and the follower stays stable from 0 to 22 pF beside the 10 kOhm load. With
+EN low every stage output is held at a rail and the buffer draws leakage alone.
 
 Every analog block is hand-written SPICE on sg13_lv MOS and cap_cmim, and the SAR logic is
 SystemVerilog. The NGCC core is drawn and every bench of the buffer runs its extraction. The bias
@@ -34,7 +37,7 @@ tree, trim DAC, calibration switch and detector are schematics with estimated wi
 | block | file | ports |
 |---|---|---|
 | bias_tree | `spice/bias_tree.spice` | VDD VSS IBIAS EN VBP VBN VBD |
-| ngcc_amp | `spice/ngcc_amp.spice` | VDD VSS INP INN OUT N1A N1B VBP VBN |
+| ngcc_amp | `spice/ngcc_amp.spice` | VDD VSS INP INN OUT N1A N1B VBP VBN EN |
 | trim_dac | `spice/trim_dac.spice` | VDD VSS VBD CAL T0..T5 N1A N1B |
 | cal_switch | `spice/cal_switch.spice` | VDD VSS CAL VREF OUT INN |
 | out_detector | `spice/out_detector.spice` | VDD VSS CAL IN CMP |
@@ -44,7 +47,10 @@ tree, trim DAC, calibration switch and detector are schematics with estimated wi
 IBIAS takes 10 uA from the system and sits one NMOS gate-source voltage above VSS, so the
 system's source keeps at least 0.4 V (the project row `ibias_headroom`). Every bench feeds it from
 a kit PMOS mirror outside the IP. EN low holds the logic in reset with CAL high and TRIM at
-100000 and turns the bias off. After EN rises it passes a two-stage synchroniser on the 20 kHz
+100000, turns the bias off and clamps IBIAS to VSS, so the system should turn its source off with
+EN. The core then holds N1B, V02 and V03 at VSS and its mirror and output-source gates at VDD, so
+no stage conducts (the project row `powerdown_current`, at most 5 uA from the VDD pin at every
+corner). After EN rises it passes a two-stage synchroniser on the 20 kHz
 CLK, which is also the settling wait, and the logic judges bits 5 down to 0, each a full period
 after it was set. A trial bit is kept while CMP is high. After bit 0, CAL falls, the loop closes
 and the detector powers down, and DONE rises one period later.
@@ -113,11 +119,15 @@ output-noise estimate and the other plots.
 `layout/ngcc_amp.py` places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), made by
 KLayout in a batch run one PCell at a time with the sizes of `spice/ngcc_amp.spice`, and wires
 them with straight paths and vias. It writes
-`build/layout/ngcc_amp.gds` and prints the core's area, 125.7 um by 88.8 um (0.0112 mm2). Cm1 to
-Cm3 stand in a row with their bottom plates on the OUT bus. The Gm1 pair and the Gmf1 pair are
+`build/layout/ngcc_amp.gds` and prints the core's area, 167.9 um by 79.7 um (0.0134 mm2). Cm1 to
+Cm3 stand in a row with their bottom plates on the OUT bus, and the level-shift capacitor XC4
+stands beside Cm3, its top plate joined to Cm3's on V03. The Gm1 pair and the Gmf1 pair are
 common-centroid arrays, each in an n-well of its own tied to its own tail. The mirrors are
-interdigitated with dummies, and Gm4 and the output source are wide finger arrays beside the OUT
-bus. Every port is labelled on metal in the top cell.
+interdigitated with dummies. Gm4 is a wide finger array beside the OUT bus, and the driven output
+source shares one row with its replica diode, which sits in the middle of the 32 source fingers
+under XC4's bottom plate, so the gate net PG stays short (24 fF of wiring). The power-down holds
+and the EN inverter are one-finger rows beside the nodes they hold. Every port is labelled on metal
+in the top cell.
 
 The core has its own sign-off configuration `signoff/ngcc_amp.toml`: zero DRC errors, an LVS match
 against `spice/ngcc_amp.spice`, which holds no estimated wire loads, and the unity-gain bandwidth
@@ -130,24 +140,29 @@ picture is drawn by `tools/plot_layout.py` from the GDS of `make layout`.
 
 `model/vilnestbuffer.sv` is a real-number model of the buffer in calibration and in regulation,
 for testbenches of the SAR logic in Icarus. Its state is the departure of the four stage outputs
-N1B, V02, V03 and OUT from their operating point in regulation, and the nodes obey
+N1B, V02, V03 and OUT and of the output source's gate PG from their operating point in regulation,
+and the nodes obey
 
     C dv/dt = -G v + D i + S (vdd - VDD_V)
 
-where C holds the node capacitances and Cm1 to Cm3, G the output conductances and the 10 kOhm
-load, S the supply currents into the nodes, and i the seven stage currents that D puts on their
-nodes. Gm1 to Gm4 drive N1B, V02, V03 and OUT, and the feedforward stages drive OUT from the input
-(Gmf1), from N1B (Gmf2) and from V02 (Gmf3). A stage current follows its transconductance up to the
-stage's bias current, where it slews, and every node is held between the rails. The linear part
-advances by its exact zero-order-hold matrices for a 2 ns step, computed with `scipy.linalg.expm`,
-and the current beyond a bias limit is held over the step. The inner pole pair sits near 144 MHz
-with a damping of 0.21 at tt, where an explicit step of 1 ns would diverge. Once no node moves by
-more than 1 pV in a step, the model waits for its next input change, so a calibration costs a few
-seconds of Icarus time at most.
+where C holds the node capacitances, Cm1 to Cm3 and the level-shift capacitor XC4 between V03 and
+PG, G the output conductances, the replica diode on PG and the 10 kOhm load, S the supply currents
+into the nodes, and i the eight stage currents that D puts on their nodes. Gm1 to Gm4 drive N1B,
+V02, V03 and OUT, the feedforward stages drive OUT from the input (Gmf1), from N1B (Gmf2) and from
+V02 (Gmf3), and the driven source drives OUT from VDD less PG. A stage current follows its
+transconductance up to the stage's bias current, where it slews. Gm4 and the driven source only cut
+off, each at its own quiescent current, and either conducts as much as its gate asks otherwise.
+Every node is held between the rails. The linear part advances by its exact zero-order-hold
+matrices for a 2 ns step, computed with `scipy.linalg.expm`, and the current beyond a bias limit is
+held over the step. The model carries the four poles of the stages and a fifth of the level shift,
+and its inner pole pair sits near 181 MHz with a damping of 0.50 at tt, where an explicit step of
+1 ns would diverge. Once no node moves by more than 1 pV in a step, the model waits for its next
+input change, so a calibration costs a few seconds of Icarus time at most.
 
 While CAL is high the inputs are shorted to VREF, the loop is open and the half-step unit is on,
 and CMP is high while OUT is above the detector's threshold. While CAL is low the loop is closed
-and OUT is VREF plus the residual. While EN is low every node rests at VSS.
+and OUT is VREF plus the residual. While EN is low PG rests at VDD and every other node at VSS, as
+the core's power-down holds set them.
 
 | port | direction | type | meaning |
 |---|---|---|---|
@@ -176,15 +191,16 @@ closed-loop residual at code c is `offset - trim_correction_v[c]`. The header of
 | `TRIM_DNL_V` | largest departure of one step from the mean step, V |
 | `DETECTOR_THRESHOLD_V` | OUT at which CMP rises, V |
 | `DC_GAIN` | open-loop gain at DC |
-| `GM1_S` to `GMF3_S`, `GM1_BIAS_A` to `GMF3_BIAS_A` | stage transconductances and bias currents |
-| `GO1_S` to `GO4_S`, `C1_F` to `C4_F`, `CM1_F` to `CM3_F`, `SUPPLY1_S` to `SUPPLY4_S` | node equations, load apart |
+| `GM1_S` to `GMF3_S`, `GMP_S`, `GM1_BIAS_A` to `GMF3_BIAS_A`, `GMP_BIAS_A` | stage transconductances and bias currents, the driven source's last |
+| `PG_V` | the driven source's gate in regulation, V |
+| `GO1_S` to `GO5_S`, `C1_F` to `C5_F`, `CM1_F` to `CM3_F`, `CC_F`, `SUPPLY1_S` to `SUPPLY5_S` | node equations, load apart |
 | `state_*`, `input_*`, `current_*` | step matrices for calibration and regulation |
 
 ### Model bench
 
 The command bench `model` (`tools/model_bench.py`) runs at every corner on the five blocks with
 the core extracted. It completes three decks of `benches/` with the corner's header, the netlist
-under test and a copy of the core's subcircuit with V02 and V03 brought out to ports.
+under test and a copy of the core's subcircuit with V02, V03 and PG brought out to ports.
 
 | deck | content |
 |---|---|
@@ -192,11 +208,11 @@ under test and a copy of the core's subcircuit with V02 and V03 brought out to p
 | `model_dc.sp` | OUT in regulation at every code, the half-step unit, and the threshold of a copy of the detector |
 | `model_ac.sp` | loop gain as `benches/loopgain.sp` takes it, the closed-loop supply gain, and with the loop opened for AC a drive at INN, a test current into each stage node in turn and the supply |
 
-The four test currents give the node admittance matrix at every frequency and fix the scale that
+The five test currents give the node admittance matrix at every frequency and fix the scale that
 node voltages alone leave open. `tools/fit_model.py` takes the conductances from 1 to 100 kHz and
 the capacitances by least squares from a tenth of the core's unity-gain frequency to twice it. The
-fit fails when a transconductance, an output conductance of the first three stages or a Miller
-capacitance is not positive, or when the fitted open loop departs by more than 10 % in magnitude
+fit fails when a transconductance, an output conductance of the first three stages, the replica's
+conductance, a Miller capacitance or the level-shift capacitance is not positive, or when the fitted open loop departs by more than 10 % in magnitude
 from the core's loop gain between 1 kHz and the unity-gain frequency. The bench then writes the
 header and runs three testbenches in Icarus, the last of them shared with the logic bench.
 
@@ -212,7 +228,7 @@ header and runs three testbenches in Icarus, the last of them shared with the lo
 | `trim_residual_uv` | worst closed-loop residual of the offset sweep | `trim_residual` (project row), at most 600 uV |
 | `cal_time_us` | latest DONE after EN of the three calibrations | `model_calibration_time` (project row), at most 500 us |
 
-The bench also prints the fit's own figures (`fit_error_pct`, the four open-loop poles, the least
+The bench also prints the fit's own figures (`fit_error_pct`, the five open-loop poles, the least
 damping, the PSRR of the core and of the model at 1 MHz, the mean step, the half-step and the DNL)
 and its time. It exits nonzero when a simulation, the fit or a testbench fails, or when OUT leaves
 1 mV of VREF after DONE.

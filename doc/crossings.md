@@ -5,54 +5,78 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | Run | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---
 | ff_hot_1v08.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.71951 | V | ff_hot_1v08 | 0.71951 | 0.71951 | met on the schematic |
-| ff_hot_1v08.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 27.6 | uV | ff_hot_1v08 | 27.6 | 27.6 | met on the schematic |
-| ff_hot_1v08.calibration | Supply current while regulating, typical | at most 2 | 1.7373 | mA | ff_hot_1v08 | 1.7373 | 1.7373 | met on the schematic |
-| ff_hot_1v08.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 31.021 | MHz | ff_hot_1v08 | 31.021 | 31.021 | met on the schematic |
-| ff_hot_1v08.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 57.25 | deg | ff_hot_1v08 | 57.25 | 57.25 | met on the schematic |
-| ff_hot_1v08.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 8.9 | dB | ff_hot_1v08 | 8.9 | 8.9 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 220.01 | uV | ff_hot_1v08 sample 1 | 63.638 | 220.01 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 3756.6 | uV | ff_hot_1v08 sample 2 | 1048.5 | 3756.6 | met on the schematic (stretch) |
-| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 13.638 | mV | ff_hot_1v08 | 13.638 | 13.638 | met on the schematic |
-| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 13.265 | mV | ff_hot_1v08 | 13.265 | 13.265 | met on the schematic |
-| ff_hot_1v08.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 46.53 | dB | ff_hot_1v08 | 46.53 | 46.53 | met on the schematic |
-| ff_hot_1v08.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 46.53 | dB | ff_hot_1v08 | 46.53 | 46.53 | met on the schematic (stretch) |
-| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 39.15 | ns | ff_hot_1v08 | 39.15 | 39.15 | met on the schematic (stretch) |
-| ff_hot_wcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.95887 | V | ff_hot_wcs | 0.95887 | 0.95887 | met on the schematic |
-| ff_hot_wcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 69 | uV | ff_hot_wcs | 69 | 69 | met on the schematic |
-| ff_hot_wcs.calibration | Supply current while regulating, typical | at most 2 | 1.7585 | mA | ff_hot_wcs | 1.7585 | 1.7585 | met on the schematic |
-| ff_hot_wcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 25.828 | MHz | ff_hot_wcs | 25.828 | 25.828 | met on the schematic |
-| ff_hot_wcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 59.05 | deg | ff_hot_wcs | 59.05 | 59.05 | met on the schematic |
-| ff_hot_wcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.06 | dB | ff_hot_wcs | 10.06 | 10.06 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 186.73 | uV | ff_hot_wcs sample 2 | 126.44 | 186.73 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4562.1 | uV | ff_hot_wcs sample 2 | 1841.3 | 4562.1 | met on the schematic (stretch) |
-| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 13.792 | mV | ff_hot_wcs | 13.792 | 13.792 | met on the schematic |
+| ff_hot_1v08.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 17.4 | uV | ff_hot_1v08 | 17.4 | 17.4 | met on the schematic |
+| ff_hot_1v08.calibration | Supply current while regulating, typical | at most 2 | 1.756 | mA | ff_hot_1v08 | 1.756 | 1.756 | met on the schematic |
+| ff_hot_1v08.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.756 | mA | ff_hot_1v08 | 1.756 | 1.756 | met on the schematic |
+| ff_hot_1v08.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 30.979 | MHz | ff_hot_1v08 | 30.979 | 30.979 | met on the schematic |
+| ff_hot_1v08.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 57.02 | deg | ff_hot_1v08 | 57.02 | 57.02 | met on the schematic |
+| ff_hot_1v08.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 9.56 | dB | ff_hot_1v08 | 9.56 | 9.56 | met on the schematic |
+| ff_hot_1v08.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 56.4 | deg | ff_hot_1v08 cload=22p | 56.4 | 57.5 | met on the schematic |
+| ff_hot_1v08.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 7.67 | dB | ff_hot_1v08 cload=22p | 7.67 | 11.05 | met on the schematic |
+| ff_hot_1v08.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ff_hot_1v08 cload=0p | 1 | 1 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 74.103 | uV | ff_hot_1v08 sample 1 | 2.7834 | 74.103 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 3307 | uV | ff_hot_1v08 sample 3 | 350.65 | 3307 | met on the schematic (stretch) |
+| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 13.639 | mV | ff_hot_1v08 | 13.639 | 13.639 | met on the schematic |
+| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 13.266 | mV | ff_hot_1v08 | 13.266 | 13.266 | met on the schematic |
+| ff_hot_1v08.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.2899 | uA | ff_hot_1v08 | 1.2899 | 1.2899 | met on the schematic |
+| ff_hot_1v08.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 47.05 | dB | ff_hot_1v08 | 47.05 | 47.05 | met on the schematic |
+| ff_hot_1v08.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 47.05 | dB | ff_hot_1v08 | 47.05 | 47.05 | met on the schematic (stretch) |
+| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 36.35 | ns | ff_hot_1v08 | 36.35 | 36.35 | met on the schematic (stretch) |
+| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 30.15 | ns | ff_hot_1v08 cload=22p | 30.15 | 30.15 | met on the schematic (stretch) |
+| ff_hot_wcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.95883 | V | ff_hot_wcs | 0.95883 | 0.95883 | met on the schematic |
+| ff_hot_wcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 80.2 | uV | ff_hot_wcs | 80.2 | 80.2 | met on the schematic |
+| ff_hot_wcs.calibration | Supply current while regulating, typical | at most 2 | 1.9405 | mA | ff_hot_wcs | 1.9405 | 1.9405 | met on the schematic |
+| ff_hot_wcs.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.9405 | mA | ff_hot_wcs | 1.9405 | 1.9405 | missed on the schematic |
+| ff_hot_wcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 25.768 | MHz | ff_hot_wcs | 25.768 | 25.768 | met on the schematic |
+| ff_hot_wcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.93 | deg | ff_hot_wcs | 58.93 | 58.93 | met on the schematic |
+| ff_hot_wcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.83 | dB | ff_hot_wcs | 10.83 | 10.83 | met on the schematic |
+| ff_hot_wcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.61 | deg | ff_hot_wcs cload=22p | 58.61 | 59.19 | met on the schematic |
+| ff_hot_wcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 9.44 | dB | ff_hot_wcs cload=22p | 9.44 | 11.93 | met on the schematic |
+| ff_hot_wcs.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ff_hot_wcs cload=0p | 1 | 1 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 98.511 | uV | ff_hot_wcs sample 3 | 2.0109 | 98.511 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4104.3 | uV | ff_hot_wcs sample 3 | 436.29 | 4104.3 | met on the schematic (stretch) |
+| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 13.793 | mV | ff_hot_wcs | 13.793 | 13.793 | met on the schematic |
 | ff_hot_wcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 13.416 | mV | ff_hot_wcs | 13.416 | 13.416 | met on the schematic |
-| ff_hot_wcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 48.06 | dB | ff_hot_wcs | 48.06 | 48.06 | met on the schematic |
-| ff_hot_wcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 48.06 | dB | ff_hot_wcs | 48.06 | 48.06 | met on the schematic (stretch) |
-| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 36.65 | ns | ff_hot_wcs | 36.65 | 36.65 | met on the schematic (stretch) |
-| ss_cold_1v32.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.83813 | V | ss_cold_1v32 | 0.83813 | 0.83813 | met on the schematic |
-| ss_cold_1v32.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 140.3 | uV | ss_cold_1v32 | 140.3 | 140.3 | met on the schematic |
-| ss_cold_1v32.calibration | Supply current while regulating, typical | at most 2 | 1.76 | mA | ss_cold_1v32 | 1.76 | 1.76 | met on the schematic |
-| ss_cold_1v32.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 33.869 | MHz | ss_cold_1v32 | 33.869 | 33.869 | met on the schematic |
-| ss_cold_1v32.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 59.02 | deg | ss_cold_1v32 | 59.02 | 59.02 | met on the schematic |
-| ss_cold_1v32.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 9.84 | dB | ss_cold_1v32 | 9.84 | 9.84 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 56.519 | uV | ss_cold_1v32 sample 1 | 3.7629 | 56.519 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1625.3 | uV | ss_cold_1v32 sample 1 | 1262.2 | 1625.3 | met on the schematic (stretch) |
-| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 10.229 | mV | ss_cold_1v32 | 10.229 | 10.229 | met on the schematic |
-| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 9.932 | mV | ss_cold_1v32 | 9.932 | 9.932 | met on the schematic |
-| ss_cold_1v32.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 50.54 | dB | ss_cold_1v32 | 50.54 | 50.54 | met on the schematic |
-| ss_cold_1v32.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 50.54 | dB | ss_cold_1v32 | 50.54 | 50.54 | met on the schematic (stretch) |
-| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 28.85 | ns | ss_cold_1v32 | 28.85 | 28.85 | met on the schematic (stretch) |
-| ss_cold_bcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.5988 | V | ss_cold_bcs | 0.5988 | 0.5988 | met on the schematic |
-| ss_cold_bcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 36.3 | uV | ss_cold_bcs | 36.3 | 36.3 | met on the schematic |
-| ss_cold_bcs.calibration | Supply current while regulating, typical | at most 2 | 1.7281 | mA | ss_cold_bcs | 1.7281 | 1.7281 | met on the schematic |
-| ss_cold_bcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 40 | MHz | ss_cold_bcs | 40 | 40 | met on the schematic |
-| ss_cold_bcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 57.38 | deg | ss_cold_bcs | 57.38 | 57.38 | met on the schematic |
-| ss_cold_bcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 8.62 | dB | ss_cold_bcs | 8.62 | 8.62 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 137.11 | uV | ss_cold_bcs sample 3 | 0.4885 | 137.11 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 2316.2 | uV | ss_cold_bcs sample 1 | 552.51 | 2316.2 | met on the schematic (stretch) |
+| ff_hot_wcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.4912 | uA | ff_hot_wcs | 1.4912 | 1.4912 | met on the schematic |
+| ff_hot_wcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 48.75 | dB | ff_hot_wcs | 48.75 | 48.75 | met on the schematic |
+| ff_hot_wcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 48.75 | dB | ff_hot_wcs | 48.75 | 48.75 | met on the schematic (stretch) |
+| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 37.35 | ns | ff_hot_wcs | 37.35 | 37.35 | met on the schematic (stretch) |
+| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 36.35 | ns | ff_hot_wcs cload=22p | 36.35 | 36.35 | met on the schematic (stretch) |
+| ss_cold_1v32.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.83812 | V | ss_cold_1v32 | 0.83812 | 0.83812 | met on the schematic |
+| ss_cold_1v32.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 140.2 | uV | ss_cold_1v32 | 140.2 | 140.2 | met on the schematic |
+| ss_cold_1v32.calibration | Supply current while regulating, typical | at most 2 | 1.83 | mA | ss_cold_1v32 | 1.83 | 1.83 | met on the schematic |
+| ss_cold_1v32.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.83 | mA | ss_cold_1v32 | 1.83 | 1.83 | met on the schematic |
+| ss_cold_1v32.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 33.836 | MHz | ss_cold_1v32 | 33.836 | 33.836 | met on the schematic |
+| ss_cold_1v32.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.79 | deg | ss_cold_1v32 | 58.79 | 58.79 | met on the schematic |
+| ss_cold_1v32.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.48 | dB | ss_cold_1v32 | 10.48 | 10.48 | met on the schematic |
+| ss_cold_1v32.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.44 | deg | ss_cold_1v32 cload=22p | 58.44 | 59.07 | met on the schematic |
+| ss_cold_1v32.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 8.85 | dB | ss_cold_1v32 cload=22p | 8.85 | 11.75 | met on the schematic |
+| ss_cold_1v32.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ss_cold_1v32 cload=0p | 1 | 1 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 153.93 | uV | ss_cold_1v32 sample 3 | 1.4808 | 153.93 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4029 | uV | ss_cold_1v32 sample 2 | 733.73 | 4029 | met on the schematic (stretch) |
+| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 0 | at least 8 |  | mV |  |  |  | not measured |
+| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 63 | at least 8 |  | mV |  |  |  | not measured |
+| ss_cold_1v32.powerdown | VDD pin current with EN low, system bias source apart | at most 5 |  | uA |  |  |  | not measured |
+| ss_cold_1v32.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 51.02 | dB | ss_cold_1v32 | 51.02 | 51.02 | met on the schematic |
+| ss_cold_1v32.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 51.02 | dB | ss_cold_1v32 | 51.02 | 51.02 | met on the schematic (stretch) |
+| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 28.95 | ns | ss_cold_1v32 | 28.95 | 28.95 | met on the schematic (stretch) |
+| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 28.05 | ns | ss_cold_1v32 cload=22p | 28.05 | 28.05 | met on the schematic (stretch) |
+| ss_cold_bcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.59882 | V | ss_cold_bcs | 0.59882 | 0.59882 | met on the schematic |
+| ss_cold_bcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 37.2 | uV | ss_cold_bcs | 37.2 | 37.2 | met on the schematic |
+| ss_cold_bcs.calibration | Supply current while regulating, typical | at most 2 | 1.6114 | mA | ss_cold_bcs | 1.6114 | 1.6114 | met on the schematic |
+| ss_cold_bcs.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.6114 | mA | ss_cold_bcs | 1.6114 | 1.6114 | met on the schematic |
+| ss_cold_bcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 40.035 | MHz | ss_cold_bcs | 40.035 | 40.035 | met on the schematic |
+| ss_cold_bcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 56.99 | deg | ss_cold_bcs | 56.99 | 56.99 | met on the schematic |
+| ss_cold_bcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 9.07 | dB | ss_cold_bcs | 9.07 | 9.07 | met on the schematic |
+| ss_cold_bcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 56.16 | deg | ss_cold_bcs cload=22p | 56.16 | 57.61 | met on the schematic |
+| ss_cold_bcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 6.69 | dB | ss_cold_bcs cload=22p | 6.69 | 10.9 | met on the schematic |
+| ss_cold_bcs.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ss_cold_bcs cload=0p | 1 | 1 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 142.06 | uV | ss_cold_bcs sample 1 | 30.476 | 142.06 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4745.1 | uV | ss_cold_bcs sample 2 | 30.476 | 4745.1 | met on the schematic (stretch) |
 | ss_cold_bcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 9.8686 | mV | ss_cold_bcs | 9.8686 | 9.8686 | met on the schematic |
-| ss_cold_bcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 9.5831 | mV | ss_cold_bcs | 9.5831 | 9.5831 | met on the schematic |
-| ss_cold_bcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 47.35 | dB | ss_cold_bcs | 47.35 | 47.35 | met on the schematic |
-| ss_cold_bcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 47.35 | dB | ss_cold_bcs | 47.35 | 47.35 | met on the schematic (stretch) |
-| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 25.15 | ns | ss_cold_bcs | 25.15 | 25.15 | met on the schematic (stretch) |
+| ss_cold_bcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 9.5832 | mV | ss_cold_bcs | 9.5832 | 9.5832 | met on the schematic |
+| ss_cold_bcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00025501 | uA | ss_cold_bcs | 0.00025501 | 0.00025501 | met on the schematic |
+| ss_cold_bcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 47.49 | dB | ss_cold_bcs | 47.49 | 47.49 | met on the schematic |
+| ss_cold_bcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 47.49 | dB | ss_cold_bcs | 47.49 | 47.49 | met on the schematic (stretch) |
+| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 24.35 | ns | ss_cold_bcs | 24.35 | 24.35 | met on the schematic (stretch) |
+| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 31.85 | ns | ss_cold_bcs cload=22p | 31.85 | 31.85 | met on the schematic (stretch) |

@@ -32,7 +32,7 @@ output detector are schematics with estimated wire loads.
 | block | function |
 |---|---|
 | bias_tree | Takes IBIAS and makes the source, sink and DAC references VBP, VBN and VBD. EN low turns it off. |
-| ngcc_amp | Four gain stages Gm1 to Gm4, feedforward stages Gmf1 to Gmf3 and three 2 pF Miller capacitors. |
+| ngcc_amp | Four gain stages Gm1 to Gm4, feedforward stages Gmf1 to Gmf3 and three 2 pF Miller capacitors. The output source is driven from V03 through a 1.35 pF level-shift capacitor, so the output stage pushes and pulls. EN low holds every stage output at a rail. |
 | trim_dac | 63 binary-weighted long PMOS units, steered into N1A or N1B by T0 to T5, and one more unit into N1A while CAL is high (the half step). |
 | cal_switch | S_fb closes the follower loop from OUT to INN while CAL is low. S_short ties INN to VREF while CAL is high. Break-before-make delays keep both from conducting at once. |
 | out_detector | Two inverters from OUT to CMP, powered only while CAL is high. CMP is held low otherwise. |
@@ -48,7 +48,7 @@ output detector are schematics with estimated wire loads.
 | VSS | supply | 0 V | Ground |
 | VREF | analog input | 0.3 V | Reference to be buffered, the gate of the noninverting input. It is tied to INN through S_short while CAL is high. |
 | IBIAS | analog input | 0.36 to 0.48 V | Sinks the 10 uA bias current from a source in the system. The pin sits one NMOS gate-source voltage above VSS. |
-| EN | digital input | VDD CMOS | High turns the bias tree on. Low turns it off and clamps IBIAS to VSS. |
+| EN | digital input | VDD CMOS | High turns the bias tree on. Low powers the buffer down, holds every stage of the amplifier off and clamps IBIAS to VSS. |
 | CAL | digital input | VDD CMOS | High selects calibration (loop open, inputs shorted, detector and half-step unit on). Low closes the follower loop. |
 | T0 to T5 | digital input | VDD CMOS | Trim code, T5 the most significant bit. Code 32 is the start of the search. |
 | OUT | analog output | 0.3 V | Buffered reference, for 10 kOhm in parallel with 10 pF |
@@ -75,7 +75,7 @@ through sg13g2_buf_1 cells of the kit's standard-cell library.
 | supply VDD | 1.08 to 1.32 V, 1.2 V typical |
 | temperature | -40 to 85 C, 27 C typical |
 | reference VREF | 0.3 V |
-| load on OUT | 10 kOhm in parallel with 10 pF |
+| load on OUT | 10 kOhm in parallel with 10 pF, stable from 0 to 22 pF |
 | bias current IBIAS | 10 uA sunk from the system, at least 0.4 V of headroom left to its source |
 | clock CLK | 20 kHz |
 
