@@ -531,3 +531,44 @@ crossings.
 
 At 100 pF the gain margin is negative at every corner (-2.97 dB at ss_hot at best), so the
 follower is not stable there. The datasheet gives 0 to 22 pF as the load range.
+
+Whole CI run with the driven output and power-down
+--------------------------------------------------
+
+``.ci/run`` on a clean clone of commit ``658fb17`` with an empty HOME ran green in 11 min 8 s of
+wall time and 72 min of CPU time, and ``make test`` took 666 s. Both configurations ended
+``SIGNOFF PASS``. ``signoff/pending`` held the two items of the buffer in use and of the drawn
+blocks that are not built yet (``held_offset`` and ``drawn_blocks``). The buffer's 26
+specification items took 522 s, and its three planted faults 56 s: ``cm1_half_area`` failed the
+phase margin at every corner (27.6 to 32.0 degrees), ``trim_bit4_double`` failed the trim residual
+at every corner (5068 to 7124 uV), and ``sar_search_ends_early`` failed the logic bench with 32
+failures. The core's configuration passed with zero DRC errors, an LVS match, the core's
+bandwidth at least 24.4 MHz (ss_hot) against its 20 MHz row and the project's 22 MHz row, and
+``gm1_drains_swapped`` caught by LVS. pytest ran 218 tests. The README's results table, the
+datasheet's characteristics and its loop-gain, PSRR, step and start-up plots come from this run,
+and ``make noise`` on the same commit gave the noise estimate.
+
+Crossings with the driven output
+--------------------------------
+
+``make crossings JOBS=4`` first ran on commit ``6813e6f`` (14 min 27 s). It ran loopgain (10 pF,
+and 0 and 22 pF for the load rows), psrr, step (10 and 22 pF), bias, powerdown, offset with three
+mismatch samples and one nominal calibration at each of the four crossings. Three items were not
+met:
+
+- At ss_cold_1v32 the offset bench found no operating point for the closed loop at code 0, so
+  both trim-span rows were not measured there (``doc/notes/offset-operating-point-extracted.md``).
+- At ss_cold_1v32 the power-down figure, 0.00069 uA, was refused by the sign-off command as a
+  figure that seemed to lack its unit's prefix. The bench now declares it as printed.
+- At ff_hot_wcs the supply current while regulating was 1.94 mA, over the project's 1.9 mA row,
+  which bounds the typical corner only. The driven source's current follows the supply, because its
+  replica diode's drain sits at its own gate voltage while the source's drain sits at VDD less
+  0.3 V, so the source carries more at 1.32 V. It stays below the specification's 2.0 mA.
+
+``make crossings JOBS=6`` on commit ``658fb17``, after both fixes, took 16 min 8 s, and
+``doc/crossings.md`` holds its record. Every row was met at every crossing except the project's
+1.9 mA budget at ff_hot_wcs (1.94 mA, as above), which is a typical-corner row. The least gain
+margin at 22 pF was 6.69 dB at ss_cold_bcs (slow transistors with best-case capacitors), the least
+phase margin 56.2 degrees there, and every crossing had one 0 dB crossing at 0 and 22 pF. The
+power-down current was at most 1.49 uA (ff_hot_wcs), and the nominal calibration left at most
+140.2 uV of error (ss_cold_1v32).

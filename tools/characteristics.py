@@ -150,7 +150,9 @@ def characteristics(values, table, about, source=None):
                 counts.add(len(samples) // max(len({condition for condition, _, _ in found}), 1))
                 conditions.update(dict.fromkeys(condition for condition, _, _ in found if condition))
         basis = ", ".join("nominal" if count == 0 else f"worst of {count} samples" for count in sorted(counts))
-        if conditions:
+        if len(conditions) == 1:
+            basis += f", at {next(iter(conditions))}"
+        elif conditions:
             basis += ", worst of " + " and ".join(sorted(conditions, key=natural))
         shown_limit = f"{limit} (stretch)" if status.endswith("(stretch)") else limit
         lines.append(f"| {description.replace('|', chr(92) + '|')} | {shown_limit} | {entry['unit']} | "

@@ -57,7 +57,7 @@ and the detector powers down, and DONE rises one period later.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit `92e86bc`, which
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit `658fb17`, which
 ended in SIGNOFF PASS for both configurations. The core was extracted from its layout
 (`parasitics = "c"`), and the bias tree, trim DAC, calibration switch and detector were schematics
 with estimated wire loads.
@@ -69,22 +69,27 @@ figures are in `doc/runs.rst`.
 
 | figure | limit | tt | worst (corner) |
 |---|---|---|---|
-| open-loop DC gain | at least 80 dB | 102.1 dB | 99.5 dB (ff_hot) |
-| unity-gain bandwidth | at least 20 MHz | 31.6 MHz | 24.4 MHz (ss_hot) |
-| phase margin | at least 45 deg | 58.4 deg | 57.2 deg (ff_cold) |
-| gain margin (project row) | at least 6 dB | 9.4 dB | 8.6 dB (ff_cold) |
-| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 48.4 dB | 44.6 dB (ss_hot) |
-| settling to 0.1%, 0.25 to 0.35 V (stretch) | at most 200 ns | 30.7 ns, 8.8% overshoot | 38.8 ns (ss_hot) |
-| offset after trim | at most 600 uV | 181 uV | 198 uV (ss_hot) |
-| offset before trim (stretch) | at most 8000 uV | 4710 uV | 6649 uV (ss_cold) |
-| calibration done and OUT within 1 mV | at most 500 us | 449.9 us | 449.9 us (every run) |
-| output error after calibration | at most 1000 uV | 108 uV (3 samples), 21.6 uV nominal | 260 uV (ss_hot) |
-| supply current while regulating | at most 2.0 mA | 1.75 mA | tt only |
+| open-loop DC gain | at least 80 dB | 99.1 dB | 96.1 dB (ss_hot) |
+| unity-gain bandwidth | at least 20 MHz | 31.5 MHz | 24.4 MHz (ss_hot) |
+| phase margin | at least 45 deg | 58.2 deg | 57.0 deg (ff_cold) |
+| gain margin (project row) | at least 6 dB | 10.1 dB | 9.5 dB (ff_cold) |
+| least phase margin at 0 and 22 pF (project row) | at least 45 deg | 57.8 deg | 56.5 deg (ff_cold, 22 pF) |
+| least gain margin at 0 and 22 pF (project row) | at least 6 dB | 8.3 dB | 7.8 dB (ff_cold, 22 pF) |
+| 0 dB crossings at 0 and 22 pF (project row) | exactly 1 | 1 | 1 (every corner) |
+| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 48.9 dB | 44.9 dB (ss_hot) |
+| settling to 0.1%, 0.25 to 0.35 V (stretch) | at most 200 ns | 30.7 ns, 10.4% overshoot | 39.2 ns (ss_hot) |
+| settling to 0.1% into 22 pF (stretch, project row) | at most 200 ns | 29.7 ns, 11.6% overshoot | 37.7 ns (ss_hot) |
+| offset after trim | at most 600 uV | 192 uV | 209 uV (ss_hot) |
+| offset before trim (stretch) | at most 8000 uV | 2771 uV | 4745 uV (ss_cold) |
+| calibration done and OUT within 1 mV, after 120 us of power-down | at most 500 us | 449.9 us | 449.9 us (every run) |
+| output error after calibration | at most 1000 uV | 239 uV (3 samples), 21.5 uV nominal | 240 uV (ss_hot) |
+| supply current while regulating | at most 2.0 mA (1.9 mA project row) | 1.78 mA | tt only |
+| VDD pin current with EN low (project row) | at most 5 uA | 0.026 uA | 1.49 uA (ff_hot) |
 | IBIAS headroom (project row) | at least 0.4 V | 0.78 V | 0.60 V (ss_cold) |
 | trim span towards code 0 (project row) | at least 8 mV | 12.1 mV | 9.9 mV (ss_cold) |
 | trim span towards code 63 (project row) | at least 8 mV | 11.8 mV | 9.6 mV (ss_cold) |
-| model UGB against the extracted core (model) | at most 15 % | 0.51 % | 0.83 % (ff_cold) |
-| trim residual of the model's offset sweep (model, project row) | at most 600 uV | 198.4 uV | 230.7 uV (ff_hot) |
+| model UGB against the extracted core (model) | at most 15 % | 0.92 % | 1.19 % (ff_cold) |
+| trim residual of the model's offset sweep (model, project row) | at most 600 uV | 199.8 uV | 232.7 uV (ff_hot) |
 | DONE after EN, model calibrations (model, project row) | at most 500 us | 449.9 us | 449.9 us (every corner) |
 | logic bench failures (model and RTL) | 0 | 0 of 64 calibrations | tt only |
 | outputs unknown after reset (RTL) | 0 | 0 at 7 release phases | tt only |
@@ -92,17 +97,19 @@ figures are in `doc/runs.rst`.
 | worst hold slack, slow and fast, 5 % derate (routed logic) | at least 0 ns | 0.126 ns (fast) | one run |
 | routing DRC, antenna and unrouted nets (routed logic) | 0 | 0 | one run |
 
-`make test` took 733 s in that run, of which the buffer's specification rows took 598 s and its
-three planted faults 49 s. Each planted fault was caught: `cm1_half_area` (Cm1 at half its area)
-by the phase margin, `trim_bit4_double` (bit 4 of the DAC drawn with 32 units) by the model's trim
-residual, `sar_search_ends_early` (the search ends one bit early) by the logic bench, and the
-layout fault `gm1_drains_swapped` of the core's configuration by LVS.
+`make test` took 666 s in that run, of which the buffer's specification rows took 522 s and its
+three planted faults 56 s. Each planted fault was caught: `cm1_half_area` (Cm1 at half its area)
+by the phase margin (27.6 deg at ff_cold), `trim_bit4_double` (bit 4 of the DAC drawn with 32
+units) by the model's trim residual (5068 to 7124 uV), `sar_search_ends_early` (the search ends one
+bit early) by the logic bench (32 failures), and the layout fault `gm1_drains_swapped` of the
+core's configuration by LVS.
 
 The core alone as a follower (bench `core` of `signoff/ngcc_amp.toml`, the whole core extracted)
-reached 24.4 MHz at ss_hot and 42.5 MHz at most in the same run, with zero DRC errors and an LVS
-match. The offset bench with 300 mismatch samples at ss_cold and ff_hot (`make yield`) gave at
-most 238 uV after trim and final codes 16 to 56 (`doc/yield.md`). Every row was met at the four
-crossings of `make crossings` (`doc/crossings.md`).
+reached 24.4 MHz at ss_hot and 42.4 MHz at most in the same run, over the project's own 22 MHz
+row, with zero DRC errors and an LVS match. The offset bench with 300 mismatch samples at ss_cold
+and ff_hot (`make yield`, run on commit `2ce9dc6` before the driven output and the power-down
+holds, which leave the first stage and the DAC unchanged) gave at most 238 uV after trim and final
+codes 16 to 56 (`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
 
 ![Start-up of the whole buffer at tt](doc/calibration_tt.png)
 

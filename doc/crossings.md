@@ -14,8 +14,8 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | ff_hot_1v08.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 56.4 | deg | ff_hot_1v08 cload=22p | 56.4 | 57.5 | met on the schematic |
 | ff_hot_1v08.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 7.67 | dB | ff_hot_1v08 cload=22p | 7.67 | 11.05 | met on the schematic |
 | ff_hot_1v08.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ff_hot_1v08 cload=0p | 1 | 1 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 74.103 | uV | ff_hot_1v08 sample 1 | 2.7834 | 74.103 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 3307 | uV | ff_hot_1v08 sample 3 | 350.65 | 3307 | met on the schematic (stretch) |
+| ff_hot_1v08.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 74.14 | uV | ff_hot_1v08 sample 1 | 2.695 | 74.14 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 3307.1 | uV | ff_hot_1v08 sample 3 | 350.62 | 3307.1 | met on the schematic (stretch) |
 | ff_hot_1v08.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 13.639 | mV | ff_hot_1v08 | 13.639 | 13.639 | met on the schematic |
 | ff_hot_1v08.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 13.266 | mV | ff_hot_1v08 | 13.266 | 13.266 | met on the schematic |
 | ff_hot_1v08.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.2899 | uA | ff_hot_1v08 | 1.2899 | 1.2899 | met on the schematic |
@@ -33,10 +33,10 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | ff_hot_wcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.61 | deg | ff_hot_wcs cload=22p | 58.61 | 59.19 | met on the schematic |
 | ff_hot_wcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 9.44 | dB | ff_hot_wcs cload=22p | 9.44 | 11.93 | met on the schematic |
 | ff_hot_wcs.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ff_hot_wcs cload=0p | 1 | 1 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 98.511 | uV | ff_hot_wcs sample 3 | 2.0109 | 98.511 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4104.3 | uV | ff_hot_wcs sample 3 | 436.29 | 4104.3 | met on the schematic (stretch) |
+| ff_hot_wcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 98.666 | uV | ff_hot_wcs sample 3 | 2.06 | 98.666 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4104.4 | uV | ff_hot_wcs sample 3 | 436.26 | 4104.4 | met on the schematic (stretch) |
 | ff_hot_wcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 13.793 | mV | ff_hot_wcs | 13.793 | 13.793 | met on the schematic |
-| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 13.416 | mV | ff_hot_wcs | 13.416 | 13.416 | met on the schematic |
+| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 13.417 | mV | ff_hot_wcs | 13.417 | 13.417 | met on the schematic |
 | ff_hot_wcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.4912 | uA | ff_hot_wcs | 1.4912 | 1.4912 | met on the schematic |
 | ff_hot_wcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 48.75 | dB | ff_hot_wcs | 48.75 | 48.75 | met on the schematic |
 | ff_hot_wcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 48.75 | dB | ff_hot_wcs | 48.75 | 48.75 | met on the schematic (stretch) |
@@ -52,11 +52,11 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | ss_cold_1v32.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.44 | deg | ss_cold_1v32 cload=22p | 58.44 | 59.07 | met on the schematic |
 | ss_cold_1v32.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 8.85 | dB | ss_cold_1v32 cload=22p | 8.85 | 11.75 | met on the schematic |
 | ss_cold_1v32.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ss_cold_1v32 cload=0p | 1 | 1 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 153.93 | uV | ss_cold_1v32 sample 3 | 1.4808 | 153.93 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4029 | uV | ss_cold_1v32 sample 2 | 733.73 | 4029 | met on the schematic (stretch) |
-| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 0 | at least 8 |  | mV |  |  |  | not measured |
-| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 63 | at least 8 |  | mV |  |  |  | not measured |
-| ss_cold_1v32.powerdown | VDD pin current with EN low, system bias source apart | at most 5 |  | uA |  |  |  | not measured |
+| ss_cold_1v32.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 153.95 | uV | ss_cold_1v32 sample 3 | 1.3503 | 153.95 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4029 | uV | ss_cold_1v32 sample 2 | 733.75 | 4029 | met on the schematic (stretch) |
+| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 10.23 | mV | ss_cold_1v32 | 10.23 | 10.23 | met on the schematic |
+| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 9.9325 | mV | ss_cold_1v32 | 9.9325 | 9.9325 | met on the schematic |
+| ss_cold_1v32.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00069218 | uA | ss_cold_1v32 | 0.00069218 | 0.00069218 | met on the schematic |
 | ss_cold_1v32.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 51.02 | dB | ss_cold_1v32 | 51.02 | 51.02 | met on the schematic |
 | ss_cold_1v32.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 51.02 | dB | ss_cold_1v32 | 51.02 | 51.02 | met on the schematic (stretch) |
 | ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 28.95 | ns | ss_cold_1v32 | 28.95 | 28.95 | met on the schematic (stretch) |
@@ -71,10 +71,10 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | ss_cold_bcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 56.16 | deg | ss_cold_bcs cload=22p | 56.16 | 57.61 | met on the schematic |
 | ss_cold_bcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 6.69 | dB | ss_cold_bcs cload=22p | 6.69 | 10.9 | met on the schematic |
 | ss_cold_bcs.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ss_cold_bcs cload=0p | 1 | 1 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 142.06 | uV | ss_cold_bcs sample 1 | 30.476 | 142.06 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4745.1 | uV | ss_cold_bcs sample 2 | 30.476 | 4745.1 | met on the schematic (stretch) |
-| ss_cold_bcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 9.8686 | mV | ss_cold_bcs | 9.8686 | 9.8686 | met on the schematic |
-| ss_cold_bcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 9.5832 | mV | ss_cold_bcs | 9.5832 | 9.5832 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 142.18 | uV | ss_cold_bcs sample 1 | 30.491 | 142.18 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4745.1 | uV | ss_cold_bcs sample 2 | 30.491 | 4745.1 | met on the schematic (stretch) |
+| ss_cold_bcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 9.8689 | mV | ss_cold_bcs | 9.8689 | 9.8689 | met on the schematic |
+| ss_cold_bcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 9.5835 | mV | ss_cold_bcs | 9.5835 | 9.5835 | met on the schematic |
 | ss_cold_bcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00025501 | uA | ss_cold_bcs | 0.00025501 | 0.00025501 | met on the schematic |
 | ss_cold_bcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 47.49 | dB | ss_cold_bcs | 47.49 | 47.49 | met on the schematic |
 | ss_cold_bcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 47.49 | dB | ss_cold_bcs | 47.49 | 47.49 | met on the schematic (stretch) |

@@ -10,7 +10,7 @@ The output stage's frequency gm4 / CL halves at 22 pF, and the inner pole pair n
 
 ## Fix
 
-The output source is now a short PMOS (146.4/0.13 um, 32 fingers) whose gate PG is coupled to V03 by a 1.35 pF MIM capacitor and held at DC by a one-finger replica diode fed with 22 uA from VBN. Below about 30 MHz the gate follows the replica and so VDD, which keeps the PSRR at 1 MHz (48.9 dB at tt on the schematic against 48.5 dB before). Above it the source pushes while Gm4 pulls, which adds 11.3 mS to Gm4's 11.9 mS at tt without more current. V03 sees the gate through the capacitor, about 0.2 pF. On the schematic the gain margin at 22 pF became 7.8 dB at ff_cold and at least 8.1 dB at the other corners, with one 0 dB crossing at 0, 10 and 22 pF. The supply current at tt rose from 1.748 to 1.784 mA.
+The output source is now a short PMOS (146.4/0.13 um, 32 fingers) whose gate PG is coupled to V03 by a 1.35 pF MIM capacitor and held at DC by a one-finger replica diode fed with 22 uA from VBN. Below about 30 MHz the gate follows the replica and so VDD, which keeps the PSRR at 1 MHz (48.9 dB at tt on the schematic against 48.5 dB before). Above it the source pushes while Gm4 pulls, which adds 11.3 mS to Gm4's 11.9 mS at tt without more current. V03 sees the gate through the capacitor, about 0.2 pF. On the schematic the gain margin at 22 pF became 7.8 dB at ff_cold and at least 8.1 dB at the other corners, with one 0 dB crossing at 0, 10 and 22 pF. The supply current at tt rose from 1.748 to 1.784 mA. With the core drawn and extracted, the sign-off run on `658fb17` gave at least 7.78 dB and 56.5 degrees (ff_cold, 22 pF) and one 0 dB crossing at every corner and load.
 
 A first trial with the source at 0.18 um (24 fingers of 6.1 um) reached only 4.3 dB at 22 pF at ff_cold, because its larger gate and lower transconductance at the same current gave less than the short device. A trial with a 0.6 pF capacitor gave 7.2 dB against 7.8 dB with 1.35 pF.
 
