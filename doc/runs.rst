@@ -572,3 +572,9 @@ margin at 22 pF was 6.69 dB at ss_cold_bcs (slow transistors with best-case capa
 phase margin 56.2 degrees there, and every crossing had one 0 dB crossing at 0 and 22 pF. The
 power-down current was at most 1.49 uA (ff_hot_wcs), and the nominal calibration left at most
 140.2 uV of error (ss_cold_1v32).
+
+``.ci/run`` on a clean clone of commit ``55c3475``, which adds the documents and the
+characteristics generator's wording for rows at one load to ``658fb17``, with an empty HOME ran
+green in 13 min 43 s of wall time, and ``make test`` took 821 s. Both configurations ended
+``SIGNOFF PASS``, with the buffer's 26 specification items in 662 s and its three planted faults
+caught in 52 s. pytest ran 218 tests.
