@@ -38,6 +38,12 @@ cload out 0 10p
 let mid_level = 0
 let span_low = 0
 let span_high = 0
+let mid_cold = 0
+let mid_hot = 0
+let span_low_cold = 0
+let span_low_hot = 0
+let span_high_cold = 0
+let span_high_hot = 0
 let code = 32
 let weight = 32
 let trial = 0
@@ -81,6 +87,15 @@ let trimmed_magnitude = abs(trimmed)
 echo "trimmed_signed_uv = $&trimmed"
 echo "trimmed_uv = $&trimmed_magnitude"
 
+* final code held while the temperature moves to both ends of its range
+dc temp -40 85 125
+let held_cold = (v(out)[0] - v(vref)[0]) * 1e6
+let held_hot = (v(out)[1] - v(vref)[1]) * 1e6
+let held = max(abs(held_cold), abs(held_hot))
+echo "held_cold_uv = $&held_cold"
+echo "held_hot_uv = $&held_hot"
+echo "held_offset_uv = $&held"
+
 * closed loop at the start code
 alterparam t0 = 0
 alterparam t1 = 0
@@ -95,12 +110,19 @@ let untrimmed_magnitude = abs(untrimmed)
 echo "untrimmed_signed_uv = $&untrimmed"
 echo "untrimmed_uv = $&untrimmed_magnitude"
 
-* trim span, closed loop at codes 0 and 63 against the start code
+* trim span, closed loop at codes 0 and 63 against the start code, here and at both ends of the
+* temperature range
 let const.mid_level = v(out)
+dc temp -40 85 125
+let const.mid_cold = v(out)[0]
+let const.mid_hot = v(out)[1]
 alterparam t5 = 0
 reset
 op
 let const.span_low = (v(out) - const.mid_level) * 1e3
+dc temp -40 85 125
+let const.span_low_cold = (v(out)[0] - const.mid_cold) * 1e3
+let const.span_low_hot = (v(out)[1] - const.mid_hot) * 1e3
 alterparam t0 = 1
 alterparam t1 = 1
 alterparam t2 = 1
@@ -110,8 +132,17 @@ alterparam t5 = 1
 reset
 op
 let const.span_high = (const.mid_level - v(out)) * 1e3
+dc temp -40 85 125
+let const.span_high_cold = (const.mid_cold - v(out)[0]) * 1e3
+let const.span_high_hot = (const.mid_hot - v(out)[1]) * 1e3
 setplot const
+let span_drift = ((span_low_hot + span_high_hot) / (span_low_cold + span_high_cold) - 1) * 100
 echo "span_low_mv = $&span_low"
 echo "span_high_mv = $&span_high"
+echo "span_low_cold_mv = $&span_low_cold"
+echo "span_high_cold_mv = $&span_high_cold"
+echo "span_low_hot_mv = $&span_low_hot"
+echo "span_high_hot_mv = $&span_high_hot"
+echo "span_drift_pct = $&span_drift"
 .endc
 .end
