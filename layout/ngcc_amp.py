@@ -310,8 +310,9 @@ def main(path):
     # second and third stages with their feedforward twins
     gm2_input = Row("gm2_input", chain(fingers("XM6", "N1B", "P2", "VSS", "bottom"),
                                        fingers("XM10", "N1B", "OUT", "VSS", "bottom")), ["VSS", "P2", "OUT"], "VSS")
+    # the P2 track in the middle keeps it clear of the P2 track of the Gm2 input beside it
     gm2_mirror = Row("gm2_mirror", abba(("XM7", "P2", "P2", "VDD", "bottom"), ("XM8", "P2", "V02", "VDD", "bottom"),
-                                        SIZES["XM7"][3] // 2), ["P2", "VDD", "V02"], "VDD")
+                                        SIZES["XM7"][3] // 2), ["VDD", "P2", "V02"], "VDD")
     gm2_sink = Row("gm2_sink", chain(fingers("XM9", "VBN", "V02", "VSS", "bottom")), ["VSS", "V02"], "VSS")
     gm3_input = Row("gm3_input", chain(fingers("XM11", "V02", "P3", "VSS", "top"),
                                        fingers("XM15", "V02", "OUT", "VSS", "top")), ["VSS", "OUT", "P3"], "VSS")
@@ -518,7 +519,8 @@ def main(path):
     # VBN and VSS along the bottom
     ground = min(stage1_mirror.y, nf_mirror.y, gm3_sinks[1].y) - 2.0
     vbn_y = gm3_sinks[1].y - 1.4
-    x_vbn2, x_vbn3, x_vbn4 = gm2_sink.right + 0.7, max(sink.right for sink in gm3_sinks) + 0.7, pg_sink.right + 0.7
+    # the Gm2 sink reaches under the holds, so its VBN spine stands at its left end
+    x_vbn2, x_vbn3, x_vbn4 = gm2_sink.x - 0.7, max(sink.right for sink in gm3_sinks) + 0.7, pg_sink.right + 0.7
     spine(x_vbn2, gm2_sink.tap("VBN", x_vbn2), vbn_y)
     spine(x_vbn3, *[sink.tap("VBN", x_vbn3) for sink in gm3_sinks], vbn_y)
     spine(x_vbn4, pg_sink.tap("VBN", x_vbn4), vbn_y)

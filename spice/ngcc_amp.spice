@@ -7,10 +7,10 @@ XM2 N1A INN TAIL1 TAIL1 sg13_lv_pmos w=40u l=0.5u ng=4 $ 20 um2 for offset, gm/i
 XM3 N1B INP TAIL1 TAIL1 sg13_lv_pmos w=40u l=0.5u ng=4 $ matches the inn device
 XM4 N1A N1A VSS VSS sg13_lv_nmos w=6u l=1u ng=1 $ small gate keeps mirror pole up
 XM5 N1B N1A VSS VSS sg13_lv_nmos w=6u l=1u ng=1 $ width centres the trim codes over corners
-XM6 P2 N1B VSS VSS sg13_lv_nmos w=12u l=0.25u ng=2 $ short channel, light load on n1b
-XM7 P2 P2 VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 $ short channel for mirror pole
-XM8 V02 P2 VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 $ same as its diode
-XM9 V02 VBN VSS VSS sg13_lv_nmos w=14u l=1u ng=7 $ 70 uA in reference-width fingers
+XM6 P2 N1B VSS VSS sg13_lv_nmos w=18u l=1u ng=3 $ xm4's length and finger, so n1b tracks n1a over temperature
+XM7 P2 P2 VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4 $ short channel, width scaled with the current for mirror pole
+XM8 V02 P2 VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4 $ same as its diode
+XM9 V02 VBN VSS VSS sg13_lv_nmos w=22u l=1u ng=11 $ 110 uA in reference-width fingers, a quarter more per um in xm6 than in xm4 for its higher drain
 
 * gm3
 XM11 P3 V02 VSS VSS sg13_lv_nmos w=39u l=0.25u ng=4 $ gm3 near 3.4 mS
@@ -34,7 +34,7 @@ XM19 OUT INN TAILF TAILF sg13_lv_pmos w=24.5u l=0.25u ng=4 $ gm of gm1 with less
 XM20 NF INP TAILF TAILF sg13_lv_pmos w=24.5u l=0.25u ng=4 $ matches the inn device
 XM21 NF NF VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 $ saturates with out at 0.25 V
 XM22 OUT NF VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 $ same as its diode
-XM10 OUT N1B VSS VSS sg13_lv_nmos w=12u l=0.25u ng=2 $ twin of gm2 input
+XM10 OUT N1B VSS VSS sg13_lv_nmos w=18u l=1u ng=3 $ twin of gm2 input
 XM15 OUT V02 VSS VSS sg13_lv_nmos w=39u l=0.25u ng=4 $ twin of gm3 input
 
 * power-down holds
