@@ -1,4 +1,4 @@
-.subckt bias_tree VDD VSS IBIAS EN VBP VBN VBD
+.subckt bias_tree VDD VSS IBIAS EN VREF VBP VBN VBD
 
 * enable
 XMenp ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
@@ -29,24 +29,71 @@ XMpref VBP VBP VDD VDD sg13_lv_pmos w=4u l=1u $ source reference at 2.5 ua per u
 XMpoff VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ holds source gates high
 
 * dac reference
-* The kit's current per um of width moves with finger width (a 10 um nmos finger carries a
-* third more than a 2 um one), so every copy keeps the finger width of its reference.
-* XMcd holds the drain of XMpd near the 0.8 V of the first-stage tail so the units follow it.
-XMpd NC VBP VDD VDD sg13_lv_pmos w=4.2u l=1u $ one 4.2 um finger of the tail
-XMcd NC NC ND VSS sg13_lv_nmos w=16u l=0.5u ng=8 $ sets the tail copy drain
-XMnd ND ND VSS VSS sg13_lv_nmos w=16u l=8u ng=8 $ eight fingers against one
-XMnc NDC ND VSS VSS sg13_lv_nmos w=2u l=8u $ one finger of the divider
-XMcc VBD NC NDC VSS sg13_lv_nmos w=2u l=0.5u $ one finger of the diode cascode
-XMdd VBD VBD VDD VDD sg13_lv_pmos w=16u l=10u ng=16 $ sixteen dac units in one
-XMndoff NC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off switch, no current
+* The DAC unit follows the transconductance of the input pair. A replica pair at Gm1's length and
+* current density, its tail a copy of the first-stage tail, sees a fixed dV between its gates and
+* passes gm times dV as the difference of its drain currents. That difference, halved,
+* feeds the diode XMdd, so the input-referred step is dV times the ratio of like transconductances.
+* dV is one fifteenth of the follower's copy of VREF across a ladder of like rsil units, so it
+* holds over temperature and does not follow the supply.
+
+* vref follower
+* XMfp feeds the ladder top from VBP and XMfs sinks what the ladder does not take, so the ladder
+* draws its current from VDD and VREF sees gates only. Both follower currents come from VBP, so the
+* loop has no state without current.
+XMft FT VBP VDD VDD sg13_lv_pmos w=1u l=1u $ 2.5 ua tail
+XMfa FA VREF FT FT sg13_lv_pmos w=4u l=1u $ vref side, output
+XMfb FB TH FT FT sg13_lv_pmos w=4u l=1u $ ladder top side
+XMfna FA FB VSS VSS sg13_lv_nmos w=2u l=2u $ mirror load
+XMfnb FB FB VSS VSS sg13_lv_nmos w=2u l=2u $ mirror diode
+XMfp TH VBP VDD VDD sg13_lv_pmos w=3.2u l=1u $ 8 ua, above the 6 ua the ladder takes at ff_cold
+XMfs TH FA VSS VSS sg13_lv_nmos w=4u l=1u $ shunt, 2.4 to 4.9 ua
+XCf FA TH cap_cmim w=15u l=15u $ 0.35 pF miller, dominant pole on fa
+XMfoff FA ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds the shunt off
+
+* ladder, fifteen 5 kohm units (5.4 mm of 0.5 um rsil), one above the lower tap
+* A ratio of like units holds dV where IBIAS times a resistor would follow rsil's 3100 ppm/K.
+XRl0 TH TL VSS rsil w=0.5u l=360u $ 5 kohm unit, 20 mv at 0.3 v
+XRl1 TL R1 VSS rsil w=0.5u l=360u
+XRl2 R1 R2 VSS rsil w=0.5u l=360u
+XRl3 R2 R3 VSS rsil w=0.5u l=360u
+XRl4 R3 R4 VSS rsil w=0.5u l=360u
+XRl5 R4 R5 VSS rsil w=0.5u l=360u
+XRl6 R5 R6 VSS rsil w=0.5u l=360u
+XRl7 R6 R7 VSS rsil w=0.5u l=360u
+XRl8 R7 R8 VSS rsil w=0.5u l=360u
+XRl9 R8 R9 VSS rsil w=0.5u l=360u
+XRl10 R9 R10 VSS rsil w=0.5u l=360u
+XRl11 R10 R11 VSS rsil w=0.5u l=360u
+XRl12 R11 R12 VSS rsil w=0.5u l=360u
+XRl13 R12 R13 VSS rsil w=0.5u l=360u
+XRl14 R13 VSS VSS rsil w=0.5u l=360u
+
+* replica pair
+* XMra sees the ladder top and XMrb the lower tap, so XMrb carries gm times dV more. Each drain is
+* the source of a flipped follower (XMha and XMhb, gates on TR, each fed a fixed current from VBP),
+* so DA and X sit at one voltage whatever the currents. XMnc copies XMna into X at that voltage, so
+* XMnx sinks gm times dV alone. XMns passes half of it to the diode XMdd through XMks, which holds
+* its drain near X.
+XMrt TR VBP VDD VDD sg13_lv_pmos w=8.4u l=1u ng=2 $ two 4.2 um fingers of the tail
+XMra DA TH TR TR sg13_lv_pmos w=16u l=0.5u ng=2 $ density of gm1, 0.65 ua per um
+XMrb X TL TR TR sg13_lv_pmos w=16u l=0.5u ng=2 $ twin of xmra
+XMia ZA VBP VDD VDD sg13_lv_pmos w=1u l=2.5u $ about 1 ua into the follower
+XMib ZB VBP VDD VDD sg13_lv_pmos w=1u l=2.5u $ twin of xmia
+XMha ZA TR DA VSS sg13_lv_nmos w=8u l=2u ng=4 $ weak inversion, da one small gate voltage below tr
+XMhb ZB TR X VSS sg13_lv_nmos w=8u l=2u ng=4 $ twin of xmha, x at da
+XMna DA ZA VSS VSS sg13_lv_nmos w=2u l=8u $ strong inversion, za well above da
+XMnc X ZA VSS VSS sg13_lv_nmos w=2u l=8u $ twin of xmna at the same drain voltage
+XMnx X ZB VSS VSS sg13_lv_nmos w=1u l=8u ng=2 $ sinks gm times dv near the density of xmna
+XMns YS ZB VSS VSS sg13_lv_nmos w=0.5u l=8u $ one finger of xmnx, a half
+XMks VBD TR YS VSS sg13_lv_nmos w=12u l=2u ng=6 $ near the density of xmhb, ys near x
+XCza ZA VSS cap_cmim w=18u l=18u $ 0.5 pF, keeps the follower loop crossing below 11 mhz
+XCzb ZB VSS cap_cmim w=18u l=18u $ 0.5 pF, as on za
+XMdd VBD VBD VDD VDD sg13_lv_pmos w=23u l=10u ng=23 $ twenty-three units, a span near 11 mv
 XMdoff VBD EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off switch, no current
 
 * wire loads
 Cw1 ENB VSS 2f
-Cw2 NC VSS 2f
-Cw3 ND VSS 2f
 Cw4 NP VSS 1f
-Cw5 NDC VSS 1f
 Cw6 VBP VSS 5f
 Cw7 VBN VSS 5f
 Cw8 VBD VSS 5f
@@ -54,4 +101,29 @@ Cw9 IBIAS VSS 3f
 Cw10 VC VSS 2f
 Cw11 NB VSS 1f
 Cw12 Q VSS 1f
+Cw13 VREF VSS 2f
+Cw14 FT VSS 1f
+Cw15 FA VSS 2f
+Cw16 FB VSS 1f
+Cw17 TH VSS 5f
+Cw18 TL VSS 3f
+Cw19 TR VSS 2f
+Cw20 DA VSS 2f
+Cw21 X VSS 2f
+Cw22 R1 VSS 1f
+Cw23 R2 VSS 1f
+Cw24 R3 VSS 1f
+Cw25 R4 VSS 1f
+Cw26 R5 VSS 1f
+Cw27 R6 VSS 1f
+Cw28 R7 VSS 1f
+Cw29 R8 VSS 1f
+Cw30 R9 VSS 1f
+Cw31 R10 VSS 1f
+Cw32 R11 VSS 1f
+Cw33 R12 VSS 1f
+Cw34 R13 VSS 1f
+Cw35 ZA VSS 2f
+Cw36 ZB VSS 2f
+Cw37 YS VSS 1f
 .ends

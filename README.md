@@ -15,7 +15,7 @@ The output source is driven from the third stage through a capacitive level shif
 stage pushes and pulls and the follower stays stable from 0 to 22 pF beside the 10 kOhm load. With
 EN low every stage output is held at a rail and the buffer draws leakage alone.
 
-Every analog block is hand-written SPICE on sg13_lv MOS and cap_cmim, and the SAR logic is
+Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rsil, and the SAR logic is
 SystemVerilog. The NGCC core is drawn and every bench of the buffer runs its extraction. The bias
 tree, trim DAC, calibration switch and detector are schematics with estimated wire loads.
 
@@ -36,7 +36,7 @@ tree, trim DAC, calibration switch and detector are schematics with estimated wi
 
 | block | file | ports |
 |---|---|---|
-| bias_tree | `spice/bias_tree.spice` | VDD VSS IBIAS EN VBP VBN VBD |
+| bias_tree | `spice/bias_tree.spice` | VDD VSS IBIAS EN VREF VBP VBN VBD |
 | ngcc_amp | `spice/ngcc_amp.spice` | VDD VSS INP INN OUT N1A N1B VBP VBN EN |
 | trim_dac | `spice/trim_dac.spice` | VDD VSS VBD CAL T0..T5 N1A N1B |
 | cal_switch | `spice/cal_switch.spice` | VDD VSS CAL VREF OUT INN |

@@ -31,7 +31,7 @@ output detector are schematics with estimated wire loads.
 
 | block | function |
 |---|---|
-| bias_tree | Takes IBIAS and makes the source, sink and DAC references VBP, VBN and VBD. EN low turns it off. |
+| bias_tree | Takes IBIAS and makes the source, sink and DAC references VBP, VBN and VBD. VBD follows a replica of the input pair driven by a fixed fraction of VREF, which it loads with gates only, so the trim step holds over temperature. EN low turns it off. |
 | ngcc_amp | Four gain stages Gm1 to Gm4, feedforward stages Gmf1 to Gmf3 and three 2 pF Miller capacitors. The output source is driven from V03 through a 1.35 pF level-shift capacitor, so the output stage pushes and pulls. EN low holds every stage output at a rail. |
 | trim_dac | 63 binary-weighted long PMOS units, steered into N1A or N1B by T0 to T5, and one more unit into N1A while CAL is high (the half step). |
 | cal_switch | S_fb closes the follower loop from OUT to INN while CAL is low. S_short ties INN to VREF while CAL is high. Break-before-make delays keep both from conducting at once. |
@@ -46,7 +46,7 @@ output detector are schematics with estimated wire loads.
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | Supply of every analog block |
 | VSS | supply | 0 V | Ground |
-| VREF | analog input | 0.3 V | Reference to be buffered, the gate of the noninverting input. It is tied to INN through S_short while CAL is high. |
+| VREF | analog input | 0.3 V | Reference to be buffered, the gate of the noninverting input and of the DAC reference's follower in the bias tree. It is tied to INN through S_short while CAL is high. |
 | IBIAS | analog input | 0.36 to 0.48 V | Sinks the 10 uA bias current from a source in the system. The pin sits one NMOS gate-source voltage above VSS. |
 | EN | digital input | VDD CMOS | High turns the bias tree on. Low powers the buffer down, holds every stage of the amplifier off and clamps IBIAS to VSS. |
 | CAL | digital input | VDD CMOS | High selects calibration (loop open, inputs shorted, detector and half-step unit on). Low closes the follower loop. |
@@ -246,8 +246,9 @@ in regulation at tt, with CAL low and the trim at mid-code (testbench `benches/n
 `make noise`). ngspice has no periodic noise analysis. In regulation no clock runs and no switch
 moves, so the estimate covers the regulating buffer only. It includes the thermal noise of the
 1 kOhm in series with the testbench's reference source and the noise of the kit mirror that feeds
-IBIAS. The kit's rsil poly resistor may make no noise in `.noise`, but no netlist under `spice/`
-uses rsil or any other kit resistor, so every noise source of the IP is a MOS device.
+IBIAS. The bias tree's rsil ladder makes thermal and flicker noise in `.noise`, and its share of
+the output is negligible. The replica pair that sets the DAC unit current reaches the output in
+proportion to the trim correction, so it adds nothing at mid-code and most at codes 0 and 63.
 
 The figures below are from `make noise` on commit `658fb17`.
 
