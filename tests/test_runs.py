@@ -12,11 +12,12 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 """
 
 
-def write_log(folder, name, code, trimmed, untrimmed):
+def write_log(folder, name, code, trimmed, untrimmed, cold=100.0, hot=-100.0):
     path = folder / name
     path.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
                     f"final_code = {code}\ntrimmed_signed_uv = {trimmed}\n"
-                    f"trimmed_uv = {abs(trimmed)}\nuntrimmed_signed_uv = {untrimmed}\n")
+                    f"trimmed_uv = {abs(trimmed)}\nheld_cold_uv = {cold}\n"
+                    f"held_hot_uv = {hot}\nuntrimmed_signed_uv = {untrimmed}\n")
     return str(path)
 
 
@@ -49,6 +50,24 @@ def test_yield_picks_the_largest_magnitude_in_either_order(tmp_path, order):
     assert (figures["code_low"], figures["code_high"]) == (20, 44)
     assert figures["untrimmed_mean_uv"] == pytest.approx(0.0)
     assert figures["untrimmed_sigma_uv"] == pytest.approx(math.sqrt(7e6))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_yield_picks_the_largest_held_offset_at_either_end(tmp_path, order):
+    values = [(20, 150.0, -3000.0, 300.0, -650.0), (44, -420.0, 1000.0, -20.0, 40.0),
+              (31, 90.0, 2000.0, 710.0, 80.0)][::order]
+    logs = [write_log(tmp_path, f"s{index}.log", *value) for index, value in enumerate(values)]
+    figures = runs.offset_yield(logs)
+    assert figures["worst_held_uv"] == 710.0
+    assert figures["worst_held_log"].endswith(f"s{2 if order == 1 else 0}.log")
+
+
+def test_yield_without_held_offset_fails(tmp_path):
+    path = tmp_path / "s0.log"
+    path.write_text("final_code = 30\ntrimmed_signed_uv = 10\nuntrimmed_signed_uv = 900\n"
+                    "held_cold_uv = 120\n")
+    with pytest.raises(RecordError):
+        runs.offset_yield([str(path)])
 
 
 def test_yield_without_logs_fails(tmp_path):
