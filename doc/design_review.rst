@@ -144,8 +144,8 @@ The built buffer was run, with the core extracted, in cases of use that no row o
 specification covers: EN low, the code held while the temperature moves, and loads other than
 10 pF. A reviewer who had the requirements, the plan and the built circuit then worked cases
 through the plan for these cases and for the drawn blocks. The findings on power-down and on the
-load range are closed below. Findings 17, 19, 22 and 23 (the code held over temperature and the
-drawn blocks) are not built yet and stand in ``signoff/pending``.
+load range are closed below, and so are those on the code held over temperature. The finding on
+the drawn trim DAC is open until the DAC is drawn, and its block stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -185,3 +185,39 @@ drawn blocks) are not built yet and stand in ``signoff/pending``.
        one-finger replica diode, so V03 sees about 0.2 pF and the quiescent current is a mirror's.
      - ``loopgain`` and the load rows at every corner in CI, ``bias`` prints the supply current
        at every corner, the model's agreement row, and ``make crossings`` (``doc/crossings.md``).
+   * - With the final code held, OUT left VREF by up to 1.85 mV at tt (calibrated at 27 C) and
+       4.46 mV at ss_cold (calibrated at -40 C, read at 85 C). The systematic offset at the DAC's
+       neutral code moved by -15.6 uV/C and the input-referred step by +0.24 %/C.
+     - Major
+     - The stage-2 input and its twin take the first-stage diode's length and finger width, and
+       the DAC unit current follows a replica of the input pair (next rows).
+     - The offset bench holds the final code at -40 and 85 C, and the project's row
+       ``held_offset`` holds every one of 20 samples at every corner at 1000 uV in CI (809 uV
+       worst in the recorded attempt 2, ``doc/runs.rst``). ``make yield`` records the held offset
+       of 300 samples at ss_cold and ff_hot.
+   * - The stage-2 input at 14/1 um cut the drift to about -2 uV/C but lowered Gm2 from 0.99 to
+       0.71 mS, which cost 8 degrees of phase margin and 1.4 MHz at ss_hot.
+     - Major
+     - XM6 and XM10 are 18/1 um in XM4's 6 um fingers, and stage 2 is scaled to about 110 uA, so
+       XM6 carries about a quarter more per um than XM4 and its higher drain voltage is taken up.
+       Gm2 is 1.02 mS at tt.
+     - ``loopgain`` at 0, 10 and 22 pF, ``openloop``, ``psrr``, ``step`` and ``powerdown`` at every
+       corner, the core's own row at ss_hot and the supply-current row at tt, all in CI, and
+       ``make crossings``.
+   * - A step set by IBIAS times rsil, or by a constant-gm reference, moves by 30 to 50 % over
+       temperature, because rsil rises by 49 % from -40 to 85 C.
+     - Minor
+     - A replica of the input pair at Gm1's length and current density, its tail a copy of the
+       first-stage tail, sees one fifteenth of a follower's copy of VREF across a ladder of like
+       rsil units, and half of its difference current feeds the DAC's unit diode. Its drains are
+       held at one voltage by flipped followers. VREF sees gates only, and nothing comes from VDD.
+     - The project's row ``trim_step_temperature`` holds the change of the span from -40 to 85 C
+       within 5 % at every corner in CI (+1.4 to +1.6 % without mismatch), and
+       ``dac_reference_start`` holds VBD's settling from EN at 50 us at every corner.
+   * - The planted DAC fault goes uncaught once the DAC is drawn, because the fault patches only
+       the schematic and a fixed 64-unit array cannot draw the patched 80 units.
+     - Major
+     - Open. The DAC is still a schematic, so ``trim_bit4_double`` is still caught by the model's
+       trim residual. When the DAC is drawn, its script must size its array from the schematic's
+       unit counts and the fault entry must rebuild the layout.
+     - ``drawn_blocks`` in ``signoff/pending``.

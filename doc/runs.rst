@@ -578,3 +578,74 @@ characteristics generator's wording for rows at one load to ``658fb17``, with an
 green in 13 min 43 s of wall time, and ``make test`` took 821 s. Both configurations ended
 ``SIGNOFF PASS``, with the buffer's 26 specification items in 662 s and its three planted faults
 caught in 52 s. pytest ran 218 tests.
+
+Calibration held over temperature
+---------------------------------
+
+The offset bench holds the final code of each sample, sweeps the temperature to -40 and 85 C with
+``dc temp`` and prints ``held_offset_uv``, the larger magnitude of OUT less VREF at the two ends.
+It also prints the trim span at both ends and its change, ``span_drift_pct``. Every run below has
+the core extracted. The attempts were run as
+``signoff sim signoff/vilnestbuffer.toml offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20``,
+100 samples and 5 nominal runs, except where a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - commit
+     - worst held offset
+     - samples over 1000 uV
+     - span change, -40 to 85 C
+   * - before (nominal, tt)
+     - ``24b450e``
+     - 991 uV
+     - not run
+     - +34.4 %
+   * - 1: stage-2 input at the first-stage diode's length and finger width
+     - ``6664050``
+     - 1705 uV (ff_cold sample 10)
+     - 17 (7 at ss_cold, 5 at ff_cold, 3 at ff_hot, 2 at ss_hot)
+     - +31.0 to +39.4 %
+   * - 2: attempt 1 and the DAC unit current from a replica of the input pair
+     - ``be2bb3a``
+     - 809 uV (ss_hot sample 4)
+     - none
+     - -0.3 to +3.6 %
+
+Attempt 1 left the systematic drift at the neutral code at +0.5, +1.7 and -0.6 uV/C at tt, ss_cold
+and ff_hot (-16.4 uV/C before), with 97 and 43 uV at -40 and 85 C at tt without mismatch
+(``doc/notes/stage2-input-current-density.md``). The samples' held error then followed their
+correction, because the step still rose by a third over the range. The worst held offset by corner
+was 719 uV (tt), 1578 uV (ss_cold), 1255 uV (ss_hot), 1705 uV (ff_cold) and 1164 uV (ff_hot).
+
+The DAC reference went through these trials, each at tt without mismatch unless a corner is named,
+before attempt 2. The figure is ``span_drift_pct``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - span change
+   * - replica pair, the difference current into a diode at X, 16 units
+     - +6.1 % (spans 8.6 and 8.3 mV, too narrow)
+   * - the same with 12 units
+     - +6.1 % (tt), +7.1 % (ss_cold, ss_hot), +5.1 % (ff_cold, ff_hot)
+   * - the difference sink in 2 um fingers
+     - +5.6 %
+   * - flipped followers 1/2 um on the replica drains, gates on TR
+     - +4.9 %
+   * - flipped followers 0.5/4 um, loads at 8 um length
+     - +9.1 %
+   * - flipped followers with gates on VBN
+     - +2.0 to +2.9 %, with X at 0.10 to 0.15 V and its loads near triode
+   * - weak followers on TR, difference sink 2/8 um
+     - +5.1 % (tt), +4.1 % (ss_cold), +7.8 % (ff_hot)
+   * - final: 8/2 um followers, difference sink 1/8 um, 23 units
+     - +1.38 % (tt), +1.62 % (ss_cold, ss_hot), +1.42 % (ff_cold, ff_hot)
+
+The failures are in ``doc/notes/dac-reference-unit-count.md``,
+``doc/notes/replica-drain-voltage.md``, ``doc/notes/replica-follower-saturation.md`` and
+``doc/notes/replica-follower-margin.md``. With the final reference the step changes by +0.40 %
+(tt), +0.56 % (ss_cold) and +0.48 % (ff_cold) from 1.08 to 1.32 V, where it changed by 3.6 % at
+ss_cold before.
