@@ -246,21 +246,23 @@ in regulation at tt, with CAL low and the trim at mid-code (testbench `benches/n
 `make noise`). ngspice has no periodic noise analysis. In regulation no clock runs and no switch
 moves, so the estimate covers the regulating buffer only. It includes the thermal noise of the
 1 kOhm in series with the testbench's reference source and the noise of the kit mirror that feeds
-IBIAS. The bias tree's rsil ladder makes thermal and flicker noise in `.noise`, and its share of
-the output is negligible. The replica pair that sets the DAC unit current reaches the output in
-proportion to the trim correction, so it adds nothing at mid-code and most at codes 0 and 63.
+IBIAS. The rsil ladder of the bias tree is included with the kit's resistor noise. The replica
+pair that sets the DAC unit current reaches the output in proportion to the trim correction, so
+it adds little at mid-code and most at codes 0 and 63. The same testbench with the code set to 0
+or 63 gave 62.1 uV rms and 368 nV/rtHz at 1 kHz at tt, in runs made outside `make noise` while the
+DAC reference was designed.
 
-The figures below are from `make noise` on commit `658fb17`.
+The figures below are from `make noise` on commit `3603ae7`, at mid-code.
 
 | figure | bench figure | tt |
 |---|---|---|
-| output noise, 10 Hz to 10 MHz | `noise_uv` | 56.7 uV rms |
+| output noise, 10 Hz to 10 MHz | `noise_uv` | 58.0 uV rms |
 | the 1 kOhm reference source resistance alone, 10 Hz to 10 MHz | `reference_noise_uv` | 12.9 uV rms |
-| output noise density at 1 kHz | `density_1khz_nv` | 311 nV/rtHz |
+| output noise density at 1 kHz | `density_1khz_nv` | 310 nV/rtHz |
 | output noise density at 100 kHz | `density_100khz_nv` | 33.7 nV/rtHz |
 
 The two totals add in quadrature, so the buffer's own output noise without the reference source
-resistance is 55.2 uV rms. Flicker noise sets the density up to a few hundred kilohertz,
+resistance is 56.5 uV rms. Flicker noise sets the density up to a few hundred kilohertz,
 and above 1 MHz the density stays near 15 nV/rtHz.
 
 ![Output noise density at tt](noise_tt.png)
