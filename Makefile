@@ -7,7 +7,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 VVP := build/rtl/sar_cosim.vvp
 RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := loopgain psrr step bias powerdown offset calibration
+CROSSING_BENCHES := loopgain psrr step bias powerdown dacref offset calibration
 YIELD_CORNERS := ss_cold ff_hot
 JOBS ?= 4
 SHEET_RUN ?= build/signoff/vilnestbuffer/spec
@@ -84,9 +84,10 @@ crossings: rtl
 yield:
 	rm -rf build/yield; mkdir -p build/yield
 	for corner in $(YIELD_CORNERS); do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 300 -j $(JOBS) > build/yield/$$corner.log 2>&1; \
-	  cp -r build/signoff/vilnestbuffer.sim.offset/spec/offset/. build/yield/; \
-	done; true
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 300 -j $(JOBS) \
+	    --out build/yield/$$corner.run > build/yield/$$corner.log 2>&1 & \
+	done; wait; true
+	for corner in $(YIELD_CORNERS); do cp -r build/yield/$$corner.run/spec/offset/. build/yield/; done
 	$(PYTHON) tools/runs.py yield build/yield $(YIELD_CORNERS) --command "make yield" > build/yield.md
 	mv build/yield.md doc/yield.md
 

@@ -649,3 +649,25 @@ The failures are in ``doc/notes/dac-reference-unit-count.md``,
 ``doc/notes/replica-follower-margin.md``. With the final reference the step changes by +0.40 %
 (tt), +0.56 % (ss_cold) and +0.48 % (ff_cold) from 1.08 to 1.32 V, where it changed by 3.6 % at
 ss_cold before.
+
+Crossings with the stage-2 match and the DAC reference
+-------------------------------------------------------
+
+``make crossings JOBS=3`` on commit ``ee8a672``, which holds the circuits of ``3603ae7``, took
+26 min beside the yield run below. It ran loopgain (10 pF, and 0 and 22 pF for the load rows),
+psrr, step (10 and 22 pF), bias, powerdown, offset with three mismatch samples and one nominal
+calibration at each of the four crossings. The bench ``dacref`` joined the list after that run, and
+ran on its own at the four crossings with the same command, before ``tools/runs.py crossings``
+wrote ``doc/crossings.md`` over all the runs. These items were not met:
+
+- The project's 1.9 mA budget, a typical-corner row, drew 1.933 mA at ss_cold_1v32 and 2.040 mA
+  at ff_hot_wcs (1.94 mA on ``658fb17``). At ff_hot_wcs the specification's 2.0 mA, also a
+  typical-corner row, is passed as well. Stage 2 at 110 uA and the DAC reference added about
+  0.1 mA, and the driven source's current still follows the supply.
+- The stretch rows for settling read 204.5 ns at ff_hot_1v08 and 240.5 ns at ff_hot_wcs, for the
+  reason in ``doc/notes/trim-correction-follows-vref.md``.
+
+Every other row was met. The held offset was at most 569.5 uV (ss_cold_bcs, three samples), the
+change of the trim span from -40 to 85 C at most +1.81 %, the least gain margin at 22 pF 6.51 dB
+(ss_cold_bcs), the least phase margin 53.7 degrees (ff_hot_1v08, 22 pF), and VBD settled within
+1.9 us of EN at every crossing.

@@ -29,17 +29,13 @@ XMpref VBP VBP VDD VDD sg13_lv_pmos w=4u l=1u $ source reference at 2.5 ua per u
 XMpoff VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ holds source gates high
 
 * dac reference
-* The DAC unit follows the transconductance of the input pair. A replica pair at Gm1's length and
-* current density, its tail a copy of the first-stage tail, sees a fixed dV between its gates and
-* passes gm times dV as the difference of its drain currents. That difference, halved,
-* feeds the diode XMdd, so the input-referred step is dV times the ratio of like transconductances.
-* dV is one fifteenth of the follower's copy of VREF across a ladder of like rsil units, so it
-* holds over temperature and does not follow the supply.
+* The unit current is half the difference current of a replica of the input pair whose gates sit
+* one fifteenth of a copy of VREF apart, so the input-referred step is a ratio of like
+* transconductances times a fraction of VREF and holds over temperature and supply.
 
 * vref follower
-* XMfp feeds the ladder top from VBP and XMfs sinks what the ladder does not take, so the ladder
-* draws its current from VDD and VREF sees gates only. Both follower currents come from VBP, so the
-* loop has no state without current.
+* XMfs shunts what the ladder does not take from XMfp, so VREF sees gates only. Every follower
+* current comes from VBP, so the loop cannot rest at zero current.
 XMft FT VBP VDD VDD sg13_lv_pmos w=1u l=1u $ 2.5 ua tail
 XMfa FA VREF FT FT sg13_lv_pmos w=4u l=1u $ vref side, output
 XMfb FB TH FT FT sg13_lv_pmos w=4u l=1u $ ladder top side
@@ -69,11 +65,8 @@ XRl13 R12 R13 VSS rsil w=0.5u l=360u
 XRl14 R13 VSS VSS rsil w=0.5u l=360u
 
 * replica pair
-* XMra sees the ladder top and XMrb the lower tap, so XMrb carries gm times dV more. Each drain is
-* the source of a flipped follower (XMha and XMhb, gates on TR, each fed a fixed current from VBP),
-* so DA and X sit at one voltage whatever the currents. XMnc copies XMna into X at that voltage, so
-* XMnx sinks gm times dV alone. XMns passes half of it to the diode XMdd through XMks, which holds
-* its drain near X.
+* Flipped followers XMha and XMhb hold both replica drains at one voltage, so the copies XMnc and
+* XMns see the drain voltage of their references and XMnx sinks gm times dV alone.
 XMrt TR VBP VDD VDD sg13_lv_pmos w=8.4u l=1u ng=2 $ two 4.2 um fingers of the tail
 XMra DA TH TR TR sg13_lv_pmos w=16u l=0.5u ng=2 $ density of gm1, 0.65 ua per um
 XMrb X TL TR TR sg13_lv_pmos w=16u l=0.5u ng=2 $ twin of xmra

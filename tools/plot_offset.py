@@ -1,4 +1,4 @@
-"""Offset before and after trim over mismatch samples, from the records of make yield."""
+"""Offset before and after trim, and held over temperature, from the records of make yield."""
 
 import argparse
 import os
@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 
 from runs import RecordError, read_echoes, sample_logs
 
-NAMES = ("untrimmed_signed_uv", "trimmed_signed_uv", "final_code")
+NAMES = ("untrimmed_signed_uv", "trimmed_signed_uv", "held_cold_uv", "held_hot_uv", "final_code")
 
 
 def main(argv=None):
@@ -21,6 +21,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=["ss_cold", "ff_hot"])
     parser.add_argument("--command", required=True, help="the command that made the runs")
     parser.add_argument("--limit", type=float, default=600, help="trimmed offset bound, uV")
+    parser.add_argument("--held-limit", type=float, default=1000, help="held offset bound, uV")
     args = parser.parse_args(argv)
 
     samples = {}
@@ -31,19 +32,23 @@ def main(argv=None):
         print(f"plot_offset: {error}", file=sys.stderr)
         return 1
 
-    figure, (before, after) = plt.subplots(1, 2, figsize=(7, 3.6))
+    figure, (before, after, held) = plt.subplots(1, 3, figsize=(10, 3.6))
     for corner, records in samples.items():
         label = f"{corner}, {len(records)} samples"
         before.hist([record["untrimmed_signed_uv"] / 1e3 for record in records], bins=30,
                     histtype="step", label=label)
         after.hist([record["trimmed_signed_uv"] for record in records], bins=30,
                    histtype="step", label=label)
+        held.hist([max(record["held_cold_uv"], record["held_hot_uv"], key=abs) for record in records],
+                  bins=30, histtype="step", label=label)
     before.set_xlabel("offset before trim (mV)")
     before.set_ylabel("samples")
     after.set_xlabel("offset after trim (uV)")
-    for bound in (-args.limit, args.limit):
-        after.axvline(bound, color="0.5", linewidth=0.6, linestyle="--")
-    for axes in (before, after):
+    held.set_xlabel("held at -40 or 85 C, larger end (uV)")
+    for axes, limit in ((after, args.limit), (held, args.held_limit)):
+        for bound in (-limit, limit):
+            axes.axvline(bound, color="0.5", linewidth=0.6, linestyle="--")
+    for axes in (before, after, held):
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=7)
     figure.suptitle(f"Input offset, {args.command}\n{os.path.normpath(args.folder)}", fontsize=8)

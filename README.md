@@ -6,11 +6,14 @@ SG13G2. It drives 10 kOhm in parallel with 10 pF from a single 1.08 to 1.32 V su
 design after "A high-frequency and low-voltage CMOS amplifier" (Doicaru and Serban, section
 Implementation of NGCC topology) and You, Embabi and Sanchez-Sinencio, "Multistage amplifier
 topologies with nested Gm-C compensation" (IEEE JSSC, vol. 32, no. 12, 1997). Simple gain stages
-give more than 100 dB without cascodes, and feedforward twins Gmf_i = Gm_i cancel the numerator
+give more than 90 dB without cascodes, and feedforward twins Gmf_i = Gm_i cancel the numerator
 zeros, so the loop is all-pole and its margins follow from the four stage frequencies
 (F = 1 2 5 7 at GB = 30 MHz). At power-up a SAR search trims the input offset through a 6-bit
 current DAC into the first-stage loads and reads the open-loop amplifier through an inverter pair.
 The code is held as logic, so nothing is stored on a capacitor and no clock runs after calibration.
+The DAC's unit current follows a replica of the input pair driven by a fixed fraction of VREF, and
+the second stage's input matches the first-stage diode, so the trimmed output stays within 1 mV
+of VREF from -40 to 85 C.
 The output source is driven from the third stage through a capacitive level shift, so the output
 stage pushes and pulls and the follower stays stable from 0 to 22 pF beside the 10 kOhm load. With
 EN low every stage output is held at a rail and the buffer draws leakage alone.
@@ -57,10 +60,9 @@ and the detector powers down, and DONE rises one period later.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit `658fb17`, which
-ended in SIGNOFF PASS for both configurations. The core was extracted from its layout
-(`parasitics = "c"`), and the bias tree, trim DAC, calibration switch and detector were schematics
-with estimated wire loads.
+Every figure below comes from `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`, which
+ended in SIGNOFF PASS. The core was extracted from its layout (`parasitics = "c"`), and the bias
+tree, trim DAC, calibration switch and detector were schematics with estimated wire loads.
 Because those blocks are schematics, the sign-off command reports the buffer's rows as "met on the
 schematic". The run covered tt, ss_cold, ss_hot (1.08 V, -40 and 85 C, worst-case passives),
 ff_cold and ff_hot (1.32 V, best-case passives), with 20 mismatch samples a corner for the offset
@@ -69,27 +71,30 @@ figures are in `doc/runs.rst`.
 
 | figure | limit | tt | worst (corner) |
 |---|---|---|---|
-| open-loop DC gain | at least 80 dB | 99.1 dB | 96.1 dB (ss_hot) |
-| unity-gain bandwidth | at least 20 MHz | 31.5 MHz | 24.4 MHz (ss_hot) |
-| phase margin | at least 45 deg | 58.2 deg | 57.0 deg (ff_cold) |
-| gain margin (project row) | at least 6 dB | 10.1 dB | 9.5 dB (ff_cold) |
-| least phase margin at 0 and 22 pF (project row) | at least 45 deg | 57.8 deg | 56.5 deg (ff_cold, 22 pF) |
-| least gain margin at 0 and 22 pF (project row) | at least 6 dB | 8.3 dB | 7.8 dB (ff_cold, 22 pF) |
+| open-loop DC gain | at least 80 dB | 95.7 dB | 92.1 dB (ss_hot) |
+| unity-gain bandwidth | at least 20 MHz | 31.4 MHz | 24.2 MHz (ss_hot) |
+| phase margin | at least 45 deg | 57.1 deg | 55.0 deg (ff_hot) |
+| gain margin (project row) | at least 6 dB | 9.8 dB | 9.2 dB (ff_cold) |
+| least phase margin at 0 and 22 pF (project row) | at least 45 deg | 56.4 deg | 54.3 deg (ff_hot, 22 pF) |
+| least gain margin at 0 and 22 pF (project row) | at least 6 dB | 8.1 dB | 7.5 dB (ff_cold, 22 pF) |
 | 0 dB crossings at 0 and 22 pF (project row) | exactly 1 | 1 | 1 (every corner) |
-| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 48.9 dB | 44.9 dB (ss_hot) |
-| settling to 0.1%, 0.25 to 0.35 V (stretch) | at most 200 ns | 30.7 ns, 10.4% overshoot | 39.2 ns (ss_hot) |
-| settling to 0.1% into 22 pF (stretch, project row) | at most 200 ns | 29.7 ns, 11.6% overshoot | 37.7 ns (ss_hot) |
-| offset after trim | at most 600 uV | 192 uV | 209 uV (ss_hot) |
-| offset before trim (stretch) | at most 8000 uV | 2771 uV | 4745 uV (ss_cold) |
+| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 50.0 dB | 45.9 dB (ss_hot) |
+| settling to 0.1%, 0.25 to 0.35 V (stretch, missed) | at most 200 ns | 172.9 ns, 10.0% overshoot | 228.8 ns (ff_hot) |
+| settling to 0.1% into 22 pF (stretch, project row, missed) | at most 200 ns | 172.9 ns, 11.5% overshoot | 228.8 ns (ff_hot) |
+| offset after trim | at most 600 uV | 178 uV | 180 uV (ff_cold) |
+| offset with the code held at -40 and 85 C (project row) | at most 1000 uV | 481 uV | 809 uV (ss_hot) |
+| change of the trim span from -40 to 85 C (project row) | within 5 % | +1.47 % | +1.73 % (ss_cold, ss_hot) |
+| offset before trim (stretch) | at most 8000 uV | 3498 uV | 4148 uV (ss_hot) |
 | calibration done and OUT within 1 mV, after 120 us of power-down | at most 500 us | 449.9 us | 449.9 us (every run) |
-| output error after calibration | at most 1000 uV | 239 uV (3 samples), 21.5 uV nominal | 240 uV (ss_hot) |
-| supply current while regulating | at most 2.0 mA (1.9 mA project row) | 1.78 mA | tt only |
-| VDD pin current with EN low (project row) | at most 5 uA | 0.026 uA | 1.49 uA (ff_hot) |
+| output error after calibration | at most 1000 uV | 156 uV (3 samples), 148 uV nominal | 226 uV (ss_hot) |
+| supply current while regulating | at most 2.0 mA (1.9 mA project row) | 1.885 mA | tt only |
+| VDD pin current with EN low (project row) | at most 5 uA | 0.033 uA | 1.66 uA (ff_hot) |
 | IBIAS headroom (project row) | at least 0.4 V | 0.78 V | 0.60 V (ss_cold) |
-| trim span towards code 0 (project row) | at least 8 mV | 12.1 mV | 9.9 mV (ss_cold) |
-| trim span towards code 63 (project row) | at least 8 mV | 11.8 mV | 9.6 mV (ss_cold) |
-| model UGB against the extracted core (model) | at most 15 % | 0.92 % | 1.19 % (ff_cold) |
-| trim residual of the model's offset sweep (model, project row) | at most 600 uV | 199.8 uV | 232.7 uV (ff_hot) |
+| DAC reference settled after EN (project row) | at most 50 us | 1.76 us | 2.05 us (ss_hot) |
+| trim span towards code 0 (project row) | at least 8 mV | 11.1 mV | 11.0 mV (ff_cold) |
+| trim span towards code 63 (project row) | at least 8 mV | 10.8 mV | 10.7 mV (ff_cold) |
+| model UGB against the extracted core (model) | at most 15 % | 1.65 % | 2.05 % (ff_cold) |
+| trim residual of the model's offset sweep (model, project row) | at most 600 uV | 184.1 uV | 188.1 uV (ff_hot) |
 | DONE after EN, model calibrations (model, project row) | at most 500 us | 449.9 us | 449.9 us (every corner) |
 | logic bench failures (model and RTL) | 0 | 0 of 64 calibrations | tt only |
 | outputs unknown after reset (RTL) | 0 | 0 at 7 release phases | tt only |
@@ -97,16 +102,20 @@ figures are in `doc/runs.rst`.
 | worst hold slack, slow and fast, 5 % derate (routed logic) | at least 0 ns | 0.126 ns (fast) | one run |
 | routing DRC, antenna and unrouted nets (routed logic) | 0 | 0 | one run |
 
-`make test` took 666 s in that run, of which the buffer's specification rows took 522 s and its
-three planted faults 56 s. Each planted fault was caught: `cm1_half_area` (Cm1 at half its area)
-by the phase margin (27.6 deg at ff_cold), `trim_bit4_double` (bit 4 of the DAC drawn with 32
-units) by the model's trim residual (5068 to 7124 uV), `sar_search_ends_early` (the search ends one
-bit early) by the logic bench (32 failures), and the layout fault `gm1_drains_swapped` of the
-core's configuration by LVS.
+The settling rows miss at ff_hot because the trim correction is a fixed fraction of VREF, so a
+step of VREF also scales the correction, and OUT follows it with the 0.3 us time constant of the
+DAC's unit reference (`doc/notes/trim-correction-follows-vref.md`). The fast edge settles within
+about 40 ns as before. The miss stands in `signoff/pending`.
+
+The buffer's specification rows took 684 s in that run and its three planted faults 57 s. Each
+planted fault was caught: `cm1_half_area` (Cm1 at half its area) by the phase margin (24.5 to 28.6
+deg), `trim_bit4_double` (bit 4 of the DAC drawn with 32 units) by the model's trim residual (5671
+to 5786 uV), `sar_search_ends_early` (the search ends one bit early) by the logic bench (32
+failures), and the layout fault `gm1_drains_swapped` of the core's configuration by LVS.
 
 The core alone as a follower (bench `core` of `signoff/ngcc_amp.toml`, the whole core extracted)
-reached 24.4 MHz at ss_hot and 42.4 MHz at most in the same run, over the project's own 22 MHz
-row, with zero DRC errors and an LVS match. The offset bench with 300 mismatch samples at ss_cold
+reached 24.2 MHz at ss_hot and 42.5 MHz at most in `signoff run signoff/ngcc_amp.toml` on the same
+commit, over the project's own 22 MHz row, with zero DRC errors and an LVS match. The offset bench with 300 mismatch samples at ss_cold
 and ff_hot (`make yield`, run on commit `2ce9dc6` before the driven output and the power-down
 holds, which leave the first stage and the DAC unchanged) gave at most 238 uV after trim and final
 codes 16 to 56 (`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
@@ -162,7 +171,7 @@ off, each at its own quiescent current, and either conducts as much as its gate 
 Every node is held between the rails. The linear part advances by its exact zero-order-hold
 matrices for a 2 ns step, computed with `scipy.linalg.expm`, and the current beyond a bias limit is
 held over the step. The model carries the four poles of the stages and a fifth of the level shift,
-and its inner pole pair sits near 181 MHz with a damping of 0.50 at tt, where an explicit step of
+and its inner pole pair sits near 175 MHz with a damping of 0.50 at tt, where an explicit step of
 1 ns would diverge. Once no node moves by more than 1 pV in a step, the model waits for its next
 input change, so a calibration costs a few seconds of Icarus time at most.
 

@@ -4,79 +4,91 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 
 | Run | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---
-| ff_hot_1v08.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.71951 | V | ff_hot_1v08 | 0.71951 | 0.71951 | met on the schematic |
-| ff_hot_1v08.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 17.4 | uV | ff_hot_1v08 | 17.4 | 17.4 | met on the schematic |
-| ff_hot_1v08.calibration | Supply current while regulating, typical | at most 2 | 1.756 | mA | ff_hot_1v08 | 1.756 | 1.756 | met on the schematic |
-| ff_hot_1v08.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.756 | mA | ff_hot_1v08 | 1.756 | 1.756 | met on the schematic |
-| ff_hot_1v08.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 30.979 | MHz | ff_hot_1v08 | 30.979 | 30.979 | met on the schematic |
-| ff_hot_1v08.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 57.02 | deg | ff_hot_1v08 | 57.02 | 57.02 | met on the schematic |
-| ff_hot_1v08.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 9.56 | dB | ff_hot_1v08 | 9.56 | 9.56 | met on the schematic |
-| ff_hot_1v08.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 56.4 | deg | ff_hot_1v08 cload=22p | 56.4 | 57.5 | met on the schematic |
-| ff_hot_1v08.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 7.67 | dB | ff_hot_1v08 cload=22p | 7.67 | 11.05 | met on the schematic |
+| ff_hot_1v08.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.71949 | V | ff_hot_1v08 | 0.71949 | 0.71949 | met on the schematic |
+| ff_hot_1v08.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 82.2 | uV | ff_hot_1v08 | 82.2 | 82.2 | met on the schematic |
+| ff_hot_1v08.calibration | Supply current while regulating, typical | at most 2 | 1.8554 | mA | ff_hot_1v08 | 1.8554 | 1.8554 | met on the schematic |
+| ff_hot_1v08.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.8554 | mA | ff_hot_1v08 | 1.8554 | 1.8554 | met on the schematic |
+| ff_hot_1v08.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.8886 | us | ff_hot_1v08 | 1.8886 | 1.8886 | met on the schematic |
+| ff_hot_1v08.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 30.843 | MHz | ff_hot_1v08 | 30.843 | 30.843 | met on the schematic |
+| ff_hot_1v08.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 54.68 | deg | ff_hot_1v08 | 54.68 | 54.68 | met on the schematic |
+| ff_hot_1v08.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 9.24 | dB | ff_hot_1v08 | 9.24 | 9.24 | met on the schematic |
+| ff_hot_1v08.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 53.72 | deg | ff_hot_1v08 cload=22p | 53.72 | 55.42 | met on the schematic |
+| ff_hot_1v08.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 7.51 | dB | ff_hot_1v08 cload=22p | 7.51 | 10.65 | met on the schematic |
 | ff_hot_1v08.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ff_hot_1v08 cload=0p | 1 | 1 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 74.14 | uV | ff_hot_1v08 sample 1 | 2.695 | 74.14 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 3307.1 | uV | ff_hot_1v08 sample 3 | 350.62 | 3307.1 | met on the schematic (stretch) |
-| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 13.639 | mV | ff_hot_1v08 | 13.639 | 13.639 | met on the schematic |
-| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 13.266 | mV | ff_hot_1v08 | 13.266 | 13.266 | met on the schematic |
-| ff_hot_1v08.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.2899 | uA | ff_hot_1v08 | 1.2899 | 1.2899 | met on the schematic |
-| ff_hot_1v08.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 47.05 | dB | ff_hot_1v08 | 47.05 | 47.05 | met on the schematic |
-| ff_hot_1v08.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 47.05 | dB | ff_hot_1v08 | 47.05 | 47.05 | met on the schematic (stretch) |
-| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 36.35 | ns | ff_hot_1v08 | 36.35 | 36.35 | met on the schematic (stretch) |
-| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 30.15 | ns | ff_hot_1v08 cload=22p | 30.15 | 30.15 | met on the schematic (stretch) |
-| ff_hot_wcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.95883 | V | ff_hot_wcs | 0.95883 | 0.95883 | met on the schematic |
-| ff_hot_wcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 80.2 | uV | ff_hot_wcs | 80.2 | 80.2 | met on the schematic |
-| ff_hot_wcs.calibration | Supply current while regulating, typical | at most 2 | 1.9405 | mA | ff_hot_wcs | 1.9405 | 1.9405 | met on the schematic |
-| ff_hot_wcs.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.9405 | mA | ff_hot_wcs | 1.9405 | 1.9405 | missed on the schematic |
-| ff_hot_wcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 25.768 | MHz | ff_hot_wcs | 25.768 | 25.768 | met on the schematic |
-| ff_hot_wcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.93 | deg | ff_hot_wcs | 58.93 | 58.93 | met on the schematic |
-| ff_hot_wcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.83 | dB | ff_hot_wcs | 10.83 | 10.83 | met on the schematic |
-| ff_hot_wcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.61 | deg | ff_hot_wcs cload=22p | 58.61 | 59.19 | met on the schematic |
-| ff_hot_wcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 9.44 | dB | ff_hot_wcs cload=22p | 9.44 | 11.93 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 127.53 | uV | ff_hot_1v08 sample 2 | 38.871 | 127.53 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1149.2 | uV | ff_hot_1v08 sample 1 | 38.871 | 1149.2 | met on the schematic (stretch) |
+| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.181 | mV | ff_hot_1v08 | 11.181 | 11.181 | met on the schematic |
+| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.856 | mV | ff_hot_1v08 | 10.856 | 10.856 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 461.14 | uV | ff_hot_1v08 sample 2 | 108.17 | 461.14 | met on the schematic |
+| ff_hot_1v08.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.6697 | % | ff_hot_1v08 | 1.6697 | 1.6697 | met on the schematic |
+| ff_hot_1v08.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.446 | uA | ff_hot_1v08 | 1.446 | 1.446 | met on the schematic |
+| ff_hot_1v08.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 48.42 | dB | ff_hot_1v08 | 48.42 | 48.42 | met on the schematic |
+| ff_hot_1v08.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 48.42 | dB | ff_hot_1v08 | 48.42 | 48.42 | met on the schematic (stretch) |
+| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 204.45 | ns | ff_hot_1v08 | 204.45 | 204.45 | missed on the schematic (stretch) |
+| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 204.45 | ns | ff_hot_1v08 cload=22p | 204.45 | 204.45 | missed on the schematic (stretch) |
+| ff_hot_wcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.95881 | V | ff_hot_wcs | 0.95881 | 0.95881 | met on the schematic |
+| ff_hot_wcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 16.3 | uV | ff_hot_wcs | 16.3 | 16.3 | met on the schematic |
+| ff_hot_wcs.calibration | Supply current while regulating, typical | at most 2 | 2.0398 | mA | ff_hot_wcs | 2.0398 | 2.0398 | missed on the schematic |
+| ff_hot_wcs.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 2.0398 | mA | ff_hot_wcs | 2.0398 | 2.0398 | missed on the schematic |
+| ff_hot_wcs.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.858 | us | ff_hot_wcs | 1.858 | 1.858 | met on the schematic |
+| ff_hot_wcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 25.742 | MHz | ff_hot_wcs | 25.742 | 25.742 | met on the schematic |
+| ff_hot_wcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 56.96 | deg | ff_hot_wcs | 56.96 | 56.96 | met on the schematic |
+| ff_hot_wcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.51 | dB | ff_hot_wcs | 10.51 | 10.51 | met on the schematic |
+| ff_hot_wcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 56.44 | deg | ff_hot_wcs cload=22p | 56.44 | 57.37 | met on the schematic |
+| ff_hot_wcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 9.22 | dB | ff_hot_wcs cload=22p | 9.22 | 11.57 | met on the schematic |
 | ff_hot_wcs.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ff_hot_wcs cload=0p | 1 | 1 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 98.666 | uV | ff_hot_wcs sample 3 | 2.06 | 98.666 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4104.4 | uV | ff_hot_wcs sample 3 | 436.26 | 4104.4 | met on the schematic (stretch) |
-| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 13.793 | mV | ff_hot_wcs | 13.793 | 13.793 | met on the schematic |
-| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 13.417 | mV | ff_hot_wcs | 13.417 | 13.417 | met on the schematic |
-| ff_hot_wcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.4912 | uA | ff_hot_wcs | 1.4912 | 1.4912 | met on the schematic |
-| ff_hot_wcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 48.75 | dB | ff_hot_wcs | 48.75 | 48.75 | met on the schematic |
-| ff_hot_wcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 48.75 | dB | ff_hot_wcs | 48.75 | 48.75 | met on the schematic (stretch) |
-| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 37.35 | ns | ff_hot_wcs | 37.35 | 37.35 | met on the schematic (stretch) |
-| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 36.35 | ns | ff_hot_wcs cload=22p | 36.35 | 36.35 | met on the schematic (stretch) |
-| ss_cold_1v32.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.83812 | V | ss_cold_1v32 | 0.83812 | 0.83812 | met on the schematic |
-| ss_cold_1v32.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 140.2 | uV | ss_cold_1v32 | 140.2 | 140.2 | met on the schematic |
-| ss_cold_1v32.calibration | Supply current while regulating, typical | at most 2 | 1.83 | mA | ss_cold_1v32 | 1.83 | 1.83 | met on the schematic |
-| ss_cold_1v32.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.83 | mA | ss_cold_1v32 | 1.83 | 1.83 | met on the schematic |
-| ss_cold_1v32.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 33.836 | MHz | ss_cold_1v32 | 33.836 | 33.836 | met on the schematic |
-| ss_cold_1v32.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.79 | deg | ss_cold_1v32 | 58.79 | 58.79 | met on the schematic |
-| ss_cold_1v32.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.48 | dB | ss_cold_1v32 | 10.48 | 10.48 | met on the schematic |
-| ss_cold_1v32.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.44 | deg | ss_cold_1v32 cload=22p | 58.44 | 59.07 | met on the schematic |
-| ss_cold_1v32.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 8.85 | dB | ss_cold_1v32 cload=22p | 8.85 | 11.75 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 150.6 | uV | ff_hot_wcs sample 1 | 28.605 | 150.6 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 677.27 | uV | ff_hot_wcs sample 3 | 433.99 | 677.27 | met on the schematic (stretch) |
+| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.236 | mV | ff_hot_wcs | 11.236 | 11.236 | met on the schematic |
+| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.909 | mV | ff_hot_wcs | 10.909 | 10.909 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 355.31 | uV | ff_hot_wcs sample 2 | 56.237 | 355.31 | met on the schematic |
+| ff_hot_wcs.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.4287 | % | ff_hot_wcs | 1.4287 | 1.4287 | met on the schematic |
+| ff_hot_wcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.6572 | uA | ff_hot_wcs | 1.6572 | 1.6572 | met on the schematic |
+| ff_hot_wcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 50.22 | dB | ff_hot_wcs | 50.22 | 50.22 | met on the schematic |
+| ff_hot_wcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 50.22 | dB | ff_hot_wcs | 50.22 | 50.22 | met on the schematic (stretch) |
+| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 240.45 | ns | ff_hot_wcs | 240.45 | 240.45 | missed on the schematic (stretch) |
+| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 240.45 | ns | ff_hot_wcs cload=22p | 240.45 | 240.45 | missed on the schematic (stretch) |
+| ss_cold_1v32.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.8381 | V | ss_cold_1v32 | 0.8381 | 0.8381 | met on the schematic |
+| ss_cold_1v32.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 10.8 | uV | ss_cold_1v32 | 10.8 | 10.8 | met on the schematic |
+| ss_cold_1v32.calibration | Supply current while regulating, typical | at most 2 | 1.9332 | mA | ss_cold_1v32 | 1.9332 | 1.9332 | met on the schematic |
+| ss_cold_1v32.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.9332 | mA | ss_cold_1v32 | 1.9332 | 1.9332 | missed on the schematic |
+| ss_cold_1v32.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.5301 | us | ss_cold_1v32 | 1.5301 | 1.5301 | met on the schematic |
+| ss_cold_1v32.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 33.845 | MHz | ss_cold_1v32 | 33.845 | 33.845 | met on the schematic |
+| ss_cold_1v32.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.61 | deg | ss_cold_1v32 | 58.61 | 58.61 | met on the schematic |
+| ss_cold_1v32.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.23 | dB | ss_cold_1v32 | 10.23 | 10.23 | met on the schematic |
+| ss_cold_1v32.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.1 | deg | ss_cold_1v32 cload=22p | 58.1 | 59.01 | met on the schematic |
+| ss_cold_1v32.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 8.63 | dB | ss_cold_1v32 cload=22p | 8.63 | 11.49 | met on the schematic |
 | ss_cold_1v32.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ss_cold_1v32 cload=0p | 1 | 1 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 153.95 | uV | ss_cold_1v32 sample 3 | 1.3503 | 153.95 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4029 | uV | ss_cold_1v32 sample 2 | 733.75 | 4029 | met on the schematic (stretch) |
-| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 10.23 | mV | ss_cold_1v32 | 10.23 | 10.23 | met on the schematic |
-| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 9.9325 | mV | ss_cold_1v32 | 9.9325 | 9.9325 | met on the schematic |
-| ss_cold_1v32.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00069218 | uA | ss_cold_1v32 | 0.00069218 | 0.00069218 | met on the schematic |
-| ss_cold_1v32.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 51.02 | dB | ss_cold_1v32 | 51.02 | 51.02 | met on the schematic |
-| ss_cold_1v32.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 51.02 | dB | ss_cold_1v32 | 51.02 | 51.02 | met on the schematic (stretch) |
-| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 28.95 | ns | ss_cold_1v32 | 28.95 | 28.95 | met on the schematic (stretch) |
-| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 28.05 | ns | ss_cold_1v32 cload=22p | 28.05 | 28.05 | met on the schematic (stretch) |
-| ss_cold_bcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.59882 | V | ss_cold_bcs | 0.59882 | 0.59882 | met on the schematic |
-| ss_cold_bcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 37.2 | uV | ss_cold_bcs | 37.2 | 37.2 | met on the schematic |
-| ss_cold_bcs.calibration | Supply current while regulating, typical | at most 2 | 1.6114 | mA | ss_cold_bcs | 1.6114 | 1.6114 | met on the schematic |
-| ss_cold_bcs.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.6114 | mA | ss_cold_bcs | 1.6114 | 1.6114 | met on the schematic |
-| ss_cold_bcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 40.035 | MHz | ss_cold_bcs | 40.035 | 40.035 | met on the schematic |
-| ss_cold_bcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 56.99 | deg | ss_cold_bcs | 56.99 | 56.99 | met on the schematic |
-| ss_cold_bcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 9.07 | dB | ss_cold_bcs | 9.07 | 9.07 | met on the schematic |
-| ss_cold_bcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 56.16 | deg | ss_cold_bcs cload=22p | 56.16 | 57.61 | met on the schematic |
-| ss_cold_bcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 6.69 | dB | ss_cold_bcs cload=22p | 6.69 | 10.9 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 159.66 | uV | ss_cold_1v32 sample 3 | 0.060098 | 159.66 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1053.2 | uV | ss_cold_1v32 sample 1 | 172.5 | 1053.2 | met on the schematic (stretch) |
+| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.115 | mV | ss_cold_1v32 | 11.115 | 11.115 | met on the schematic |
+| ss_cold_1v32.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.796 | mV | ss_cold_1v32 | 10.796 | 10.796 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 489.52 | uV | ss_cold_1v32 sample 2 | 8.5974 | 489.52 | met on the schematic |
+| ss_cold_1v32.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.3648 | % | ss_cold_1v32 | 1.3648 | 1.3648 | met on the schematic |
+| ss_cold_1v32.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00072626 | uA | ss_cold_1v32 | 0.00072626 | 0.00072626 | met on the schematic |
+| ss_cold_1v32.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 51.8 | dB | ss_cold_1v32 | 51.8 | 51.8 | met on the schematic |
+| ss_cold_1v32.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 51.8 | dB | ss_cold_1v32 | 51.8 | 51.8 | met on the schematic (stretch) |
+| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 137.95 | ns | ss_cold_1v32 | 137.95 | 137.95 | met on the schematic (stretch) |
+| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 137.95 | ns | ss_cold_1v32 cload=22p | 137.95 | 137.95 | met on the schematic (stretch) |
+| ss_cold_bcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.5988 | V | ss_cold_bcs | 0.5988 | 0.5988 | met on the schematic |
+| ss_cold_bcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 92.4 | uV | ss_cold_bcs | 92.4 | 92.4 | met on the schematic |
+| ss_cold_bcs.calibration | Supply current while regulating, typical | at most 2 | 1.7147 | mA | ss_cold_bcs | 1.7147 | 1.7147 | met on the schematic |
+| ss_cold_bcs.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.7147 | mA | ss_cold_bcs | 1.7147 | 1.7147 | met on the schematic |
+| ss_cold_bcs.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.5642 | us | ss_cold_bcs | 1.5642 | 1.5642 | met on the schematic |
+| ss_cold_bcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 39.923 | MHz | ss_cold_bcs | 39.923 | 39.923 | met on the schematic |
+| ss_cold_bcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 56.35 | deg | ss_cold_bcs | 56.35 | 56.35 | met on the schematic |
+| ss_cold_bcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 8.8 | dB | ss_cold_bcs | 8.8 | 8.8 | met on the schematic |
+| ss_cold_bcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 55.22 | deg | ss_cold_bcs cload=22p | 55.22 | 57.21 | met on the schematic |
+| ss_cold_bcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 6.51 | dB | ss_cold_bcs cload=22p | 6.51 | 10.62 | met on the schematic |
 | ss_cold_bcs.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ss_cold_bcs cload=0p | 1 | 1 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 142.18 | uV | ss_cold_bcs sample 1 | 30.491 | 142.18 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 4745.1 | uV | ss_cold_bcs sample 2 | 30.491 | 4745.1 | met on the schematic (stretch) |
-| ss_cold_bcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 9.8689 | mV | ss_cold_bcs | 9.8689 | 9.8689 | met on the schematic |
-| ss_cold_bcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 9.5835 | mV | ss_cold_bcs | 9.5835 | 9.5835 | met on the schematic |
-| ss_cold_bcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00025501 | uA | ss_cold_bcs | 0.00025501 | 0.00025501 | met on the schematic |
-| ss_cold_bcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 47.49 | dB | ss_cold_bcs | 47.49 | 47.49 | met on the schematic |
-| ss_cold_bcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 47.49 | dB | ss_cold_bcs | 47.49 | 47.49 | met on the schematic (stretch) |
-| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 24.35 | ns | ss_cold_bcs | 24.35 | 24.35 | met on the schematic (stretch) |
-| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 31.85 | ns | ss_cold_bcs cload=22p | 31.85 | 31.85 | met on the schematic (stretch) |
+| ss_cold_bcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 88.192 | uV | ss_cold_bcs sample 3 | 79.541 | 88.192 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1662.2 | uV | ss_cold_bcs sample 1 | 405.49 | 1662.2 | met on the schematic (stretch) |
+| ss_cold_bcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.021 | mV | ss_cold_bcs | 11.021 | 11.021 | met on the schematic |
+| ss_cold_bcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.708 | mV | ss_cold_bcs | 10.708 | 10.708 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 569.53 | uV | ss_cold_bcs sample 2 | 79.54 | 569.53 | met on the schematic |
+| ss_cold_bcs.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.8067 | % | ss_cold_bcs | 1.8067 | 1.8067 | met on the schematic |
+| ss_cold_bcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00028315 | uA | ss_cold_bcs | 0.00028315 | 0.00028315 | met on the schematic |
+| ss_cold_bcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 47.98 | dB | ss_cold_bcs | 47.98 | 47.98 | met on the schematic |
+| ss_cold_bcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 47.98 | dB | ss_cold_bcs | 47.98 | 47.98 | met on the schematic (stretch) |
+| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 71.35 | ns | ss_cold_bcs | 71.35 | 71.35 | met on the schematic (stretch) |
+| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 70.85 | ns | ss_cold_bcs cload=22p | 70.85 | 70.85 | met on the schematic (stretch) |

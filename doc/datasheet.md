@@ -119,9 +119,40 @@ rising edge of EN.
 ![Start-up of the whole buffer at tt](calibration_tt.png)
 
 The start-up plot shows EN, CAL, DONE, the trim code and OUT in the first mismatch sample of the
-calibration testbench at tt, on the extracted core, in the sign-off run of `.ci/run` on a clean
-clone of commit `658fb17`. It is drawn by `make plots`. Every calibration testbench holds EN low for
+calibration testbench at tt, on the extracted core, in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`. It is drawn by `make plots`. Every calibration testbench holds EN low for
 120 us before it rises, so each calibration starts from the power-down state.
+
+## Offset over temperature
+
+The code found at power-up holds OUT near VREF when the temperature later moves. The Gm2 input
+XM6 has the length and finger width of the first-stage diode XM4, so the two drains of the
+first-stage mirror move together and the systematic offset at the DAC's neutral code drifts by
+less than 3 uV/C. The DAC unit current is half the difference current of a replica of the input
+pair, at the pair's length and current density, whose gates sit one fifteenth of a copy of VREF
+apart across a ladder of like rsil units. The input-referred step is then a ratio of like
+transconductances times a fraction of VREF, so it holds over temperature. From 1.08 to 1.32 V the
+step changed by +0.40 % at tt, +0.56 % at ss_cold and +0.48 % at ff_cold in runs of the offset
+testbench made while the reference was designed. The offset held over the supply is not yet
+bounded by a row.
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst held offset at -40 and 85 C, 20 samples (uV) | 481 | 758 | 809 | 804 | 572 |
+| span from code 0 to 63 at -40 C (mV) | 21.80 | 21.78 | 21.78 | 21.78 | 21.78 |
+| span from code 0 to 63 at 85 C (mV) | 22.12 | 22.16 | 22.16 | 22.10 | 22.10 |
+| change of the span, -40 to 85 C (%) | +1.47 | +1.73 | +1.73 | +1.49 | +1.49 |
+
+The held offset is the larger magnitude of OUT less VREF at -40 and at 85 C with the final code of
+the search held, which includes the residual of the trim itself. The figures are from the offset
+testbench in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`, with mismatch for the held offset and without it for the span. A unit current
+that was a fixed fraction of the tail current moved the span by +34 % over the same range, and
+left up to 1.7 mV of held offset (`doc/runs.rst`). The figures assume an IBIAS that does not move
+with temperature, as the testbench's source does not.
+
+The trim correction is a fixed fraction of VREF. A change of VREF after calibration scales the
+correction of the held code, by about 104 uV a code from code 31 for 100 mV of VREF at tt, and
+OUT follows with the 0.3 us time constant of the DAC's unit reference. With VREF fixed, as in use,
+nothing moves.
 
 ## Power-down
 
@@ -131,10 +162,10 @@ VSS. The VDD pin then draws leakage alone.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| VDD pin current with EN low (uA) | 0.026 | 0.0003 | 0.054 | 0.012 | 1.49 |
+| VDD pin current with EN low (uA) | 0.033 | 0.0003 | 0.076 | 0.013 | 1.66 |
 
 The figures are from the `powerdown` testbench (a transient of 20 us with EN low, averaged over its
-last 10 us) in the sign-off run of `.ci/run` on a clean clone of commit `658fb17`. The project bounds
+last 10 us) in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`. The project bounds
 them at 5 uA at every corner. IBIAS is clamped to VSS while EN is low, so the system's bias current
 still flows into the pin and on to VSS. The system should turn its source off with EN. That
 current is not part of the figures above, because the testbench feeds IBIAS from a supply of its
@@ -153,14 +184,17 @@ gain margin was negative at every corner (the load-range run of `doc/runs.rst`).
 
 The source's current is set by its replica diode, whose drain sits at its own gate voltage while
 the source's drain sits at VDD less 0.3 V, so the current rises with the supply. While regulating
-the buffer drew 1.61 mA at ss_cold, 1.78 mA at tt, 1.94 mA at ff_hot and 1.99 mA at ff_cold, in the
-bias testbench (`supply_ma`) of the sign-off run. The specification bounds the supply current at
+the buffer drew 1.71 mA at ss_cold, 1.73 mA at ss_hot, 1.88 mA at tt, 2.04 mA at ff_hot and
+2.09 mA at ff_cold, in the bias testbench (`supply_ma`) of the sign-off run. The specification bounds the supply current at
 tt alone.
 
 ![Follower step into 22 pF at the five corners](step_22p.png)
 
 The step of VREF from 0.25 to 0.35 V into 10 kOhm in parallel with 22 pF is from the step testbench
-of the same sign-off run. It settles to 0.1 % within 37.7 ns at every corner.
+of the same sign-off run. The fast edge settles within about 40 ns at every corner, as before the
+trim's reference followed VREF, but the 0.1 % band is reached only after a slow tail of about
+140 uV, because the step of VREF also scales the trim correction (section Offset over
+temperature). The settling times are 101 to 229 ns, over the stretch limit of 200 ns at ff_hot.
 
 ## Electrical characteristics
 
@@ -175,39 +209,42 @@ real-number model (fitted at the same corner to the extracted core and the other
 model with the SAR RTL in Icarus, or the logic routed by the OpenROAD flow.
 
 <!-- characteristics begin -->
-Generated by `make characteristics` from `table.md` and `values.csv` in `build/signoff/vilnestbuffer/spec`, written by `.ci/run on a clean clone of commit 658fb17`.
+Generated by `make characteristics` from `table.md` and `values.csv` in `build/signoff/vilnestbuffer/spec`, written by `signoff run signoff/vilnestbuffer.toml on commit 3603ae7`.
 
 | figure | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | per corner | netlist | figure from |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain | at least 80 | dB | 99.08 | 99.11 | 96.05 | 102 | 97 | nominal | schematic | extracted core, other blocks schematic |
-| Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | MHz | 31.51 | 32.67 | 24.41 | 42.43 | 31.54 | nominal | schematic | extracted core, other blocks schematic |
-| Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | deg | 58.22 | 58.62 | 58.9 | 56.99 | 57.47 | nominal | schematic | extracted core, other blocks schematic |
-| PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | dB | 48.85 | 47.2 | 44.89 | 52.03 | 49.22 | nominal | schematic | extracted core, other blocks schematic |
-| Offset magnitude after trim, each mismatch sample | at most 600 | uV | 191.8 | 149.7 | 208.9 | 148.6 | 195 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Open-loop DC gain | at least 80 | dB | 95.75 | 95.98 | 92.07 | 99.14 | 93.68 | nominal | schematic | extracted core, other blocks schematic |
+| Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | MHz | 31.45 | 32.65 | 24.23 | 42.5 | 31.43 | nominal | schematic | extracted core, other blocks schematic |
+| Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | deg | 57.05 | 58.43 | 56.94 | 56.68 | 54.99 | nominal | schematic | extracted core, other blocks schematic |
+| PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | dB | 50.04 | 47.7 | 45.93 | 52.93 | 50.71 | nominal | schematic | extracted core, other blocks schematic |
+| Offset magnitude after trim, each mismatch sample | at most 600 | uV | 177.9 | 155.2 | 138.2 | 180.5 | 167.8 | worst of 20 samples | schematic | extracted core, other blocks schematic |
 | Enable to calibration done with the output within 1 mV of the reference | at most 500 | us | 449.9 | 449.9 | 449.9 | 449.9 | 449.9 | worst of 3 samples | schematic | extracted core, other blocks schematic |
-| Output error after calibration, whole circuit | at most 1000 | uV | 238.6 | 119 | 240.3 | 171.1 | 174.5 | worst of 3 samples | schematic | extracted core, other blocks schematic |
-| Output error after calibration, whole circuit, typical | at most 1000 | uV | 21.5 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
-| Supply current while regulating, typical | at most 2 | mA | 1.784 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
-| Model unity-gain bandwidth against the extracted core | at most 15 | % | 0.92 | 0.78 | 0.66 | 1.19 | 0.89 | nominal | schematic | model |
+| Output error after calibration, whole circuit | at most 1000 | uV | 155.6 | 111.4 | 226.2 | 141.8 | 59.3 | worst of 3 samples | schematic | extracted core, other blocks schematic |
+| Output error after calibration, whole circuit, typical | at most 1000 | uV | 147.7 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
+| Supply current while regulating, typical | at most 2 | mA | 1.885 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
+| Model unity-gain bandwidth against the extracted core | at most 15 | % | 1.65 | 1.35 | 1.28 | 2.05 | 1.74 | nominal | schematic | model |
 | Self-checking calibration bench on the model, failures | at most 0 |  | 0 |  |  |  |  | nominal | configured | model and RTL |
 | Outputs unknown after reset | at most 0 |  | 0 |  |  |  |  | nominal | configured | model and RTL |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 14.7 |  |  |  |  | nominal | configured | routed logic |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.126 |  |  |  |  | nominal | configured | routed logic |
 | Routing and DRC violations of the routed logic | at most 0 |  | 0 |  |  |  |  | nominal | configured | routed logic |
-| PSRR from VDD at 1 MHz, stretch | at least 40 (stretch) | dB | 48.85 | 47.2 | 44.89 | 52.03 | 49.22 | nominal | schematic | extracted core, other blocks schematic |
-| Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 (stretch) | ns | 30.65 | 29.85 | 39.15 | 26.45 | 30.55 | nominal | schematic | extracted core, other blocks schematic |
-| Offset magnitude before trim, each mismatch sample (reported) | at most 8000 (stretch) | uV | 2771 | 4745 | 2761 | 3090 | 4344 | worst of 20 samples | schematic | extracted core, other blocks schematic |
-| Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | dB | 10.11 | 10.13 | 10.51 | 9.49 | 9.87 | nominal | schematic | extracted core, other blocks schematic |
-| Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | deg | 57.75 | 58.02 | 58.38 | 56.54 | 57.02 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
-| Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | dB | 8.34 | 8.09 | 8.66 | 7.78 | 8.27 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
+| PSRR from VDD at 1 MHz, stretch | at least 40 (stretch) | dB | 50.04 | 47.7 | 45.93 | 52.93 | 50.71 | nominal | schematic | extracted core, other blocks schematic |
+| Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 (stretch) | ns | 172.8 | 101 | 173.3 | 147.7 | 228.8 | nominal | schematic | extracted core, other blocks schematic |
+| Offset magnitude before trim, each mismatch sample (reported) | at most 8000 (stretch) | uV | 3498 | 4139 | 4148 | 3533 | 2936 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | dB | 9.82 | 9.86 | 10.24 | 9.21 | 9.54 | nominal | schematic | extracted core, other blocks schematic |
+| Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | deg | 56.36 | 57.6 | 56.13 | 56.04 | 54.28 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
+| Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | dB | 8.14 | 7.84 | 8.51 | 7.54 | 8.09 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
 | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 |  | 1 | 1 | 1 | 1 | 1 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
-| Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 (stretch) | ns | 29.65 | 28.95 | 37.65 | 22.45 | 29.55 | nominal, at cload=22p | schematic | extracted core, other blocks schematic |
-| VDD pin current with EN low, system bias source apart | at most 5 | uA | 0.02639 | 0.000255 | 0.0538 | 0.01247 | 1.491 | nominal | schematic | extracted core, other blocks schematic |
-| Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | mA | 1.784 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
+| Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 (stretch) | ns | 172.8 | 100.8 | 173.3 | 147.7 | 228.8 | nominal, at cload=22p | schematic | extracted core, other blocks schematic |
+| VDD pin current with EN low, system bias source apart | at most 5 | uA | 0.03315 | 0.0002833 | 0.07583 | 0.01331 | 1.657 | nominal | schematic | extracted core, other blocks schematic |
+| Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | mA | 1.885 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
 | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | V | 0.7804 | 0.5988 | 0.6266 | 0.93 | 0.9588 | nominal | schematic | extracted core, other blocks schematic |
-| Input-referred trim correction from the start code to code 0 | at least 8 | mV | 12.1 | 9.869 | 13.56 | 10.38 | 13.79 | nominal | schematic | extracted core, other blocks schematic |
-| Input-referred trim correction from the start code to code 63 | at least 8 | mV | 11.76 | 9.583 | 13.19 | 10.08 | 13.42 | nominal | schematic | extracted core, other blocks schematic |
-| Worst closed-loop residual of the model over the trim span, searched by the SAR logic | at most 600 | uV | 199.8 | 161.5 | 225 | 171.1 | 232.7 | nominal | schematic | model |
+| Input-referred trim correction from the start code to code 0 | at least 8 | mV | 11.1 | 11.05 | 11.24 | 11.05 | 11.22 | nominal | schematic | extracted core, other blocks schematic |
+| Input-referred trim correction from the start code to code 63 | at least 8 | mV | 10.78 | 10.74 | 10.92 | 10.73 | 10.89 | nominal | schematic | extracted core, other blocks schematic |
+| Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | uV | 480.6 | 757.7 | 809.4 | 803.8 | 571.6 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | % | 1.47 | 1.734 | 1.734 | 1.491 | 1.491 | nominal | schematic | extracted core, other blocks schematic |
+| VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | us | 1.756 | 1.572 | 2.053 | 1.441 | 1.863 | nominal | schematic | extracted core, other blocks schematic |
+| Worst closed-loop residual of the model over the trim span, searched by the SAR logic | at most 600 | uV | 184.1 | 181.7 | 186.4 | 182.3 | 188.1 | nominal | schematic | model |
 | Latest DONE after EN in three calibrations of the model with the SAR logic | at most 500 | us | 449.9 | 449.9 | 449.9 | 449.9 | 449.9 | nominal | schematic | model |
 <!-- characteristics end -->
 
@@ -215,19 +252,19 @@ Generated by `make characteristics` from `table.md` and `values.csv` in `build/s
 
 The real-number model `model/vilnestbuffer.sv` is fitted at every corner, in the same sign-off
 run, to block simulations of the extracted core, the trim DAC and the detector. Its unity-gain
-bandwidth, measured by running the model in Icarus, is within 1.19 % of the extracted core's at
-every corner, and its PSRR at 1 MHz is within 0.44 dB of the core's. Besides the four stage nodes
+bandwidth, measured by running the model in Icarus, is within 2.05 % of the extracted core's at
+every corner, and its PSRR at 1 MHz is within 0.77 dB of the core's. Besides the four stage nodes
 it carries the gate of the driven output source, coupled to V03 by the level-shift capacitor and
 held by the replica diode. The model leaves out the mirror poles of the stages, so its phase
 margin is higher than the core's, and it is not used for any stability figure. Its trim table holds the closed-loop correction of all 64
 codes from DC points of the whole buffer. The SAR RTL searched 6301 offsets across the trim span
-with its decisions taken from that table, and the worst residual was 232.7 uV (ff_hot). Three full
+with its decisions taken from that table, and the worst residual was 188.1 uV (ff_hot). Three full
 calibrations of the model with the RTL ended 449.9 us after EN at every corner.
 
 The logic testbench calibrates the model with the committed tt parameters once for each of the 64
 codes, with every offset at least 72.8 uV (0.19 of a step) from a transition, and drops EN in mid-search in
 one calibration of eight. It counts a failure for DONE later than 500 us after EN, for any code
-other than the nearest, and for a residual above half a step plus the table's DNL (219.7 uV at
+other than the nearest, and for a residual above half a step plus the table's DNL (199.9 uV at
 tt). It counted no failure, and the reset test, which starts with every register unknown and
 releases EN at seven phases of CLK, found no unknown output.
 
@@ -237,7 +274,7 @@ The worst setup slack is 14.70 ns at the slow corner and the worst hold slack 0.
 corner, with no routing DRC, antenna or unrouted-net violation. At the 50 us clock of use the setup
 slack is larger by nearly 50 us.
 
-These figures are from the sign-off run of `.ci/run` on a clean clone of commit `658fb17`.
+These figures are from the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`.
 
 ## Output noise
 
