@@ -116,9 +116,8 @@ failures), and the layout fault `gm1_drains_swapped` of the core's configuration
 The core alone as a follower (bench `core` of `signoff/ngcc_amp.toml`, the whole core extracted)
 reached 24.2 MHz at ss_hot and 42.5 MHz at most in `signoff run signoff/ngcc_amp.toml` on the same
 commit, over the project's own 22 MHz row, with zero DRC errors and an LVS match. The offset bench with 300 mismatch samples at ss_cold
-and ff_hot (`make yield`, run on commit `2ce9dc6` before the driven output and the power-down
-holds, which leave the first stage and the DAC unchanged) gave at most 238 uV after trim and final
-codes 16 to 56 (`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
+and ff_hot (`make yield` on the circuits of commit `3603ae7`) gave at most 210.1 uV after trim, at most 970.6 uV
+with the code held at -40 and 85 C (ss_cold), and final codes 18 to 49 (`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
 
 ![Start-up of the whole buffer at tt](doc/calibration_tt.png)
 

@@ -315,7 +315,7 @@ Every plot below is drawn by `make plots` from a recorded run, which its title n
 ![Loop gain at the five corners](loopgain.png)
 
 The loop gain of the follower, broken at INN behind S_fb, is from the loopgain testbench of
-the sign-off run of `.ci/run` on a clean clone of commit `658fb17`, with 10 pF. The legend gives the
+the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`, with 10 pF. The legend gives the
 unity-gain bandwidth and the least phase margin of each corner.
 
 ![PSRR at the five corners](psrr.png)
@@ -331,11 +331,11 @@ holds the trim at mid-code.
 
 ![Offset before and after trim](offset.png)
 
-The histograms hold the input offset before and after trim of 300 mismatch samples at ss_cold and
-300 at ff_hot, from the records of `make yield` on commit `2ce9dc6`. The dashed lines mark the 600 uV bound of the
-specification. That run predates the driven output source and the power-down holds, which leave
-the first stage and the trim DAC as they were. The 20 samples a corner of the sign-off run on
-`658fb17` gave at most 208.9 uV after trim.
+The histograms hold the input offset before and after trim, and the held offset at the larger of
+-40 and 85 C, of 300 mismatch samples at ss_cold and 300 at ff_hot, from the records of
+`make yield` on the circuits of commit `3603ae7`. The dashed lines mark the 600 uV bound of the specification and
+the project's 1000 uV bound on the held offset. The worst held offset was 970.6 uV at ss_cold
+and 745.5 uV at ff_hot, and the worst offset after trim 190.5 and 210.1 uV.
 
 ![The drawn NGCC core](layout.png)
 
