@@ -677,8 +677,8 @@ Mismatch yield with the held offset
 
 ``make yield JOBS=4`` ran 300 mismatch samples at ss_cold and 300 at ff_hot, the two corners side
 by side, on commit ``ee8a672`` (the circuits of ``3603ae7``) with the recipe that ``6544e0b``
-commits. It took 61 min of wall time, the first 26 min beside ``make crossings``, about 70 s of CPU
-time a sample. ``doc/yield.md`` holds its record. Every sample met the specification's 600 uV after
+commits. It took 61 min of wall time, the first 26 min beside ``make crossings``.
+``doc/yield.md`` holds its record. Every sample met the specification's 600 uV after
 trim (190.5 uV worst at ss_cold, 210.1 uV at ff_hot), and every sample met the project's 1000 uV on
 the offset held at -40 and 85 C: 970.6 uV worst at ss_cold (sample 160) and 745.5 uV at ff_hot
 (sample 296). At ss_cold the held offsets centre near +300 uV, because the part is calibrated at
