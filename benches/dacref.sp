@@ -20,7 +20,7 @@ rt2 low t2 1k
 rt3 low t3 1k
 rt4 low t4 1k
 
-* While EN is low the bias tree floats on leakage alone; a 1 TOhm shunt on every node gives the
+* While EN is low the bias tree floats on leakage alone, so a 1 TOhm shunt on every node gives the
 * solver a path.
 .options rshunt=1e12
 

@@ -194,7 +194,7 @@ the drawn trim DAC is open until the DAC is drawn, and its block stands in ``sig
      - The offset bench holds the final code at -40 and 85 C, and the project's row
        ``held_offset`` holds every one of 20 samples at every corner at 1000 uV in CI (809 uV
        worst in the recorded attempt 2, ``doc/runs.rst``). ``make yield`` records the held offset
-       of 300 samples at ss_cold and ff_hot.
+       of 300 samples at ss_cold and ff_hot (970.6 uV worst, at ss_cold).
    * - The stage-2 input at 14/1 um cut the drift to about -2 uV/C but lowered Gm2 from 0.99 to
        0.71 mS, which cost 8 degrees of phase margin and 1.4 MHz at ss_hot.
      - Major

@@ -115,9 +115,10 @@ failures), and the layout fault `gm1_drains_swapped` of the core's configuration
 
 The core alone as a follower (bench `core` of `signoff/ngcc_amp.toml`, the whole core extracted)
 reached 24.2 MHz at ss_hot and 42.5 MHz at most in `signoff run signoff/ngcc_amp.toml` on the same
-commit, over the project's own 22 MHz row, with zero DRC errors and an LVS match. The offset bench with 300 mismatch samples at ss_cold
-and ff_hot (`make yield` on the circuits of commit `3603ae7`) gave at most 210.1 uV after trim, at most 970.6 uV
-with the code held at -40 and 85 C (ss_cold), and final codes 18 to 49 (`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
+commit, over the project's own 22 MHz row, with zero DRC errors and an LVS match. The offset bench
+with 300 mismatch samples at ss_cold and ff_hot (`make yield` on the circuits of commit `3603ae7`)
+gave at most 210.1 uV after trim, at most 970.6 uV with the code held at -40 and 85 C (ss_cold), and
+final codes 18 to 49 (`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
 
 ![Start-up of the whole buffer at tt](doc/calibration_tt.png)
 
@@ -321,7 +322,7 @@ Other targets:
 | `make extract` | the core's extraction by `signoff extract` |
 | `make rules` | LU.b and the wide-metal spacing on the core's GDS |
 | `make crossings` | the supply and temperature crossings and the passives against the transistors, outside CI, into `doc/crossings.md` |
-| `make yield` | the offset bench with 300 mismatch samples at ss_cold and ff_hot, outside CI, into `doc/yield.md` |
+| `make yield` | the offset bench with 300 mismatch samples at ss_cold and ff_hot side by side, outside CI, into `doc/yield.md` |
 | `make flow` | the SAR logic through the stock OpenROAD flow into `build/flow/`, with its worst slack and violations |
 | `make corners` | the openloop, loopgain, psrr and step benches at the five corners in one run, `JOBS` at a time |
 | `make noise` | the output-noise estimate of the follower at tt (`benches/noise.sp`), outside the sign-off run |
