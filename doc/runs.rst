@@ -684,3 +684,13 @@ the offset held at -40 and 85 C: 970.6 uV worst at ss_cold (sample 160) and 745.
 (sample 296). At ss_cold the held offsets centre near +300 uV, because the part is calibrated at
 -40 C and the residual drift of the systematic offset and of the step adds up by 85 C, so the worst
 of 300 samples lies 3 % under the bound.
+
+Whole CI run with the stage-2 match and the DAC reference
+----------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit ``c1e93c3``, with shared/ beside it, an empty HOME and
+``CI=true``, ran green in about 16 min of wall time, and ``make test`` took 898 s. Both
+configurations ended ``SIGNOFF PASS``. The buffer's 29 specification items took 771 s and its three
+planted faults 52 s, and pytest ran 221 tests. ``signoff/pending`` held the drawn blocks, the
+supply budget away from tt and the settling stretch rows. Every figure of the buffer's table was
+the same as in ``signoff run signoff/vilnestbuffer.toml`` on ``3603ae7``, whose circuits it holds.
