@@ -20,6 +20,7 @@ every corner, and VBD approaches its final value from above without ringing.
 
 ## Run
 
-Loop-gain deck of the three loops of the DAC reference (double injection at the break, one loop at
-a time, the other loops closed) at all five corners, before and after the caps, and bench
-`dacref` at all five corners.
+A loop-gain deck of the three loops of the DAC reference (double injection at the break, one loop
+at a time, the other loops closed) at all five corners, before and after the caps, and bench
+`dacref` at all five corners. The loop-gain deck breaks nets inside the bias tree, so it was a
+scratch copy of the block and is not committed.
