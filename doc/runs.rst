@@ -694,3 +694,7 @@ configurations ended ``SIGNOFF PASS``. The buffer's 29 specification items took 
 planted faults 52 s, and pytest ran 221 tests. ``signoff/pending`` held the drawn blocks, the
 supply budget away from tt and the settling stretch rows. Every figure of the buffer's table was
 the same as in ``signoff run signoff/vilnestbuffer.toml`` on ``3603ae7``, whose circuits it holds.
+
+The same run on a clean clone of ``a2155bb``, which adds documents only, was green as well:
+``make test`` took 828 s, the specification items 709 s and the planted faults 48 s, and pytest
+ran 221 tests.
