@@ -5,6 +5,7 @@ CORNER ?= tt
 F ?= 1 2 5 7
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 VVP := build/rtl/sar_cosim.vvp
+GDS := build/layout/ngcc_amp.gds
 RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := loopgain psrr step bias powerdown dacref offset calibration
@@ -31,13 +32,13 @@ gmid:
 size:
 	$(PYTHON) tools/ngcc.py $(F)
 
-sim:
+sim: $(GDS)
 	signoff sim $(CONFIG) openloop loopgain psrr step --corner $(CORNER) $(AT)
 
-cal: rtl
+cal: rtl $(GDS)
 	signoff sim $(CONFIG) calibration --corner $(CORNER) $(AT)
 
-model:
+model: $(GDS)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	if [ "$(CORNER)" = tt ]; then \
 	  mkdir -p model/tt; \
@@ -47,8 +48,13 @@ model:
 logic:
 	signoff sim $(CONFIG) logic
 
+# the bench targets build the drawn core when it is missing or older than its sources, and
+# make layout always redraws it, as the planted layout faults need
+$(GDS): spice/ngcc_amp.spice layout/ngcc_amp.py layout/pcell.py
+	$(PYTHON) layout/ngcc_amp.py $@
+
 layout:
-	$(PYTHON) layout/ngcc_amp.py build/layout/ngcc_amp.gds
+	$(PYTHON) layout/ngcc_amp.py $(GDS)
 
 extract: layout
 	signoff extract signoff/ngcc_amp.toml ngcc_amp
@@ -68,7 +74,7 @@ signoff: all
 
 test: all rules pytest signoff
 
-crossings: rtl
+crossings: rtl $(GDS)
 	rm -rf build/crossings
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
@@ -81,7 +87,7 @@ crossings: rtl
 	$(PYTHON) tools/runs.py crossings build/crossings/* --command "make crossings" > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 
-yield:
+yield: $(GDS)
 	rm -rf build/yield; mkdir -p build/yield
 	for corner in $(YIELD_CORNERS); do \
 	  signoff sim $(CONFIG) offset --corner $$corner --samples 300 -j $(JOBS) \
@@ -94,10 +100,10 @@ yield:
 plot:
 	$(PYTHON) tools/plot_calibration.py build/signoff/vilnestbuffer.sim.calibration/spec/calibration/tt_sample_1/calibration.txt doc/calibration_tt.png --title "make cal CORNER=tt, mismatch sample 1, extracted core"
 
-corners:
+corners: $(GDS)
 	signoff sim $(CONFIG) openloop loopgain psrr step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS)
 
-noise:
+noise: $(GDS)
 	signoff sim $(CONFIG) noise --corner tt -j 1
 
 plots:
