@@ -304,7 +304,7 @@ Run the whole circuit from enable through calibration into regulation:
 
 On a fresh clone this first draws the core into `build/layout/ngcc_amp.gds` (about 90 s), because
 every bench simulates its extraction. It took 2 min 33 s in all at tt on a fresh clone of
-`2249a29` with the Makefile change that follows it.
+`476364a`.
 
 Build everything, run the tests and the whole sign-off:
 
