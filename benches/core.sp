@@ -9,8 +9,8 @@ rreference reference vref 1k
 .include spice/trim_dac.spice
 .include benches/regulating.inc
 
-xbias vdd 0 ibias en vref vbp vbn vbd bias_tree
-xamp vdd 0 vref inn out n1a n1b vbp vbn en ngcc_amp
+xbias vdd 0 ibias en vref vbp vbn vbc vbd bias_tree
+xamp vdd 0 vref inn out n1a n1b vbp vbn vbc en ngcc_amp
 xdac vdd 0 vbd cal t0 t1 t2 t3 t4 t5 n1a n1b trim_dac
 rload out 0 10k
 cload out 0 10p

@@ -1,4 +1,4 @@
-DAC reference from EN: the VREF follower, the replica pair and VBD start and settle without ringing
+bias tree from EN: the tail servo, the cascode gate and the DAC reference start and settle without ringing
 .include spice/vilnestbuffer.spice
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
@@ -29,7 +29,7 @@ xcmp cmp_buffered cmp vdd 0 sg13g2_buf_1
 rload out 0 10k
 cload out 0 10p
 
-.save v(xbuffer.vbd) v(xbuffer.xbias.th) v(xbuffer.xbias.tl) v(vref) v(en)
+.save v(xbuffer.vbp) v(xbuffer.vbc) v(xbuffer.xbias.ts) v(xbuffer.xbias.tr) v(xbuffer.vbd) v(xbuffer.xbias.th) v(xbuffer.xbias.tl) v(vref) v(en)
 
 .control
 tran 5n 60u
@@ -38,21 +38,39 @@ meas tran vbd_end avg v(xbuffer.vbd) from=50u to=60u
 meas tran th_end avg v(xbuffer.xbias.th) from=50u to=60u
 meas tran tl_end avg v(xbuffer.xbias.tl) from=50u to=60u
 meas tran vref_end avg v(vref) from=50u to=60u
+meas tran vbp_end avg v(xbuffer.vbp) from=50u to=60u
+meas tran vbc_end avg v(xbuffer.vbc) from=50u to=60u
+meas tran ts_end avg v(xbuffer.xbias.ts) from=50u to=60u
+meas tran tr_end avg v(xbuffer.xbias.tr) from=50u to=60u
+meas tran vbp_low min v(xbuffer.vbp) from=2u to=60u
 meas tran vbd_low min v(xbuffer.vbd) from=2u to=60u
 meas tran th_high max v(xbuffer.xbias.th) from=2u to=60u
 meas tran vbd_ripple pp v(xbuffer.vbd) from=40u to=60u
-* last time VBD leaves a 1 mV band around its final value
+* last times VBD and the servo's VBP leave a 1 mV band around their final values
 let band = abs(v(xbuffer.vbd) - vbd_end) gt 1e-3
+let servo_band = abs(v(xbuffer.vbp) - vbp_end) gt 1e-3
 let t = time
 let last = 0
+let servo_last = 0
 let k = 0
 while k lt length(t)
   if band[k] gt 0
     let last = t[k]
   end
+  if servo_band[k] gt 0
+    let servo_last = t[k]
+  end
   let k = k + 1
 end
 let settle = (last - 2e-6) * 1e6
+let servo_settle = (servo_last - 2e-6) * 1e6
+let servo_error = (ts_end - tr_end) * 1e3
+let vbp_undershoot = (vbp_end - vbp_low) * 1e3
+echo "servo_settle_us = $&servo_settle"
+echo "vbp_v = $&vbp_end"
+echo "vbp_undershoot_mv = $&vbp_undershoot"
+echo "servo_error_mv = $&servo_error"
+echo "vbc_v = $&vbc_end"
 let dv = (th_end - tl_end) * 1e3
 let th_error = (th_end - vref_end) * 1e3
 let undershoot = (vbd_end - vbd_low) * 1e3

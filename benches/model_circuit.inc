@@ -6,8 +6,8 @@ rsupply supply vdd 0.2
 vreference reference 0 {vref}
 rreference reference vref 1k
 
-xbias vdd 0 ibias en vref vbp vbn vbd bias_tree
-xamp vdd 0 vref inn out n1a n1b vbp vbn en v02 v03 pg ngcc_amp_stages
+xbias vdd 0 ibias en vref vbp vbn vbc vbd bias_tree
+xamp vdd 0 vref inn out n1a n1b vbp vbn vbc en v02 v03 pg ngcc_amp_stages
 xdac vdd 0 vbd cal_dac t0 t1 t2 t3 t4 t5 n1a n1b trim_dac
 xsw vdd 0 cal vref out feedback cal_switch
 xdet vdd 0 cal out cmp out_detector

@@ -1,4 +1,4 @@
-.subckt bias_tree VDD VSS IBIAS EN VREF VBP VBN VBD
+.subckt bias_tree VDD VSS IBIAS EN VREF VBP VBN VBC VBD
 
 * enable
 XMenp ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
@@ -23,10 +23,33 @@ XMcb VC VC NB VSS sg13_lv_nmos w=5u l=0.5u ng=1 $ one finger of the copy cascode
 XMnb NB NB VSS VSS sg13_lv_nmos w=1u l=1u $ half of the sink reference
 
 * source reference
-XMnp NP IBIAS VSS VSS sg13_lv_nmos w=2u l=1u $ twin of the sink reference
-XMcp VBP VC NP VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ holds np near vbn
-XMpref VBP VBP VDD VDD sg13_lv_pmos w=4u l=1u $ source reference at 2.5 ua per um
+XMnp NP IBIAS VSS VSS sg13_lv_nmos w=1.2u l=1u $ 6 ua, near what the servo wants, so its amplifier stays balanced
+XMcp VBP VC NP VSS sg13_lv_nmos w=5u l=0.5u ng=1 $ holds np near vbn
+XMpref VBP VBP VDD VDD sg13_lv_pmos w=2u l=1u $ source reference at about 3 ua per um, the servo trims it
 XMpoff VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ holds source gates high
+
+* tail servo
+* The diode's drain sits at its gate and the tails' drains at VREF plus a pair's VSG, so alone the
+* tails would follow VDD. A replica finger of the tail must carry XMss's current with its drain
+* at TR, the replica pair's tail node; the amplifier moves VBP until it does. The diode keeps VBP
+* conducting from EN rising, so the loop cannot rest at zero current.
+XMst TS VBP VDD VDD sg13_lv_pmos w=4.2u l=1u $ one finger of the tail xm1
+XMss TS VBN VSS VSS sg13_lv_nmos w=1.85u l=1u $ 7 % under the reference for its 0.3 v more drain, tail near 51 ua
+XMoa OM TS OS VSS sg13_lv_nmos w=2u l=1u $ servo pair, ts side
+XMob VBP TF OS VSS sg13_lv_nmos w=2u l=1u $ servo pair, filtered tr side, drives vbp
+XMot OS VBN VSS VSS sg13_lv_nmos w=0.4u l=1u $ 2 ua tail, a fifth of the sink reference
+XMom OM OM VDD VDD sg13_lv_pmos w=0.4u l=1u $ mirror diode
+XMoc VBP OM VDD VDD sg13_lv_pmos w=0.4u l=1u $ mirror copy into vbp
+XCs TS VSS cap_cmim w=18u l=18u $ 0.5 pf, dominant pole, far below the vbp node's
+XRs TR TF VSS rhigh w=0.5u l=48u $ 130 kohm, with xcr about 65 ns, so a step of vref reaches the servo without a jolt
+XCr TF VSS cap_cmim w=18u l=18u $ 0.5 pf
+
+* stage-2 cascode gate
+* A diode referred to VSS and fed from the servoed VBP, so the gate and the cascode's source stay
+* put while VDD moves. EN low turns off its current with VBP and holds the gate low.
+XMcq VBC VBP VDD VDD sg13_lv_pmos w=0.5u l=1u $ 1.25 ua, an eighth of a tail finger
+XMcd VBC VBC VSS VSS sg13_lv_nmos w=0.5u l=14u $ strong inversion, a cascode vgs plus 0.19 to 0.35 v
+XMcoff VBC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the cascode off
 
 * dac reference
 * The unit current is half the difference current of a replica of the input pair whose gates sit
@@ -119,4 +142,9 @@ Cw34 R13 VSS 1f
 Cw35 ZA VSS 2f
 Cw36 ZB VSS 2f
 Cw37 YS VSS 1f
+Cw38 VBC VSS 2f
+Cw39 TS VSS 2f
+Cw40 OM VSS 1f
+Cw41 OS VSS 1f
+Cw42 TF VSS 1f
 .ends
