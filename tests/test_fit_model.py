@@ -166,6 +166,8 @@ def test_supply_gain_keeps_its_sign(known_fit):
     model = fit_model.transfer(fit["params"], True, [table["frequency"][0].real], 1)[0]
     assert model.real == pytest.approx(measured.real, rel=0.02)
     assert fit["model_psrr_db"] == pytest.approx(fit["psrr_db"], abs=0.2)
+    assert fit["psrr_low_db"] == pytest.approx(-20 * math.log10(abs(measured)), abs=1e-9)
+    assert fit["model_psrr_low_db"] == pytest.approx(fit["psrr_low_db"], abs=0.2)
 
 
 def test_stage_frequency_slip_fails(tmp_path):

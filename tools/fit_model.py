@@ -325,6 +325,10 @@ def fit_folder(folder):
                                    + 1j * np.interp(PSRR_HZ, frequency, supply_gain.imag)))
     model_psrr_db = -20 * math.log10(abs(transfer(p, True, [PSRR_HZ], 1)[0]))
 
+    # the lowest tone lies far inside the loop's bandwidth, so it reads the rejection at DC
+    psrr_low_db = -20 * math.log10(abs(supply_gain[0]))
+    model_psrr_low_db = -20 * math.log10(abs(transfer(p, True, [frequency[0]], 1)[0]))
+
     trim, path = _table(folder, "trim.txt")
     correction, half_step = trim_table(
         column(trim, "v-sweep", path), column(trim, "v(out)", path), column(trim, "v(vref)", path),
@@ -338,6 +342,7 @@ def fit_folder(folder):
         "params": p, "bias": currents, "levels": levels, "loop": margins, "model_loop": model_margins,
         "fit_error_pct": error_pct, "poles_hz": pole_hz, "least_damping": damping,
         "dc_gain": dc_gain(p), "psrr_db": psrr_db, "model_psrr_db": model_psrr_db,
+        "psrr_low_hz": float(frequency[0]), "psrr_low_db": psrr_low_db, "model_psrr_low_db": model_psrr_low_db,
         "correction_v": correction, "half_step_v": half_step, "mean_step_v": mean_step,
         "trim_dnl_v": dnl, "threshold_v": threshold,
     }
