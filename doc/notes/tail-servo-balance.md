@@ -1,0 +1,23 @@
+# Balance of the tail servo's amplifier
+
+## Failure
+
+With the source reference diode at 5 uA, the servo's amplifier ran steered to one side (0.25
+against 1.21 uA at ss_cold, 1.08 V), so TS sat 60 mV below TR and the first-stage tail still rose
+by 2.4 % from 1.08 to 1.32 V at ss_cold, against 6.2 % without the servo.
+
+## Cause
+
+The amplifier adds to or takes from the diode's current, up to its own tail of about 1.5 to 2 uA.
+The diode carried less current per um than the replica finger wants, so the amplifier had to sink
+almost its whole tail from VBP and had no gain left.
+
+## Fix
+
+XMnp is 1.2 um (6 uA), near what the servo asks at every corner, so the pair stays within 0.6 uA
+of balance, about 0.7 uA, over the supply range at every corner. The tail now rises by 0.6 to
+1.7 % from 1.08 to 1.32 V, of which about 0.8 % is the testbench's own IBIAS, a PMOS mirror from VDD.
+
+## Run
+
+The scratch supply sweep of the stage-2 cascode note, printing the servo's branch currents.
