@@ -308,9 +308,10 @@ def main(path):
                                                fingers("XM5", "N1A", "N1B", "VSS", "top")), ["VSS", "N1A", "N1B"], "VSS")
 
     # second and third stages with their feedforward twins
-    gm2_input = Row("gm2_input", chain(fingers("XM6", "N1B", "P2", "VSS", "bottom"),
-                                       fingers("XM10", "N1B", "OUT", "VSS", "bottom")), ["VSS", "P2", "OUT"], "VSS")
-    # the P2 track in the middle keeps it clear of the P2 track of the Gm2 input beside it
+    # the Gm2 input at the right end, with its D6 track lowest, just above the cascode's
+    gm2_input = Row("gm2_input", chain(fingers("XM10", "N1B", "OUT", "VSS", "bottom"),
+                                       fingers("XM6", "N1B", "D6", "VSS", "bottom")), ["D6", "VSS", "OUT"], "VSS")
+    cascode = Row("cascode", chain(fingers("XM33", "VBC", "P2", "D6", "bottom")), ["VSS", "P2", "D6"], "VSS")
     gm2_mirror = Row("gm2_mirror", abba(("XM7", "P2", "P2", "VDD", "bottom"), ("XM8", "P2", "V02", "VDD", "bottom"),
                                         SIZES["XM7"][3] // 2), ["VDD", "P2", "V02"], "VDD")
     gm2_sink = Row("gm2_sink", chain(fingers("XM9", "VBN", "V02", "VSS", "bottom")), ["VSS", "V02"], "VSS")
@@ -360,11 +361,12 @@ def main(path):
     x_n1a = max(gm1_upper.right, stage1_mirror.right) + 0.8
     x_n1b = x_n1a + 0.8
     gm2_input.place(x_n1b + 1.2, stage_top - gm2_input.width)
-    x_p2 = gm2_input.right + 0.7
+    x_d6 = gm2_input.right + 0.7
 
-    # second column, under Cm2
-    gm2_mirror.place(x_p2 + 0.9, stage_top - gm2_mirror.width)
-    gm3_input.place(gm2_mirror.x, gm2_mirror.y - ROW_GAP - gm3_input.width)
+    # second column, under Cm2, with the cascode between the Gm2 mirror and the Gm3 input
+    gm2_mirror.place(x_d6 + 0.9, stage_top - gm2_mirror.width)
+    cascode.place(gm2_mirror.x, gm2_mirror.y - ROW_GAP - cascode.width)
+    gm3_input.place(gm2_mirror.x, cascode.y - ROW_GAP - gm3_input.width)
     gm2_sink.place(gm2_mirror.x, gm3_input.y - ROW_GAP - gm2_sink.width)
     x_v02 = max(gm2_mirror.right, gm3_input.right) + 0.7
     x_vdd2 = x_v02 + 0.8
@@ -470,7 +472,7 @@ def main(path):
     n1a = spine(x_n1a, gm1_upper.tap("N1A", x_n1a), gm1_lower.tap("N1A", x_n1a), stage1_mirror.tap("N1A", x_n1a))
     n1b = spine(x_n1b, drop, gm1_upper.tap("N1B", x_n1b), gm1_lower.tap("N1B", x_n1b), stage1_mirror.tap("N1B", x_n1b),
           gm2_input.tap("N1B", x_n1b), n1b_hold.tap("N1B", x_n1b))
-    spine(x_p2, gm2_input.tap("P2", x_p2), gm2_mirror.tap("P2", x_p2), p2_hold.tap("P2", x_p2))
+    spine(x_d6, gm2_input.tap("D6", x_d6), cascode.tap("D6", x_d6))
     x = (gm2_input.x + gm2_input.right) / 2
     spine(x, bus_y, gm2_input.tap("OUT", x))
     stack(x, bus_y, 3, 4)
@@ -480,6 +482,11 @@ def main(path):
           v02_hold.tap("V02", x_v02))
     spine(x_vdd2, vdd_rail, gm2_mirror.tap("VDD", x_vdd2))
     stack(x_vdd2, vdd_rail, 3, 4)
+    # P2 drops from the mirror straight onto the cascode below it
+    x_p2 = gm2_mirror.x + gm2_mirror.bars["P2"][1]
+    spine(x_p2, gm2_mirror.tap("P2", x_p2), cascode.tap("P2", x_p2), p2_hold.tap("P2", x_p2))
+    x_vbc = cascode.x + cascode.bars["VBC"][1]
+    vbc = spine(x_vbc, cascode.tap("VBC", x_vbc))
     x = (gm2_mirror.x + gm2_mirror.right) / 2
     spine(x, bus_y, gm3_input.tap("OUT", x))
     stack(x, bus_y, 3, 4)
@@ -529,7 +536,7 @@ def main(path):
     for x in (x_vbn2, x_vbn3, x_vbn4):
         stack(x, vbn_y, 3, 4)
     for x, rows in ((nf_mirror.x + 0.5, [nf_mirror]), (stage1_mirror.x + 0.5, [stage1_mirror]),
-                    (gm2_input.right - 0.5, [gm2_input, n1b_hold]), (gm3_input.x + 0.5, [gm3_input, gm2_sink]),
+                    (gm2_input.right - 0.5, [gm2_input, n1b_hold]), (gm3_input.x + 0.5, [cascode, gm3_input, gm2_sink]),
                     (x_vss_hold, [v02_hold, inverter_n]), (v03_hold.x - 0.6, [v03_hold]),
                     (gm4.right - 0.5, [gm4] + gm3_sinks), (x_vbn4 + 0.8, [pg_sink])):
         spine(x, ground, *[part.tap("VSS", x) for part in rows])
@@ -537,8 +544,8 @@ def main(path):
 
     # ports
     ports = [("VDD", 3, vdd), ("VBP", 3, vbp), ("INN", 3, inn), ("INP", 3, inp), ("N1A", 3, n1a), ("N1B", 3, n1b),
-             ("OUT", 4, (left + 2.0, bus_y)), ("VSS", 4, (left + 2.0, ground)), ("VBN", 4, ((x_vbn2 + x_vbn3) / 2, vbn_y)),
-             ("EN", 4, ((min(en) + max(en)) / 2, en_y))]
+             ("VBC", 3, vbc), ("OUT", 4, (left + 2.0, bus_y)), ("VSS", 4, (left + 2.0, ground)),
+             ("VBN", 4, ((x_vbn2 + x_vbn3) / 2, vbn_y)), ("EN", 4, ((min(en) + max(en)) / 2, en_y))]
     for text, metal, (x, y) in ports:
         top.add(gdstk.Label(text, (snap(x), snap(y)), layer=PIN_TEXT[metal][0], texttype=PIN_TEXT[metal][1]))
 
