@@ -34,7 +34,7 @@ XMpoff VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ holds source gates high
 * at TR, the replica pair's tail node; the amplifier moves VBP until it does. The diode keeps VBP
 * conducting from EN rising, so the loop cannot rest at zero current.
 XMst TS VBP VDD VDD sg13_lv_pmos w=4.2u l=1u $ one finger of the tail xm1
-XMss TS VBN VSS VSS sg13_lv_nmos w=1.85u l=1u $ 7 % under the reference for its 0.3 v more drain, tail near 51 ua
+XMss TS VBN VSS VSS sg13_lv_nmos w=1.75u l=1u $ an eighth under the reference, so the tail sits near 48 ua at every corner
 XMoa OM TS OS VSS sg13_lv_nmos w=2u l=1u $ servo pair, ts side
 XMob VBP TF OS VSS sg13_lv_nmos w=2u l=1u $ servo pair, filtered tr side, drives vbp
 XMot OS VBN VSS VSS sg13_lv_nmos w=0.4u l=1u $ 2 ua tail, a fifth of the sink reference
@@ -43,6 +43,7 @@ XMoc VBP OM VDD VDD sg13_lv_pmos w=0.4u l=1u $ mirror copy into vbp
 XCs TS VSS cap_cmim w=18u l=18u $ 0.5 pf, dominant pole, far below the vbp node's
 XRs TR TF VSS rhigh w=0.5u l=48u $ 130 kohm, with xcr about 65 ns, so a step of vref reaches the servo without a jolt
 XCr TF VSS cap_cmim w=18u l=18u $ 0.5 pf
+XMsoff TS ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the replica drain low
 
 * stage-2 cascode gate
 * A diode referred to VSS and fed from the servoed VBP, so the gate and the cascode's source stay

@@ -2,15 +2,15 @@
 .subckt ngcc_amp VDD VSS INP INN OUT N1A N1B VBP VBN VBC EN
 
 * gm1 input pair and mirror
-XM1 TAIL1 VBP VDD VDD sg13_lv_pmos w=21u l=1u ng=5 $ 52 uA tail in 4.2 um fingers
+XM1 TAIL1 VBP VDD VDD sg13_lv_pmos w=21u l=1u ng=5 $ 48 uA tail in 4.2 um fingers, set by the bias tree's servo
 XM2 N1A INN TAIL1 TAIL1 sg13_lv_pmos w=40u l=0.5u ng=4 $ 20 um2 for offset, gm/id 18
 XM3 N1B INP TAIL1 TAIL1 sg13_lv_pmos w=40u l=0.5u ng=4 $ matches the inn device
 XM4 N1A N1A VSS VSS sg13_lv_nmos w=6u l=1u ng=1 $ small gate keeps mirror pole up
 XM5 N1B N1A VSS VSS sg13_lv_nmos w=6u l=1u ng=1 $ width centres the trim codes over corners
 XM6 D6 N1B VSS VSS sg13_lv_nmos w=18u l=1u ng=3 $ xm4's length and finger, so n1b tracks n1a over temperature
-XM33 P2 VBC D6 VSS sg13_lv_nmos w=24u l=0.3u ng=4 $ cascode, d6 stays put while p2 follows vdd; short for the p2 pole
-XM7 P2 P2 VDD VDD sg13_lv_pmos w=21.6u l=0.4u ng=4 $ 0.4 um for the mirror ratio over the supply, still short for its pole
-XM8 V02 P2 VDD VDD sg13_lv_pmos w=21.6u l=0.4u ng=4 $ same as its diode
+XM33 P2 VBC D6 VSS sg13_lv_nmos w=24u l=0.3u ng=4 $ short cascode, d6 stays put while p2 follows vdd
+XM7 P2 P2 VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4 $ short channel, width scaled with the current for mirror pole
+XM8 V02 P2 VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4 $ same as its diode
 XM9 V02 VBN VSS VSS sg13_lv_nmos w=22u l=1u ng=11 $ 110 uA in reference-width fingers, gm2 near 1 mS
 
 * gm3
@@ -30,7 +30,7 @@ XM24 PG VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ 22 uA in reference-width finge
 XC4 V03 PG cap_cmim w=30u l=30u $ 1.35 pF, six times the source gate
 
 * feedforward
-XM18 TAILF VBP VDD VDD sg13_lv_pmos w=21u l=1u ng=5 $ 52 uA tail like gm1
+XM18 TAILF VBP VDD VDD sg13_lv_pmos w=21u l=1u ng=5 $ tail like gm1
 XM19 OUT INN TAILF TAILF sg13_lv_pmos w=24.5u l=0.25u ng=4 $ gm of gm1 with less inn load
 XM20 NF INP TAILF TAILF sg13_lv_pmos w=24.5u l=0.25u ng=4 $ matches the inn device
 XM21 NF NF VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 $ saturates with out at 0.25 V
