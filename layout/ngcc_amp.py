@@ -365,7 +365,8 @@ def main(path):
 
     # second column, under Cm2, with the cascode between the Gm2 mirror and the Gm3 input
     gm2_mirror.place(x_d6 + 0.9, stage_top - gm2_mirror.width)
-    cascode.place(gm2_mirror.x, gm2_mirror.y - ROW_GAP - cascode.width)
+    # low enough that its D6 and P2 tracks clear the Gm2 input's D6 track and the P2 hold's
+    cascode.place(gm2_mirror.x, min(gm2_mirror.y - ROW_GAP, gm2_input.y - 0.7) - cascode.width)
     gm3_input.place(gm2_mirror.x, cascode.y - ROW_GAP - gm3_input.width)
     gm2_sink.place(gm2_mirror.x, gm3_input.y - ROW_GAP - gm2_sink.width)
     x_v02 = max(gm2_mirror.right, gm3_input.right) + 0.7
