@@ -221,3 +221,55 @@ the drawn trim DAC is open until the DAC is drawn, and its block stands in ``sig
        trim residual. When the DAC is drawn, its script must size its array from the schematic's
        unit counts and the fault entry must rebuild the layout.
      - ``drawn_blocks`` in ``signoff/pending``.
+
+Review of the supply after calibration
+--------------------------------------
+
+The built buffer, core extracted, was run with the trim at mid-code and the supply moved from each
+corner's value to the other end of its range. OUT less VREF moved by -334 uV (tt, 1.20 to 1.32 V)
+to -861 uV (ss_hot), a DC rejection near 49 dB. A reviewer who had the requirements, the plan and
+the built circuit then split the shift into its causes with short runs. All four findings are
+closed. The stretch row on the shift itself stays open, with its best figure, in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - At ss_cold with the trim at code 32, OUT less VREF moved by -689 uV from 1.08 to 1.32 V.
+       About -375 uV came from the drain of the Gm2 input XM6, which follows VDD through P2, about
+       -150 uV from the first-stage tail and about -165 uV from the stage-2 mirror ratio.
+     - Major
+     - An NMOS cascode XM33 (24/0.3 um) holds XM6's drain. Its gate VBC is a long NMOS diode of
+       the bias tree fed from VBP, so it is referred to VSS, and EN low turns it off and holds it
+       at VSS. The mirror ratio term is left to its own budget.
+     - The project's row ``held_supply`` holds every one of 20 samples at every corner at 600 uV
+       in CI, and the stretch row ``supply_shift`` prints the move of each corner (180 to 222 uV,
+       open). ``loopgain`` at 0, 10 and 22 pF, ``psrr`` and ``held_offset`` at every corner, the
+       core's own row, and ``make crossings``.
+   * - The trim step grew by 3.6 % from 1.08 to 1.32 V at ss_cold, because the DAC unit current
+       and the tail each followed the supply, at different rates.
+     - Major
+     - The unit current comes from a replica of the input pair with a tail finger of its own, and
+       a servo in the bias tree sets VBP so that a replica finger of the first-stage tail, its
+       drain held at the replica pair's tail node, carries a copy of IBIAS. The diode that set VBP
+       before stays, so VBP conducts from EN rising and the loop has no rest at zero current.
+     - The project's row ``trim_step_supply`` holds the change of the span from 1.08 to 1.32 V
+       within 1 % at every corner in CI (+0.07 to +0.53 %), and ``tail_servo_start`` holds VBP's
+       settling from EN at 50 us at every corner (0.28 us worst).
+   * - A step reference taken from an rsil divider of VDD held over temperature but rose by 22 %
+       over the supply range.
+     - Major
+     - The step's reference is the bias tree's copy of VREF across a ladder of like rsil units, and
+       VREF sees gates only. Nothing in the DAC's reference comes from VDD.
+     - ``trim_step_supply`` and ``held_supply`` in CI, as above.
+   * - The tt corner calibrates at 1.2 V, so a code held from there covers half the range, and a
+       part calibrated at 1.08 V and run at 1.32 V was 1.8 times further off.
+     - Minor
+     - At every corner whose supply lies inside the range, the offset bench also runs the search at
+       1.08 V and at 1.32 V and reads each code at the other end.
+     - ``held_supply`` at tt in CI, which takes the worst of the three searches.

@@ -698,3 +698,100 @@ the same as in ``signoff run signoff/vilnestbuffer.toml`` on ``3603ae7``, whose 
 The same run on a clean clone of ``a2155bb``, which adds documents only, was green as well:
 ``make test`` took 828 s, the specification items 709 s and the planted faults 48 s, and pytest
 ran 221 tests.
+
+Calibration held over the supply
+--------------------------------
+
+The offset bench holds the final code of each sample and sweeps the supply to 1.08 and 1.32 V with
+``dc``, printing ``held_supply_uv`` (the larger magnitude of OUT less VREF at the two ends) and
+``supply_shift_uv`` (the largest move from the calibration supply). At tt it also runs the search
+at 1.08 and at 1.32 V and reads each code at the other end. The trim span at both supply ends gives
+``span_supply_pct``. The figure below is the move of OUT less VREF from 1.08 to 1.32 V at code 32
+without mismatch, from a scratch deck that sweeps the supply and prints the stage currents and
+node voltages (not committed). The core's extraction holds capacitance only, so these DC figures
+equal those of the extracted core. The row before the attempts is the bench's ``supply_shift_uv``
+on the circuits of ``8bf4a57``, core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - before (``supply_shift_uv``)
+     - 608 uV
+     - 611 uV
+     - 722 uV
+     - 524 uV
+     - 634 uV
+   * - 1: cascode 24/1 um on XM6, gate from a 0.5/6 um diode at 2.5 uA
+     - -342 uV
+     - -365 uV
+     - -437 uV
+     - -287 uV
+     - -353 uV
+   * - 2: cascode 24/0.3 um and the tail servo, tail near 51 uA
+     - -213 uV
+     - -237 uV
+     - -253 uV
+     - -184 uV
+     - -221 uV
+   * - 3: attempt 2 with the stage-2 mirror at 21.6/0.4 um
+     - -175 uV
+     - -191 uV
+     - -209 uV
+     - -150 uV
+     - -182 uV
+   * - kept: attempt 2 with the tail near 48 uA
+     - -198 uV
+     - -216 uV
+     - -189 uV
+     - -178 uV
+     - -212 uV
+
+Attempt 1 first left XM6's drain at 0.10 to 0.14 V, in triode, with a shorter diode
+(``doc/notes/stage2-cascode-gate.md``). The servo of attempt 2 first ran with its amplifier steered
+to one side (``doc/notes/tail-servo-balance.md``) and jolted VBP on a step of VREF
+(``doc/notes/tail-servo-vref-step.md``). Attempt 3 met the 200 uV stretch row at four corners, but
+its longer mirror left 5.63 dB of gain margin at 22 pF at the crossing ss_cold_bcs, against the
+6 dB row, and was given up (``doc/notes/stage2-cascode-margin.md``). The kept circuit's tail near
+48 uA brings that crossing back above 6 dB and lets the tail fall slightly with the supply at
+ss_hot, which offsets part of the mirror ratio term there.
+
+What the fixes leave is the stage-2 mirror ratio. The drain of XM7 sits at P2 and that of XM8 at
+V02, so only XM8's voltage follows VDD, and XM6's current falls by 2.7 to 3.9 % from 1.08 to
+1.32 V. The first-stage tail moves by -0.5 to +1.3 %, of which up to 0.8 % is the testbench's
+IBIAS source, a PMOS mirror from VDD. The trim step moves by +0.07 to +0.53 %, and D6 by 11 to
+17 mV.
+
+In the run of the kept circuit (``signoff run signoff/vilnestbuffer.toml`` on ``3474e7d``) every
+sample met ``held_supply`` at every corner, with 391 uV at worst (ss_hot), and the bench's
+``supply_shift_uv`` read 201 uV (tt), 222 uV (ss_cold), 188 uV (ss_hot), 180 uV (ff_cold) and 213 uV
+(ff_hot). The stretch row stays open at three corners in ``signoff/pending`` with this figure.
+
+Crossings with the stage-2 cascode and the tail servo
+------------------------------------------------------
+
+``make crossings JOBS=3`` on commit ``6fb02af`` (the circuits of ``3474e7d``) took 19 min beside
+the sign-off run above. It ran loopgain (10 pF, and 0 and 22 pF for the load rows), psrr, step (10
+and 22 pF), bias, dacref, powerdown, offset with three mismatch samples and one nominal calibration
+at each of the four crossings, and ``doc/crossings.md`` holds its record. These items were not met:
+
+- The project's 1.9 mA budget, a typical-corner row, drew 1.931 mA at ss_cold_1v32 and 2.036 mA
+  at ff_hot_wcs, where the specification's 2.0 mA, also a typical-corner row, is passed as well.
+- The stretch row on the supply move read 213.8 uV (ff_hot_1v08), 212.9 uV (ff_hot_wcs),
+  219.8 uV (ss_cold_1v32) and 221.4 uV (ss_cold_bcs).
+
+Every other row was met. The least gain margin at 22 pF was 6.46 dB (ss_cold_bcs, 6.51 dB
+before), the held offset at 1.08 and 1.32 V at most 332.9 uV (ff_hot_wcs), the held offset at -40
+and 85 C at most 566.9 uV (ss_cold_1v32), and the settling rows, missed at ff_hot_1v08 and
+ff_hot_wcs before, read 131 to 172 ns.
+
+The core's own configuration, ``signoff run signoff/ngcc_amp.toml -j 2`` on ``6fb02af``, ended
+``SIGNOFF PASS`` with zero DRC errors, an LVS match with the new port VBC, and 23.8 MHz at ss_hot
+(41.0 MHz at ff_cold) for the core alone. The same command on ``2f00d00`` had failed DRC, because
+the cascode row then sat right under the P2 hold and the Gm2 input, a placement made for the
+0.4 um mirror.

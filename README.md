@@ -13,7 +13,8 @@ current DAC into the first-stage loads and reads the open-loop amplifier through
 The code is held as logic, so nothing is stored on a capacitor and no clock runs after calibration.
 The DAC's unit current follows a replica of the input pair driven by a fixed fraction of VREF, and
 the second stage's input matches the first-stage diode, so the trimmed output stays within 1 mV
-of VREF from -40 to 85 C.
+of VREF from -40 to 85 C. A cascode on the second stage's input and a servo on the first-stage tail
+keep it within 0.6 mV when the supply later moves anywhere from 1.08 to 1.32 V.
 The output source is driven from the third stage through a capacitive level shift, so the output
 stage pushes and pulls and the follower stays stable from 0 to 22 pF beside the 10 kOhm load. With
 EN low every stage output is held at a rail and the buffer draws leakage alone.
@@ -31,7 +32,7 @@ tree, trim DAC, calibration switch and detector are schematics with estimated wi
         └── S_short (CAL) ─────► INN   Cm1..Cm3 (2 pF)      │  │
             S_fb (CAL low) ◄─────┤                          │  │
                                  └──▲──────▲───────▲────────┘  │
- IBIAS ── bias_tree ── VBP, VBN ────┘      │ N1A, N1B          │
+ IBIAS ── bias_tree ── VBP, VBN, VBC┘      │ N1A, N1B          │
                        VBD ─── trim_dac ───┘                   │
                                  ▲ T0..T5, CAL                 │
  CLK, EN ──► sar_logic ──────────┘      CMP ◄── out_detector ◄─┘
@@ -39,8 +40,8 @@ tree, trim DAC, calibration switch and detector are schematics with estimated wi
 
 | block | file | ports |
 |---|---|---|
-| bias_tree | `spice/bias_tree.spice` | VDD VSS IBIAS EN VREF VBP VBN VBD |
-| ngcc_amp | `spice/ngcc_amp.spice` | VDD VSS INP INN OUT N1A N1B VBP VBN EN |
+| bias_tree | `spice/bias_tree.spice` | VDD VSS IBIAS EN VREF VBP VBN VBC VBD |
+| ngcc_amp | `spice/ngcc_amp.spice` | VDD VSS INP INN OUT N1A N1B VBP VBN VBC EN |
 | trim_dac | `spice/trim_dac.spice` | VDD VSS VBD CAL T0..T5 N1A N1B |
 | cal_switch | `spice/cal_switch.spice` | VDD VSS CAL VREF OUT INN |
 | out_detector | `spice/out_detector.spice` | VDD VSS CAL IN CMP |
@@ -60,7 +61,7 @@ and the detector powers down, and DONE rises one period later.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`, which
+Every figure below comes from `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`, which
 ended in SIGNOFF PASS. The core was extracted from its layout (`parasitics = "c"`), and the bias
 tree, trim DAC, calibration switch and detector were schematics with estimated wire loads.
 Because those blocks are schematics, the sign-off command reports the buffer's rows as "met on the
@@ -72,29 +73,33 @@ figures are in `doc/runs.rst`.
 | figure | limit | tt | worst (corner) |
 |---|---|---|---|
 | open-loop DC gain | at least 80 dB | 95.7 dB | 92.1 dB (ss_hot) |
-| unity-gain bandwidth | at least 20 MHz | 31.4 MHz | 24.2 MHz (ss_hot) |
-| phase margin | at least 45 deg | 57.1 deg | 55.0 deg (ff_hot) |
+| unity-gain bandwidth | at least 20 MHz | 30.4 MHz | 23.8 MHz (ss_hot) |
+| phase margin | at least 45 deg | 57.2 deg | 55.8 deg (ff_hot) |
 | gain margin (project row) | at least 6 dB | 9.8 dB | 9.2 dB (ff_cold) |
-| least phase margin at 0 and 22 pF (project row) | at least 45 deg | 56.4 deg | 54.3 deg (ff_hot, 22 pF) |
-| least gain margin at 0 and 22 pF (project row) | at least 6 dB | 8.1 dB | 7.5 dB (ff_cold, 22 pF) |
+| least phase margin at 0 and 22 pF (project row) | at least 45 deg | 56.5 deg | 55.2 deg (ff_hot, 22 pF) |
+| least gain margin at 0 and 22 pF (project row) | at least 6 dB | 8.2 dB | 7.6 dB (ff_cold, 22 pF) |
 | 0 dB crossings at 0 and 22 pF (project row) | exactly 1 | 1 | 1 (every corner) |
-| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 50.0 dB | 45.9 dB (ss_hot) |
-| settling to 0.1%, 0.25 to 0.35 V (stretch, missed) | at most 200 ns | 172.9 ns, 10.0% overshoot | 228.8 ns (ff_hot) |
-| settling to 0.1% into 22 pF (stretch, project row, missed) | at most 200 ns | 172.9 ns, 11.5% overshoot | 228.8 ns (ff_hot) |
-| offset after trim | at most 600 uV | 178 uV | 180 uV (ff_cold) |
-| offset with the code held at -40 and 85 C (project row) | at most 1000 uV | 481 uV | 809 uV (ss_hot) |
-| change of the trim span from -40 to 85 C (project row) | within 5 % | +1.47 % | +1.73 % (ss_cold, ss_hot) |
-| offset before trim (stretch) | at most 8000 uV | 3498 uV | 4148 uV (ss_hot) |
+| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 58.6 dB | 55.3 dB (ss_cold) |
+| settling to 0.1%, 0.25 to 0.35 V (stretch, missed) | at most 200 ns | 145.0 ns | 227.9 ns (ss_hot) |
+| settling to 0.1% into 22 pF (stretch, project row, missed) | at most 200 ns | 144.8 ns | 227.9 ns (ss_hot) |
+| offset after trim | at most 600 uV | 153 uV | 181 uV (ss_cold) |
+| offset with the code held at -40 and 85 C (project row) | at most 1000 uV | 357 uV | 708 uV (ss_cold) |
+| change of the trim span from -40 to 85 C (project row) | within 5 % | +1.15 % | +1.50 % (ss_cold, ss_hot) |
+| offset with the code held at 1.08 and 1.32 V (project row) | at most 600 uV | 370 uV | 391 uV (ss_hot) |
+| change of the trim span from 1.08 to 1.32 V (project row) | within 1 % | +0.34 % | +0.53 % (ss_cold) |
+| move of OUT from the calibration supply over 1.08 to 1.32 V (stretch, project row, missed) | at most 200 uV | 201 uV | 222 uV (ss_cold) |
+| offset before trim (stretch) | at most 8000 uV | 4658 uV | 5158 uV (ss_hot) |
 | calibration done and OUT within 1 mV, after 120 us of power-down | at most 500 us | 449.9 us | 449.9 us (every run) |
-| output error after calibration | at most 1000 uV | 156 uV (3 samples), 148 uV nominal | 226 uV (ss_hot) |
+| output error after calibration | at most 1000 uV | 130 uV (3 samples), 219 uV nominal | 234 uV (ff_hot) |
 | supply current while regulating | at most 2.0 mA (1.9 mA project row) | 1.885 mA | tt only |
-| VDD pin current with EN low (project row) | at most 5 uA | 0.033 uA | 1.66 uA (ff_hot) |
+| VDD pin current with EN low (project row) | at most 5 uA | 0.026 uA | 1.44 uA (ff_hot) |
 | IBIAS headroom (project row) | at least 0.4 V | 0.78 V | 0.60 V (ss_cold) |
-| DAC reference settled after EN (project row) | at most 50 us | 1.76 us | 2.05 us (ss_hot) |
+| DAC reference settled after EN (project row) | at most 50 us | 1.82 us | 2.10 us (ss_hot) |
+| tail servo settled after EN (project row) | at most 50 us | 0.28 us | 0.28 us (tt) |
 | trim span towards code 0 (project row) | at least 8 mV | 11.1 mV | 11.0 mV (ff_cold) |
 | trim span towards code 63 (project row) | at least 8 mV | 10.8 mV | 10.7 mV (ff_cold) |
-| model UGB against the extracted core (model) | at most 15 % | 1.65 % | 2.05 % (ff_cold) |
-| trim residual of the model's offset sweep (model, project row) | at most 600 uV | 184.1 uV | 188.1 uV (ff_hot) |
+| model UGB against the extracted core (model) | at most 15 % | 2.00 % | 2.47 % (ff_cold) |
+| trim residual of the model's offset sweep (model, project row) | at most 600 uV | 183.3 uV | 186.9 uV (ff_hot) |
 | DONE after EN, model calibrations (model, project row) | at most 500 us | 449.9 us | 449.9 us (every corner) |
 | logic bench failures (model and RTL) | 0 | 0 of 64 calibrations | tt only |
 | outputs unknown after reset (RTL) | 0 | 0 at 7 release phases | tt only |
@@ -102,23 +107,27 @@ figures are in `doc/runs.rst`.
 | worst hold slack, slow and fast, 5 % derate (routed logic) | at least 0 ns | 0.126 ns (fast) | one run |
 | routing DRC, antenna and unrouted nets (routed logic) | 0 | 0 | one run |
 
-The settling rows miss at ff_hot because the trim correction is a fixed fraction of VREF, so a
-step of VREF also scales the correction, and OUT follows it with the 0.3 us time constant of the
-DAC's unit reference (`doc/notes/trim-correction-follows-vref.md`). The fast edge settles within
-about 40 ns as before. The miss stands in `signoff/pending`.
+The settling rows miss at ss_hot and ff_hot because the trim correction is a fixed fraction of
+VREF, so a step of VREF also scales the correction, and OUT follows it with the 0.3 us time
+constant of the DAC's unit reference (`doc/notes/trim-correction-follows-vref.md`). The tail servo
+follows VREF as well, through a 65 ns filter (`doc/notes/tail-servo-vref-step.md`). The fast edge
+settles within about 40 ns. The supply move misses its 200 uV goal by up to 22 uV, which is the
+stage-2 mirror's ratio term left after the cascode and the tail servo (`doc/runs.rst`). Both
+misses stand in `signoff/pending`.
 
-The buffer's specification rows took 684 s in that run and its three planted faults 57 s. Each
-planted fault was caught: `cm1_half_area` (Cm1 at half its area) by the phase margin (24.5 to 28.6
-deg), `trim_bit4_double` (bit 4 of the DAC drawn with 32 units) by the model's trim residual (5671
-to 5786 uV), `sar_search_ends_early` (the search ends one bit early) by the logic bench (32
+The buffer's specification rows took 1426 s in that run and its three planted faults 84 s. Each
+planted fault was caught: `cm1_half_area` (Cm1 at half its area) by the phase margin (24.5 to 27.5
+deg), `trim_bit4_double` (bit 4 of the DAC drawn with 32 units) by the model's trim residual (5670
+to 5769 uV), `sar_search_ends_early` (the search ends one bit early) by the logic bench (32
 failures), and the layout fault `gm1_drains_swapped` of the core's configuration by LVS.
 
 The core alone as a follower (bench `core` of `signoff/ngcc_amp.toml`, the whole core extracted)
-reached 24.2 MHz at ss_hot and 42.5 MHz at most in `signoff run signoff/ngcc_amp.toml` on the same
-commit, over the project's own 22 MHz row, with zero DRC errors and an LVS match. The offset bench
-with 300 mismatch samples at ss_cold and ff_hot (`make yield` on the circuits of commit `3603ae7`)
-gave at most 210.1 uV after trim, at most 970.6 uV with the code held at -40 and 85 C (ss_cold), and
-final codes 18 to 49 (`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
+reached 23.8 MHz at ss_hot and 41.0 MHz at most in `signoff run signoff/ngcc_amp.toml` on commit
+`6fb02af` (the circuits of `3474e7d`), over the project's own 22 MHz row, with zero DRC errors and
+an LVS match. The offset bench with 300 mismatch samples at ss_cold and ff_hot (`make yield` on the
+circuits of commit `3603ae7`, before the cascode and the tail servo) gave at most 210.1 uV after
+trim, at most 970.6 uV with the code held at -40 and 85 C (ss_cold), and final codes 18 to 49
+(`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
 
 ![Start-up of the whole buffer at tt](doc/calibration_tt.png)
 
@@ -142,8 +151,9 @@ common-centroid arrays, each in an n-well of its own tied to its own tail. The m
 interdigitated with dummies. Gm4 is a wide finger array beside the OUT bus, and the driven output
 source shares one row with its replica diode, which sits in the middle of the 32 source fingers
 under XC4's bottom plate, so the gate net PG stays short (24 fF of wiring). The power-down holds
-and the EN inverter are one-finger rows beside the nodes they hold. Every port is labelled on metal
-in the top cell.
+and the EN inverter are one-finger rows beside the nodes they hold. The stage-2 cascode has a row
+of its own under the stage-2 mirror, so P2 drops straight onto it and D6 stays about 1.5 um
+long. Every port is labelled on metal in the top cell.
 
 The core has its own sign-off configuration `signoff/ngcc_amp.toml`: zero DRC errors, an LVS match
 against `spice/ngcc_amp.spice`, which holds no estimated wire loads, and the unity-gain bandwidth

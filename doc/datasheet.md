@@ -23,7 +23,7 @@ output detector are schematics with estimated wire loads.
         └── S_short (CAL) ─────► INN   Cm1..Cm3 (2 pF)      │  │
             S_fb (CAL low) ◄─────┤                          │  │
                                  └──▲──────▲───────▲────────┘  │
- IBIAS ── bias_tree ── VBP, VBN ────┘      │ N1A, N1B          │
+ IBIAS ── bias_tree ── VBP, VBN, VBC┘      │ N1A, N1B          │
                        VBD ─── trim_dac ───┘                   │
                                  ▲ T0..T5, CAL                 │
  CLK, EN ──► sar_logic ──────────┘      CMP ◄── out_detector ◄─┘
@@ -31,8 +31,8 @@ output detector are schematics with estimated wire loads.
 
 | block | function |
 |---|---|
-| bias_tree | Takes IBIAS and makes the source, sink and DAC references VBP, VBN and VBD. VBD follows a replica of the input pair driven by a fixed fraction of VREF, which it loads with gates only, so the trim step holds over temperature. EN low turns it off. |
-| ngcc_amp | Four gain stages Gm1 to Gm4, feedforward stages Gmf1 to Gmf3 and three 2 pF Miller capacitors. The output source is driven from V03 through a 1.35 pF level-shift capacitor, so the output stage pushes and pulls. EN low holds every stage output at a rail. |
+| bias_tree | Takes IBIAS and makes the source, sink, cascode and DAC references VBP, VBN, VBC and VBD. A servo sets VBP so that a replica finger of the first-stage tail, its drain at the tail's voltage, carries a copy of IBIAS, so the tail currents hold over the supply. VBC is a VSS-referred diode voltage. VBD follows a replica of the input pair driven by a fixed fraction of VREF, which it loads with gates only, so the trim step holds over temperature and supply. EN low turns it off. |
+| ngcc_amp | Four gain stages Gm1 to Gm4, feedforward stages Gmf1 to Gmf3 and three 2 pF Miller capacitors. An NMOS cascode on VBC holds the drain of the Gm2 input while VDD moves. The output source is driven from V03 through a 1.35 pF level-shift capacitor, so the output stage pushes and pulls. EN low holds every stage output at a rail. |
 | trim_dac | 63 binary-weighted long PMOS units, steered into N1A or N1B by T0 to T5, and one more unit into N1A while CAL is high (the half step). |
 | cal_switch | S_fb closes the follower loop from OUT to INN while CAL is low. S_short ties INN to VREF while CAL is high. Break-before-make delays keep both from conducting at once. |
 | out_detector | Two inverters from OUT to CMP, powered only while CAL is high. CMP is held low otherwise. |
@@ -119,7 +119,7 @@ rising edge of EN.
 ![Start-up of the whole buffer at tt](calibration_tt.png)
 
 The start-up plot shows EN, CAL, DONE, the trim code and OUT in the first mismatch sample of the
-calibration testbench at tt, on the extracted core, in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`. It is drawn by `make plots`. Every calibration testbench holds EN low for
+calibration testbench at tt, on the extracted core, in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`. It is drawn by `make plots`. Every calibration testbench holds EN low for
 120 us before it rises, so each calibration starts from the power-down state.
 
 ## Offset over temperature
@@ -131,20 +131,18 @@ less than 3 uV/C. The DAC unit current is half the difference current of a repli
 pair, at the pair's length and current density, whose gates sit one fifteenth of a copy of VREF
 apart across a ladder of like rsil units. The input-referred step is then a ratio of like
 transconductances times a fraction of VREF, so it holds over temperature. From 1.08 to 1.32 V the
-step changed by +0.40 % at tt, +0.56 % at ss_cold and +0.48 % at ff_cold in runs of the offset
-testbench made while the reference was designed. The offset held over the supply is not yet
-bounded by a row.
+step changes by +0.07 to +0.53 % (section Offset over the supply).
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst held offset at -40 and 85 C, 20 samples (uV) | 481 | 758 | 809 | 804 | 572 |
-| span from code 0 to 63 at -40 C (mV) | 21.80 | 21.78 | 21.78 | 21.78 | 21.78 |
-| span from code 0 to 63 at 85 C (mV) | 22.12 | 22.16 | 22.16 | 22.10 | 22.10 |
-| change of the span, -40 to 85 C (%) | +1.47 | +1.73 | +1.73 | +1.49 | +1.49 |
+| worst held offset at -40 and 85 C, 20 samples (uV) | 357 | 708 | 598 | 696 | 562 |
+| span from code 0 to 63 at -40 C (mV) | 21.78 | 21.78 | 21.78 | 21.76 | 21.76 |
+| span from code 0 to 63 at 85 C (mV) | 22.03 | 22.11 | 22.11 | 22.00 | 22.00 |
+| change of the span, -40 to 85 C (%) | +1.15 | +1.50 | +1.50 | +1.13 | +1.13 |
 
 The held offset is the larger magnitude of OUT less VREF at -40 and at 85 C with the final code of
 the search held, which includes the residual of the trim itself. The figures are from the offset
-testbench in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`, with mismatch for the held offset and without it for the span. A unit current
+testbench in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`, with mismatch for the held offset and without it for the span. A unit current
 that was a fixed fraction of the tail current moved the span by +34 % over the same range, and
 left up to 1.7 mV of held offset (`doc/runs.rst`). The figures assume an IBIAS that does not move
 with temperature, as the testbench's source does not.
@@ -154,6 +152,36 @@ correction of the held code, by about 104 uV a code from code 31 for 100 mV of V
 OUT follows with the 0.3 us time constant of the DAC's unit reference. With VREF fixed, as in use,
 nothing moves.
 
+## Offset over the supply
+
+The code found at power-up also holds OUT near VREF when the supply later moves anywhere from 1.08
+to 1.32 V. Three mechanisms moved the trimmed output with the supply, and the first two are
+removed in the circuit. An NMOS cascode holds the drain of the Gm2 input XM6, whose gate VBC is a
+diode voltage referred to VSS. A servo in the bias tree sets VBP so that a replica finger of the
+first-stage tail, its drain held at the tail's voltage, carries a copy of IBIAS, and the DAC unit
+current comes from a replica pair at the same voltages, so the tail and the trim step hold
+together. What is left is the ratio of the stage-2 PMOS mirror, whose copy sees the supply on its
+drain while its diode does not. It lowers XM6's current by about 3 % over the range and moves OUT
+by about -0.2 mV.
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst held offset at 1.08 and 1.32 V, 20 samples (uV) | 370 | 380 | 391 | 316 | 365 |
+| move of OUT from the calibration supply, no mismatch (uV) | 201 | 222 | 188 | 180 | 213 |
+| span from code 0 to 63 at 1.08 V (mV) | 21.82 | 21.79 | 22.11 | 21.66 | 21.96 |
+| span from code 0 to 63 at 1.32 V (mV) | 21.90 | 21.90 | 22.13 | 21.76 | 22.00 |
+| change of the span, 1.08 to 1.32 V (%) | +0.34 | +0.53 | +0.07 | +0.42 | +0.20 |
+
+The held offset is the larger magnitude of OUT less VREF at 1.08 and 1.32 V with the final code of
+the search held, which includes the residual of the trim itself. The slow and fast corners
+calibrate at one end of the range and are read at the other. The tt corner calibrates at 1.2 V
+and also at 1.08 and 1.32 V, and each code is read at both ends, so the tt figure covers a part
+trimmed at either end and run at the other. The figures are from the offset testbench in the
+sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`. The project bounds the
+held offset at 600 uV and the change of the span at 1 %. The move without mismatch has a stretch
+goal of 200 uV, which tt, ss_cold and ff_hot miss by up to 22 uV. The testbench's IBIAS, a PMOS
+mirror from VDD, itself moves by about 0.8 % over the range and is part of these figures.
+
 ## Power-down
 
 While EN is low the bias tree is off and the amplifier holds N1B, V02 and V03 at VSS and the gates
@@ -162,10 +190,10 @@ VSS. The VDD pin then draws leakage alone.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| VDD pin current with EN low (uA) | 0.033 | 0.0003 | 0.076 | 0.013 | 1.66 |
+| VDD pin current with EN low (uA) | 0.026 | 0.0003 | 0.055 | 0.013 | 1.44 |
 
 The figures are from the `powerdown` testbench (a transient of 20 us with EN low, averaged over its
-last 10 us) in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`. The project bounds
+last 10 us) in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`. The project bounds
 them at 5 uA at every corner. IBIAS is clamped to VSS while EN is low, so the system's bias current
 still flows into the pin and on to VSS. The system should turn its source off with EN. That
 current is not part of the figures above, because the testbench feeds IBIAS from a supply of its
@@ -184,7 +212,7 @@ gain margin was negative at every corner (the load-range run of `doc/runs.rst`).
 
 The source's current is set by its replica diode, whose drain sits at its own gate voltage while
 the source's drain sits at VDD less 0.3 V, so the current rises with the supply. While regulating
-the buffer drew 1.71 mA at ss_cold, 1.73 mA at ss_hot, 1.88 mA at tt, 2.04 mA at ff_hot and
+the buffer drew 1.72 mA at ss_cold, 1.73 mA at ss_hot, 1.88 mA at tt, 2.04 mA at ff_hot and
 2.09 mA at ff_cold, in the bias testbench (`supply_ma`) of the sign-off run. The specification bounds the supply current at
 tt alone.
 
@@ -194,7 +222,8 @@ The step of VREF from 0.25 to 0.35 V into 10 kOhm in parallel with 22 pF is from
 of the same sign-off run. The fast edge settles within about 40 ns at every corner, as before the
 trim's reference followed VREF, but the 0.1 % band is reached only after a slow tail of about
 140 uV, because the step of VREF also scales the trim correction (section Offset over
-temperature). The settling times are 101 to 229 ns, over the stretch limit of 200 ns at ff_hot.
+temperature), and the tail servo follows VREF through a 65 ns filter. The settling times are 133
+to 228 ns, over the stretch limit of 200 ns at ss_hot and ff_hot.
 
 ## Electrical characteristics
 
@@ -209,42 +238,46 @@ real-number model (fitted at the same corner to the extracted core and the other
 model with the SAR RTL in Icarus, or the logic routed by the OpenROAD flow.
 
 <!-- characteristics begin -->
-Generated by `make characteristics` from `table.md` and `values.csv` in `build/signoff/vilnestbuffer/spec`, written by `signoff run signoff/vilnestbuffer.toml on commit 3603ae7`.
+Generated by `make characteristics` from `table.md` and `values.csv` in `build/signoff/vilnestbuffer/spec`, written by `signoff run signoff/vilnestbuffer.toml on commit 3474e7d`.
 
 | figure | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | per corner | netlist | figure from |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain | at least 80 | dB | 95.75 | 95.98 | 92.07 | 99.14 | 93.68 | nominal | schematic | extracted core, other blocks schematic |
-| Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | MHz | 31.45 | 32.65 | 24.23 | 42.5 | 31.43 | nominal | schematic | extracted core, other blocks schematic |
-| Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | deg | 57.05 | 58.43 | 56.94 | 56.68 | 54.99 | nominal | schematic | extracted core, other blocks schematic |
-| PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | dB | 50.04 | 47.7 | 45.93 | 52.93 | 50.71 | nominal | schematic | extracted core, other blocks schematic |
-| Offset magnitude after trim, each mismatch sample | at most 600 | uV | 177.9 | 155.2 | 138.2 | 180.5 | 167.8 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Open-loop DC gain | at least 80 | dB | 95.68 | 95.65 | 92.07 | 99.03 | 93.66 | nominal | schematic | extracted core, other blocks schematic |
+| Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | MHz | 30.37 | 32.32 | 23.79 | 40.98 | 29.82 | nominal | schematic | extracted core, other blocks schematic |
+| Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | deg | 57.18 | 56.89 | 56.71 | 56.61 | 55.83 | nominal | schematic | extracted core, other blocks schematic |
+| PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | dB | 58.57 | 55.32 | 57.05 | 61.72 | 59.06 | nominal | schematic | extracted core, other blocks schematic |
+| Offset magnitude after trim, each mismatch sample | at most 600 | uV | 152.5 | 181 | 173.4 | 166 | 149.9 | worst of 20 samples | schematic | extracted core, other blocks schematic |
 | Enable to calibration done with the output within 1 mV of the reference | at most 500 | us | 449.9 | 449.9 | 449.9 | 449.9 | 449.9 | worst of 3 samples | schematic | extracted core, other blocks schematic |
-| Output error after calibration, whole circuit | at most 1000 | uV | 155.6 | 111.4 | 226.2 | 141.8 | 59.3 | worst of 3 samples | schematic | extracted core, other blocks schematic |
-| Output error after calibration, whole circuit, typical | at most 1000 | uV | 147.7 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
+| Output error after calibration, whole circuit | at most 1000 | uV | 130 | 180.8 | 151 | 166.2 | 233.6 | worst of 3 samples | schematic | extracted core, other blocks schematic |
+| Output error after calibration, whole circuit, typical | at most 1000 | uV | 219.2 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
 | Supply current while regulating, typical | at most 2 | mA | 1.885 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
-| Model unity-gain bandwidth against the extracted core | at most 15 | % | 1.65 | 1.35 | 1.28 | 2.05 | 1.74 | nominal | schematic | model |
+| Model unity-gain bandwidth against the extracted core | at most 15 | % | 2 | 1.94 | 1.67 | 2.47 | 1.98 | nominal | schematic | model |
 | Self-checking calibration bench on the model, failures | at most 0 |  | 0 |  |  |  |  | nominal | configured | model and RTL |
 | Outputs unknown after reset | at most 0 |  | 0 |  |  |  |  | nominal | configured | model and RTL |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 14.7 |  |  |  |  | nominal | configured | routed logic |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.126 |  |  |  |  | nominal | configured | routed logic |
 | Routing and DRC violations of the routed logic | at most 0 |  | 0 |  |  |  |  | nominal | configured | routed logic |
-| PSRR from VDD at 1 MHz, stretch | at least 40 (stretch) | dB | 50.04 | 47.7 | 45.93 | 52.93 | 50.71 | nominal | schematic | extracted core, other blocks schematic |
-| Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 (stretch) | ns | 172.8 | 101 | 173.3 | 147.7 | 228.8 | nominal | schematic | extracted core, other blocks schematic |
-| Offset magnitude before trim, each mismatch sample (reported) | at most 8000 (stretch) | uV | 3498 | 4139 | 4148 | 3533 | 2936 | worst of 20 samples | schematic | extracted core, other blocks schematic |
-| Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | dB | 9.82 | 9.86 | 10.24 | 9.21 | 9.54 | nominal | schematic | extracted core, other blocks schematic |
-| Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | deg | 56.36 | 57.6 | 56.13 | 56.04 | 54.28 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
-| Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | dB | 8.14 | 7.84 | 8.51 | 7.54 | 8.09 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
+| PSRR from VDD at 1 MHz, stretch | at least 40 (stretch) | dB | 58.57 | 55.32 | 57.05 | 61.72 | 59.06 | nominal | schematic | extracted core, other blocks schematic |
+| Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 (stretch) | ns | 144.9 | 133.3 | 227.8 | 134.6 | 225.7 | nominal | schematic | extracted core, other blocks schematic |
+| Offset magnitude before trim, each mismatch sample (reported) | at most 8000 (stretch) | uV | 4658 | 4822 | 5158 | 4274 | 4456 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | dB | 9.82 | 9.64 | 10.11 | 9.19 | 9.68 | nominal | schematic | extracted core, other blocks schematic |
+| Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | deg | 56.49 | 55.96 | 55.89 | 55.97 | 55.17 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
+| Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | dB | 8.22 | 7.76 | 8.46 | 7.62 | 8.3 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
 | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 |  | 1 | 1 | 1 | 1 | 1 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
-| Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 (stretch) | ns | 172.8 | 100.8 | 173.3 | 147.7 | 228.8 | nominal, at cload=22p | schematic | extracted core, other blocks schematic |
-| VDD pin current with EN low, system bias source apart | at most 5 | uA | 0.03315 | 0.0002833 | 0.07583 | 0.01331 | 1.657 | nominal | schematic | extracted core, other blocks schematic |
+| Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 (stretch) | ns | 144.8 | 133.1 | 227.8 | 134.4 | 225.8 | nominal, at cload=22p | schematic | extracted core, other blocks schematic |
+| VDD pin current with EN low, system bias source apart | at most 5 | uA | 0.02617 | 0.0002614 | 0.05453 | 0.01254 | 1.442 | nominal | schematic | extracted core, other blocks schematic |
 | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | mA | 1.885 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
 | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | V | 0.7804 | 0.5988 | 0.6266 | 0.93 | 0.9588 | nominal | schematic | extracted core, other blocks schematic |
-| Input-referred trim correction from the start code to code 0 | at least 8 | mV | 11.1 | 11.05 | 11.24 | 11.05 | 11.22 | nominal | schematic | extracted core, other blocks schematic |
-| Input-referred trim correction from the start code to code 63 | at least 8 | mV | 10.78 | 10.74 | 10.92 | 10.73 | 10.89 | nominal | schematic | extracted core, other blocks schematic |
-| Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | uV | 480.6 | 757.7 | 809.4 | 803.8 | 571.6 | worst of 20 samples | schematic | extracted core, other blocks schematic |
-| Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | % | 1.47 | 1.734 | 1.734 | 1.491 | 1.491 | nominal | schematic | extracted core, other blocks schematic |
-| VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | us | 1.756 | 1.572 | 2.053 | 1.441 | 1.863 | nominal | schematic | extracted core, other blocks schematic |
-| Worst closed-loop residual of the model over the trim span, searched by the SAR logic | at most 600 | uV | 184.1 | 181.7 | 186.4 | 182.3 | 188.1 | nominal | schematic | model |
+| Input-referred trim correction from the start code to code 0 | at least 8 | mV | 11.09 | 11.05 | 11.22 | 11.04 | 11.17 | nominal | schematic | extracted core, other blocks schematic |
+| Input-referred trim correction from the start code to code 63 | at least 8 | mV | 10.77 | 10.73 | 10.89 | 10.72 | 10.84 | nominal | schematic | extracted core, other blocks schematic |
+| Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | uV | 357 | 708 | 598 | 696.5 | 562.4 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | % | 1.145 | 1.502 | 1.502 | 1.133 | 1.133 | nominal | schematic | extracted core, other blocks schematic |
+| VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | us | 1.817 | 1.611 | 2.103 | 1.488 | 1.937 | nominal | schematic | extracted core, other blocks schematic |
+| Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | uV | 370 | 379.5 | 391.4 | 316.3 | 365.4 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | % | 0.3448 | 0.5289 | 0.06907 | 0.4242 | 0.1971 | nominal | schematic | extracted core, other blocks schematic |
+| Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 (stretch) | uV | 201.1 | 221.5 | 187.9 | 180 | 213.1 | nominal | schematic | extracted core, other blocks schematic |
+| VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | us | 0.2765 | 0.2256 | 0.2235 | 0.2127 | 0.2524 | nominal | schematic | extracted core, other blocks schematic |
+| Worst closed-loop residual of the model over the trim span, searched by the SAR logic | at most 600 | uV | 183.3 | 182 | 186.1 | 182 | 186.9 | nominal | schematic | model |
 | Latest DONE after EN in three calibrations of the model with the SAR logic | at most 500 | us | 449.9 | 449.9 | 449.9 | 449.9 | 449.9 | nominal | schematic | model |
 <!-- characteristics end -->
 
@@ -252,19 +285,21 @@ Generated by `make characteristics` from `table.md` and `values.csv` in `build/s
 
 The real-number model `model/vilnestbuffer.sv` is fitted at every corner, in the same sign-off
 run, to block simulations of the extracted core, the trim DAC and the detector. Its unity-gain
-bandwidth, measured by running the model in Icarus, is within 2.05 % of the extracted core's at
-every corner, and its PSRR at 1 MHz is within 0.77 dB of the core's. Besides the four stage nodes
+bandwidth, measured by running the model in Icarus, is within 2.47 % of the extracted core's at
+every corner, and its PSRR at 1 MHz is within 2.0 dB of the core's. At 1 kHz, far inside the
+loop's bandwidth, where the PSRR is the DC rejection (57.5 to 71.3 dB over the corners), the model
+is within 0.03 dB of the core. Besides the four stage nodes
 it carries the gate of the driven output source, coupled to V03 by the level-shift capacitor and
 held by the replica diode. The model leaves out the mirror poles of the stages, so its phase
 margin is higher than the core's, and it is not used for any stability figure. Its trim table holds the closed-loop correction of all 64
 codes from DC points of the whole buffer. The SAR RTL searched 6301 offsets across the trim span
-with its decisions taken from that table, and the worst residual was 188.1 uV (ff_hot). Three full
+with its decisions taken from that table, and the worst residual was 186.9 uV (ff_hot). Three full
 calibrations of the model with the RTL ended 449.9 us after EN at every corner.
 
 The logic testbench calibrates the model with the committed tt parameters once for each of the 64
-codes, with every offset at least 72.8 uV (0.19 of a step) from a transition, and drops EN in mid-search in
+codes, with every offset at least 66.9 uV (0.19 of a step) from a transition, and drops EN in mid-search in
 one calibration of eight. It counts a failure for DONE later than 500 us after EN, for any code
-other than the nearest, and for a residual above half a step plus the table's DNL (199.9 uV at
+other than the nearest, and for a residual above half a step plus the table's DNL (199.0 uV at
 tt). It counted no failure, and the reset test, which starts with every register unknown and
 releases EN at seven phases of CLK, found no unknown output.
 
@@ -274,7 +309,7 @@ The worst setup slack is 14.70 ns at the slow corner and the worst hold slack 0.
 corner, with no routing DRC, antenna or unrouted-net violation. At the 50 us clock of use the setup
 slack is larger by nearly 50 us.
 
-These figures are from the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`.
+These figures are from the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`.
 
 ## Output noise
 
@@ -289,17 +324,17 @@ it adds little at mid-code and most at codes 0 and 63. The same testbench with t
 or 63 gave 62.1 uV rms and 368 nV/rtHz at 1 kHz at tt, in runs made outside `make noise` while the
 DAC reference was designed.
 
-The figures below are from `make noise` on commit `3603ae7`, at mid-code.
+The figures below are from `make noise` on commit `3474e7d`, at mid-code.
 
 | figure | bench figure | tt |
 |---|---|---|
-| output noise, 10 Hz to 10 MHz | `noise_uv` | 58.0 uV rms |
+| output noise, 10 Hz to 10 MHz | `noise_uv` | 58.8 uV rms |
 | the 1 kOhm reference source resistance alone, 10 Hz to 10 MHz | `reference_noise_uv` | 12.9 uV rms |
 | output noise density at 1 kHz | `density_1khz_nv` | 310 nV/rtHz |
-| output noise density at 100 kHz | `density_100khz_nv` | 33.7 nV/rtHz |
+| output noise density at 100 kHz | `density_100khz_nv` | 33.8 nV/rtHz |
 
 The two totals add in quadrature, so the buffer's own output noise without the reference source
-resistance is 56.5 uV rms. Flicker noise sets the density up to a few hundred kilohertz,
+resistance is 57.4 uV rms. Flicker noise sets the density up to a few hundred kilohertz,
 and above 1 MHz the density stays near 15 nV/rtHz.
 
 ![Output noise density at tt](noise_tt.png)
@@ -315,7 +350,7 @@ Every plot below is drawn by `make plots` from a recorded run, which its title n
 ![Loop gain at the five corners](loopgain.png)
 
 The loop gain of the follower, broken at INN behind S_fb, is from the loopgain testbench of
-the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3603ae7`, with 10 pF. The legend gives the
+the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`, with 10 pF. The legend gives the
 unity-gain bandwidth and the least phase margin of each corner.
 
 ![PSRR at the five corners](psrr.png)

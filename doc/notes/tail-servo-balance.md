@@ -14,9 +14,10 @@ almost its whole tail from VBP and had no gain left.
 
 ## Fix
 
-XMnp is 1.2 um (6 uA), near what the servo asks at every corner, so the pair stays within 0.6 uA
-of balance, about 0.7 uA, over the supply range at every corner. The tail now rises by 0.6 to
-1.7 % from 1.08 to 1.32 V, of which about 0.8 % is the testbench's own IBIAS, a PMOS mirror from VDD.
+XMnp is 1.2 um (6 uA), near what the servo asks at every corner, so the pair stays within about
+0.7 uA of balance over the supply range at every corner. With the final sink the tail moves by
+-0.5 to +1.3 % from 1.08 to 1.32 V. Up to 0.8 % of that is the testbench's own IBIAS, a PMOS
+mirror from VDD, which moves by that much over the range.
 
 ## Run
 
