@@ -37,8 +37,8 @@ rload out 0 10k
 cload out 0 10p
 
 .control
-* the supply range, and the searches: at the corner's supply, and at both ends of the range
-* when the corner's supply lies inside it, each code then read at the other end
+* A corner whose supply lies inside the range also searches at both of its ends, and each code
+* is read at the other end too.
 let lowest = 1.08
 let highest = 1.32
 let searches = 1
@@ -122,7 +122,6 @@ while search lt searches
   echo "search_code = $&code"
 
   if search eq 0
-    let const.final_code = code
     let trimmed_magnitude = abs(trimmed)
     echo "final_code = $&code"
     echo "trimmed_signed_uv = $&trimmed"
