@@ -795,3 +795,14 @@ The core's own configuration, ``signoff run signoff/ngcc_amp.toml -j 2`` on ``6f
 (41.0 MHz at ff_cold) for the core alone. The same command on ``2f00d00`` had failed DRC, because
 the cascode row then sat right under the P2 hold and the Gm2 input, a placement made for the
 0.4 um mirror.
+
+Whole CI run with the stage-2 cascode and the tail servo
+---------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit ``cff5f76``, with shared/ beside it, an empty HOME and
+``CI=true``, ran green in 17 min of wall time, and ``make test`` took 1025 s. Both configurations
+ended ``SIGNOFF PASS``. The buffer's 32 specification items took 903 s and its three planted
+faults 48 s, and pytest ran 221 tests. ``signoff/pending`` held the drawn blocks, the supply budget
+away from tt, the settling stretch rows and the supply move's stretch row. The buffer's table of
+figures was the same as in ``signoff run signoff/vilnestbuffer.toml`` on ``3474e7d``, whose
+circuits it holds.
