@@ -308,7 +308,7 @@ def main(path):
                                                fingers("XM5", "N1A", "N1B", "VSS", "top")), ["VSS", "N1A", "N1B"], "VSS")
 
     # second and third stages with their feedforward twins
-    # the Gm2 input at the right end, with its D6 track lowest, just above the cascode's
+    # XM6 at the row's right end, next to the D6 spine, with its D6 track lowest
     gm2_input = Row("gm2_input", chain(fingers("XM10", "N1B", "OUT", "VSS", "bottom"),
                                        fingers("XM6", "N1B", "D6", "VSS", "bottom")), ["D6", "VSS", "OUT"], "VSS")
     cascode = Row("cascode", chain(fingers("XM33", "VBC", "P2", "D6", "bottom")), ["VSS", "P2", "D6"], "VSS")

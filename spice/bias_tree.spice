@@ -30,9 +30,9 @@ XMpoff VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ holds source gates high
 
 * tail servo
 * The diode's drain sits at its gate and the tails' drains at VREF plus a pair's VSG, so alone the
-* tails would follow VDD. A replica finger of the tail must carry XMss's current with its drain
-* at TR, the replica pair's tail node; the amplifier moves VBP until it does. The diode keeps VBP
-* conducting from EN rising, so the loop cannot rest at zero current.
+* tails would follow VDD. The amplifier moves VBP until a replica finger of the tail carries
+* XMss's current with its drain at TR, the replica pair's tail node, read through a short filter.
+* The diode keeps VBP conducting from EN rising, so the loop cannot rest at zero current.
 XMst TS VBP VDD VDD sg13_lv_pmos w=4.2u l=1u $ one finger of the tail xm1
 XMss TS VBN VSS VSS sg13_lv_nmos w=1.75u l=1u $ an eighth under the reference, so the tail sits near 48 ua at every corner
 XMoa OM TS OS VSS sg13_lv_nmos w=2u l=1u $ servo pair, ts side
@@ -40,7 +40,7 @@ XMob VBP TF OS VSS sg13_lv_nmos w=2u l=1u $ servo pair, filtered tr side, drives
 XMot OS VBN VSS VSS sg13_lv_nmos w=0.4u l=1u $ 2 ua tail, a fifth of the sink reference
 XMom OM OM VDD VDD sg13_lv_pmos w=0.4u l=1u $ mirror diode
 XMoc VBP OM VDD VDD sg13_lv_pmos w=0.4u l=1u $ mirror copy into vbp
-XCs TS VSS cap_cmim w=18u l=18u $ 0.5 pf, dominant pole, far below the vbp node's
+XCs TS VSS cap_cmim w=18u l=18u $ 0.5 pf, dominant pole, far below that of vbp
 XRs TR TF VSS rhigh w=0.5u l=48u $ 130 kohm, with xcr about 65 ns, so a step of vref reaches the servo without a jolt
 XCr TF VSS cap_cmim w=18u l=18u $ 0.5 pf
 XMsoff TS ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the replica drain low
