@@ -1,4 +1,4 @@
-bias tree from EN: the tail servo, the cascode gate and the DAC reference start and settle without ringing
+bias tree and output current servo from EN: the tail servo, the cascode gate, the DAC reference and the source's gate start and settle without ringing
 .include spice/vilnestbuffer.spice
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
@@ -29,7 +29,7 @@ xcmp cmp_buffered cmp vdd 0 sg13g2_buf_1
 rload out 0 10k
 cload out 0 10p
 
-.save v(xbuffer.vbp) v(xbuffer.vbc) v(xbuffer.xbias.ts) v(xbuffer.xbias.tr) v(xbuffer.vbd) v(xbuffer.xbias.th) v(xbuffer.xbias.tl) v(vref) v(en)
+.save v(xbuffer.xamp.pg) v(xbuffer.vbp) v(xbuffer.vbc) v(xbuffer.xbias.ts) v(xbuffer.xbias.tr) v(xbuffer.vbd) v(xbuffer.xbias.th) v(xbuffer.xbias.tl) v(vref) v(en)
 
 .control
 tran 5n 60u
@@ -39,6 +39,7 @@ meas tran th_end avg v(xbuffer.xbias.th) from=50u to=60u
 meas tran tl_end avg v(xbuffer.xbias.tl) from=50u to=60u
 meas tran vref_end avg v(vref) from=50u to=60u
 meas tran vbp_end avg v(xbuffer.vbp) from=50u to=60u
+meas tran pg_end avg v(xbuffer.xamp.pg) from=50u to=60u
 meas tran vbc_end avg v(xbuffer.vbc) from=50u to=60u
 meas tran ts_end avg v(xbuffer.xbias.ts) from=50u to=60u
 meas tran tr_end avg v(xbuffer.xbias.tr) from=50u to=60u
@@ -46,12 +47,14 @@ meas tran vbp_low min v(xbuffer.vbp) from=2u to=60u
 meas tran vbd_low min v(xbuffer.vbd) from=2u to=60u
 meas tran th_high max v(xbuffer.xbias.th) from=2u to=60u
 meas tran vbd_ripple pp v(xbuffer.vbd) from=40u to=60u
-* last times VBD and the servo's VBP leave a 1 mV band around their final values
+* last times VBD, the servo's VBP and the source's gate leave a 1 mV band around their final values
 let band = abs(v(xbuffer.vbd) - vbd_end) gt 1e-3
 let servo_band = abs(v(xbuffer.vbp) - vbp_end) gt 1e-3
+let gate_band = abs(v(xbuffer.xamp.pg) - pg_end) gt 1e-3
 let t = time
 let last = 0
 let servo_last = 0
+let gate_last = 0
 let k = 0
 while k lt length(t)
   if band[k] gt 0
@@ -59,6 +62,9 @@ while k lt length(t)
   end
   if servo_band[k] gt 0
     let servo_last = t[k]
+  end
+  if gate_band[k] gt 0
+    let gate_last = t[k]
   end
   let k = k + 1
 end
@@ -71,6 +77,9 @@ echo "vbp_v = $&vbp_end"
 echo "vbp_undershoot_mv = $&vbp_undershoot"
 echo "servo_error_mv = $&servo_error"
 echo "vbc_v = $&vbc_end"
+let gate_settle = (gate_last - 2e-6) * 1e6
+echo "source_servo_settle_us = $&gate_settle"
+echo "pg_v = $&pg_end"
 let dv = (th_end - tl_end) * 1e3
 let th_error = (th_end - vref_end) * 1e3
 let undershoot = (vbd_end - vbd_low) * 1e3

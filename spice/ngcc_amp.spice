@@ -21,13 +21,28 @@ XM14 V03 VBN VSS VSS sg13_lv_nmos w=56u l=1u ng=28 $ 280 uA in reference-width f
 
 * gm4 and driven output source
 * XC4 holds the source's gate a fixed step above V03, so the source pushes while Gm4 pulls.
-* At DC the gate sits on the replica diode XM23, which sets the branch current. The gate
-* follows the replica, and so VDD, below about 30 MHz, which keeps the supply rejection.
+* At DC the gate sits on the diode XM23, which follows VDD below about 15 MHz and so keeps the
+* supply rejection.
 XM16 OUT V03 VSS VSS sg13_lv_nmos w=250u l=0.13u ng=25 $ minimum length keeps v03 light
-XM17 OUT PG VDD VDD sg13_lv_pmos w=146.4u l=0.13u ng=32 $ 0.9 mA, short for a light gate
-XM23 PG PG VDD VDD sg13_lv_pmos w=4.575u l=0.13u ng=1 $ one finger of the source
-XM24 PG VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ 22 uA in reference-width fingers
+XM17 OUT PG VDD VDD sg13_lv_pmos w=146.4u l=0.13u ng=32 $ short for a light gate
+XM23 PG PG VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=1 $ half a source finger, so pg stays light at dc
+XM24 PG VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ 5 ua floor, keeps the source conducting from en rising
 XC4 V03 PG cap_cmim w=30u l=30u $ 1.35 pF, six times the source gate
+
+* output current servo
+* A diode's drain sits at its gate, some 0.4 V above the source's drain at VDD - OUT, and at
+* 0.13 um the source's current would follow that difference with the supply and the corner. The
+* amplifier adds to the diode's current through XMsg until the replica finger XMsr, its drain
+* held at INP (VREF in the buffer), carries XMsk's current. INP sees a gate only.
+XMsr DR PG VDD VDD sg13_lv_pmos w=4.575u l=0.13u ng=1 $ one finger of the source, 1/32 of its current
+XMsk DR VBN VSS VSS sg13_lv_nmos w=5.4u l=1u ng=2 $ 26.5 ua in near-reference fingers, so the source carries about 0.85 ma
+XMst SV VBP VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 $ 1.2 ua tail
+XMsa SO DR SV SV sg13_lv_pmos w=2u l=1u ng=1 $ replica side, drives so
+XMsb SD INP SV SV sg13_lv_pmos w=2u l=1u ng=1 $ vref side
+XMsd SD SD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ mirror diode
+XMsm SO SD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ mirror copy
+XMsg PG SO VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ long, so a high so cannot pull pg far
+XCs SO VSS cap_cmim w=36.45u l=36.45u $ 2 pF, servo crossing 2.5 to 4.5 mhz, a tenth of the loop's
 
 * feedforward
 XM18 TAILF VBP VDD VDD sg13_lv_pmos w=21u l=1u ng=5 $ tail like gm1
@@ -49,6 +64,9 @@ XM29 V03 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, off in regulat
 XM30 P2 EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, off in regulation
 XM31 P3 EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, off in regulation
 XM32 PG EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, off in regulation
+XM34 SO ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, off in regulation
+XM35 DR ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, off in regulation
+XM36 SV ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ low, not high, so the servo pair stays off
 
 * miller capacitors
 XC1 N1B OUT cap_cmim w=36.45u l=36.45u $ 2 pF, alpha 0.2
