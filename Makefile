@@ -14,9 +14,11 @@ JOBS ?= 4
 SHEET_RUN ?= build/signoff/vilnestbuffer/spec
 SHEET_COMMAND ?= signoff run $(CONFIG)
 NOISE_RUN := build/signoff/vilnestbuffer.sim.noise/spec
+REGULATION_RUN := build/signoff/vilnestbuffer.sim.regulation
+REGULATION_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 .PHONY: all rtl gmid size sim cal model test pytest signoff plot layout extract rules crossings yield logic flow
-.PHONY: corners noise plots characteristics
+.PHONY: corners noise plots characteristics regulation
 
 all: rtl gmid size layout
 
@@ -105,6 +107,16 @@ corners: $(GDS)
 
 noise: $(GDS)
 	signoff sim $(CONFIG) noise --corner tt -j 1
+
+# The commit is taken before the run and marked dirty when the circuits, benches, layout or
+# configuration differ from it, which the datasheet's generator refuses.
+regulation: $(GDS)
+	commit=$$(git rev-parse --short=7 HEAD); \
+	if [ -n "$$(git status --porcelain -- spice benches layout signoff Makefile)" ]; then commit=$$commit-dirty; fi; \
+	signoff sim $(CONFIG) regulation --corner $(REGULATION_CORNERS) -j 2 --out $(REGULATION_RUN) && \
+	echo $$commit > $(REGULATION_RUN)/commit
+	$(PYTHON) tools/regulation.py $(REGULATION_RUN) doc/datasheet.md --corners $(REGULATION_CORNERS) \
+	  --command "make regulation"
 
 plots:
 	$(PYTHON) tools/plot_calibration.py $(SHEET_RUN)/calibration/tt_sample_1/calibration.txt doc/calibration_tt.png --title "$(SHEET_COMMAND), calibration at tt, mismatch sample 1, extracted core"

@@ -165,12 +165,12 @@ def characteristics(values, table, about, source=None):
     return lines
 
 
-def splice(document, block):
-    if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
-        raise SheetError(f"the datasheet needs exactly one '{BEGIN}' and one '{END}', in that order")
-    head, rest = document.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail
+def splice(document, block, begin=BEGIN, end=END):
+    if document.count(begin) != 1 or document.count(end) != 1 or document.index(begin) > document.index(end):
+        raise SheetError(f"the datasheet needs exactly one '{begin}' and one '{end}', in that order")
+    head, rest = document.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + "\n".join(block) + "\n" + end + tail
 
 
 def main(argv=None):

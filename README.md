@@ -134,8 +134,8 @@ trim, at most 970.6 uV with the code held at -40 and 85 C (ss_cold), and final c
 The plot shows EN, the six trials, CAL falling and DONE rising in the first mismatch sample of
 the calibration bench at tt in the same run, with the extracted core. It is drawn by `make plots`
 (`tools/plot_calibration.py`) from that run's record. The datasheet `doc/datasheet.md` gives the
-pins, operating conditions, calibration timing, the characteristics at each corner, the
-output-noise estimate and the other plots.
+pins, operating conditions, calibration timing, line and load regulation, the characteristics at
+each corner, the output-noise estimate and the other plots.
 
 ## Drawn core
 
@@ -340,6 +340,7 @@ Other targets:
 | `make flow` | the SAR logic through the stock OpenROAD flow into `build/flow/`, with its worst slack and violations |
 | `make corners` | the openloop, loopgain, psrr and step benches at the five corners in one run, `JOBS` at a time |
 | `make noise` | the output-noise estimate of the follower at tt (`benches/noise.sp`), outside the sign-off run |
+| `make regulation` | line and load regulation and supply current at the five corners (`benches/regulation.sp`), outside the sign-off run, into the Regulation section of `doc/datasheet.md` |
 | `make plots` | the datasheet plots from the sign-off run, `make noise` and `make yield`, or from the run that `SHEET_RUN` and `SHEET_COMMAND` name |
 | `make characteristics` | the characteristics table of `doc/datasheet.md` from the `values.csv` and `table.md` of `SHEET_RUN` |
 
