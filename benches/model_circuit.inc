@@ -2,15 +2,17 @@
 * loop broken at INN and the DAC's CAL on a net of its own
 vsupply supply 0 dc {vdd} ac 0
 rsupply supply vdd 0.2
+* the blocks' own VDD pin, read apart from the system's bias source and the detector's copy
+vpin vdd vdd_pin 0
 .include benches/ibias_source.inc
 vreference reference 0 {vref}
 rreference reference vref 1k
 
-xbias vdd 0 ibias en vref vbp vbn vbc vbd bias_tree
-xamp vdd 0 vref inn out n1a n1b vbp vbn vbc en v02 v03 pg ngcc_amp_stages
-xdac vdd 0 vbd cal_dac t0 t1 t2 t3 t4 t5 n1a n1b trim_dac
-xsw vdd 0 cal vref out feedback cal_switch
-xdet vdd 0 cal out cmp out_detector
+xbias vdd_pin 0 ibias en vref vbp vbn vbc vbd bias_tree
+xamp vdd_pin 0 vref inn out n1a n1b vbp vbn vbc en v02 v03 pg ngcc_amp_stages
+xdac vdd_pin 0 vbd cal_dac t0 t1 t2 t3 t4 t5 n1a n1b trim_dac
+xsw vdd_pin 0 cal vref out feedback cal_switch
+xdet vdd_pin 0 cal out cmp out_detector
 xcmp cmp_buffered cmp vdd 0 sg13g2_buf_1
 rload out 0 10k
 cload out 0 10p

@@ -20,6 +20,7 @@ module loop_gain_tb;
     real vdd = VDD_V;
     real vin = 0.0;
     real out;
+    real idd;
     logic cmp;
 
     real frequency_hz;
@@ -28,12 +29,14 @@ module loop_gain_tb;
     real out_cos, out_sin, vin_cos, vin_sin;
 
     vilnestbuffer_model model (
-        .en(en), .cal(cal), .trim(trim), .offset(offset), .vdd(vdd), .vin(vin), .out(out), .cmp(cmp)
+        .en(en), .cal(cal), .trim(trim), .offset(offset), .vdd(vdd), .vin(vin), .out(out), .idd(idd),
+        .cmp(cmp)
     );
 
     initial begin
         // settle, then act half a step away from the model's own steps
         #(START_NS + STEP_NS / 2);
+        $display("supply idd_a %.9e", idd);
 
         for (int tone = 0; tone < TONES; tone++) begin
             frequency_hz = cycles[tone] / (WINDOW * STEP_NS * 1e-9);

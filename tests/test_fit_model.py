@@ -24,6 +24,7 @@ KNOWN = {
 }
 LOAD_S, LOAD_F = 1e-4, 10e-12
 VDD, VREF = 1.2, 0.3
+SUPPLY_A = 1.86e-3
 STEP_V = 0.38e-3
 BIAS = {"gm1": 52e-6, "gm2": 70e-6, "gm3": 280e-6, "gm4": 900e-6,
         "gmf1": 52e-6, "gmf2": 51e-6, "gmf3": 220e-6, "gmp": 900e-6}
@@ -100,8 +101,8 @@ def write_folder(folder, stages, loop=None):
     frequency = np.logspace(3, 9, 121)
 
     write_plain(os.path.join(folder, "operating_point.txt"),
-                ["supply"] + NAMES[:5] + ["v(vref)", "v(vdd)"],
-                [[VDD], [0.39], [0.40], [0.43], [VREF], [0.69], [VREF], [VDD]])
+                ["supply"] + NAMES[:5] + ["v(vref)", "v(vdd)", "i(vpin)"],
+                [[VDD], [0.39], [0.40], [0.43], [VREF], [0.69], [VREF], [VDD], [SUPPLY_A]])
     write_plain(os.path.join(folder, "stage_bias.txt"), ["supply"] + [f"bias_{s}" for s in BIAS],
                 [[VDD]] + [[value] for value in BIAS.values()])
 
@@ -150,6 +151,7 @@ def test_known_parameters_come_back(known_fit):
     for name, value in KNOWN.items():
         assert fit["params"][name] == pytest.approx(value, rel=0.02), name
     assert fit["bias"] == pytest.approx(BIAS, rel=1e-6)
+    assert fit["supply_a"] == pytest.approx(SUPPLY_A, rel=1e-9)
     assert fit["fit_error_pct"] < 1.0
 
 
@@ -234,6 +236,64 @@ def test_trim_sweep_missing_a_code_fails():
     bits = [np.zeros(65) for _ in range(6)]
     with pytest.raises(FitError, match="visit"):
         fit_model.trim_table(positions, np.zeros(65), np.zeros(65), bits, np.r_[np.zeros(64), VDD], VDD)
+
+
+def header_values(text):
+    """Scalars and arrays of a model header by name."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0] == "localparam":
+            values[words[2]] = float(words[4].rstrip(";"))
+        elif len(words) >= 4 and words[0] in ("real", "int") and words[-1].endswith("};"):
+            inside = line[line.index("'{") + 2:line.rindex("}")]
+            if "{" not in inside:
+                values[words[1]] = [float(word) for word in inside.split(",")]
+    return values
+
+
+def test_header_holds_the_supply_current_and_stage_tables(known_fit):
+    fit, _ = known_fit
+    values = header_values(fit_model.header(fit, "tt", fit_model.STEP_S, VDD, VREF))
+    assert values["IDD_A"] == pytest.approx(SUPPLY_A, rel=1e-9)
+    assert values["operating_point_v"] == pytest.approx([0.39, 0.40, 0.43, VREF, 0.69], rel=1e-9)
+    assert values["rest_at_vdd"] == [0, 0, 0, 0, 1]
+    assert values["stage_bias_a"] == pytest.approx([BIAS[s] for s in fit_model.STAGES], rel=1e-9)
+    assert values["stage_cutoff"] == [0, 0, 0, 1, 0, 0, 0, -1]
+
+    # the model's stage tables rebuild the fit's own stage currents, open and closed
+    nodes, stages = int(values["NODES"]), int(values["STAGES"])
+    for closed in (False, True):
+        _, _, _, control, error, _ = fit_model.matrices(fit["params"], closed)
+        rebuilt = np.zeros((stages, nodes))
+        rebuilt_error = np.zeros(stages)
+        for s in range(stages):
+            gain, drive = values["stage_gain_s"][s], int(values["stage_drive"][s])
+            if drive == nodes:
+                rebuilt_error[s] = gain
+                if closed:
+                    rebuilt[s, int(values["OUT_NODE"])] = -gain
+            else:
+                rebuilt[s, drive] = -gain if values["stage_from_vdd"][s] else gain
+        assert rebuilt == pytest.approx(control, rel=1e-9)
+        assert rebuilt_error == pytest.approx(error, rel=1e-9)
+
+
+def test_operating_point_without_supply_current_fails(tmp_path):
+    write_folder(str(tmp_path), KNOWN)
+    path = tmp_path / "operating_point.txt"
+    rows = [line.split()[:-1] for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(MeasureError, match="i\\(vpin\\)"):
+        fit_model.fit_folder(str(tmp_path))
+
+
+def test_reversed_supply_current_fails(tmp_path):
+    write_folder(str(tmp_path), KNOWN)
+    path = tmp_path / "operating_point.txt"
+    path.write_text(path.read_text().replace(f"{SUPPLY_A:.12e}", f"{-SUPPLY_A:.12e}"))
+    with pytest.raises(FitError, match="supply current"):
+        fit_model.fit_folder(str(tmp_path))
 
 
 def test_discrete_step_is_exact_and_stable(known_fit):
@@ -375,9 +435,11 @@ def test_model_rests_and_regulates(output_transcript):
     rest, = transcript_values(text, "rest")
     assert rest["out"] == 0.0
     assert rest["pg"] == pytest.approx(VDD - 0.69, abs=1e-12)
+    assert rest["idd"] == 0.0
     regulation, = transcript_values(text, "regulation")
     gain = fit["dc_gain"]
     assert regulation["out"] == pytest.approx(VREF + 1e-3 * gain / (1 + gain), abs=1e-9)
+    assert regulation["idd"] == pytest.approx(SUPPLY_A - fit["params"]["gmp"] * regulation["pg"], abs=1e-12)
 
 
 def test_output_pair_cuts_off_on_one_side(output_transcript):
@@ -395,6 +457,17 @@ def test_output_pair_cuts_off_on_one_side(output_transcript):
     assert rows[0.0, -0.3]["gmp"] == 0.0
     assert rows[-0.3, 0.0]["gmp"] == rows[0.3, 0.0]["gmp"] == 0.0
     assert rows[0.0, -0.3]["gm4"] == rows[0.0, 0.3]["gm4"] == 0.0
+
+
+def test_supply_current_follows_the_driven_source(output_transcript):
+    fit, text = output_transcript
+    gmp, bias = fit["params"]["gmp"], fit["bias"]["gmp"]
+    rows = {(row["v03"], row["pg"]): row["idd"] for row in transcript_values(text, "excess")}
+
+    # Gm4 draws from OUT, not from VDD, and the source cuts off at its bias but pushes freely
+    assert rows[-0.3, 0.0] == rows[0.3, 0.0] == pytest.approx(SUPPLY_A, rel=1e-9)
+    assert rows[0.0, 0.3] == pytest.approx(SUPPLY_A - bias, rel=1e-9)
+    assert rows[0.0, -0.3] == pytest.approx(SUPPLY_A + 0.3 * gmp, rel=1e-9)
 
 
 def test_model_steps_by_the_fitted_matrices(output_transcript):

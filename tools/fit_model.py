@@ -15,8 +15,24 @@ LOAD_S = 1e-4
 LOAD_F = 10e-12
 NODES = ("n1b", "v02", "v03", "out", "pg")
 OUT = 3
+INPUT = len(NODES)
 STAGES = ("gm1", "gm2", "gm3", "gm4", "gmf1", "gmf2", "gmf3", "gmp")
 STAGE_NODE = (0, 1, 2, 3, 3, 3, 3, 3)
+
+# node at each stage's gate (INPUT for the amplifier's input), and the sign of the current that
+# the stage drives into its own node as its drive rises
+STAGE_DRIVE = (INPUT, 0, 1, 2, INPUT, 0, 1, 4)
+STAGE_SIGN = (-1, 1, 1, -1, 1, -1, -1, 1)
+
+# The driven source hangs from VDD, so its drive is VDD less PG and its current passes the VDD pin.
+FROM_VDD = ("gmp",)
+
+# Gm4 cuts off as it pushes its bias into OUT and the source as it pulls its bias out of OUT, and
+# either conducts freely the other way. Every other stage slews at its bias both ways.
+CUTOFF = {"gm4": 1, "gmp": -1}
+
+# power-down holds
+REST_AT_VDD = ("pg",)
 
 # capacitors between two nodes, the Miller capacitors and the source's level shift XC4
 COUPLING = {"cm1": (0, 3), "cm2": (1, 3), "cm3": (2, 3), "cc": (2, 4)}
@@ -94,14 +110,14 @@ def fit_stages(frequency, node_admittance, input_current, supply_current, ugb_hz
     omega = 2 * math.pi * frequency[middle]
     capacitance = node_admittance[middle].imag / omega[:, None, None]
 
-    p = {
-        "gm1": float(input_current[low, 0].real.mean()),
-        "gmf1": float(-input_current[low, 3].real.mean()),
-        "gm2": -conductance[1, 0], "gm3": -conductance[2, 1], "gm4": conductance[3, 2],
-        "gmf2": conductance[3, 0], "gmf3": conductance[3, 1], "gmp": conductance[3, 4],
-        "go1": conductance[0, 0], "go2": conductance[1, 1], "go3": conductance[2, 2],
-        "go4": conductance[3, 3] - LOAD_S, "go5": conductance[4, 4],
-    }
+    p = {}
+    for name, node, drive, sign in zip(STAGES, STAGE_NODE, STAGE_DRIVE, STAGE_SIGN):
+        if drive == INPUT:
+            p[name] = float(-sign * input_current[low, node].real.mean())
+        else:
+            p[name] = -sign * _gate_sign(name) * conductance[node, drive]
+    for k in range(len(NODES)):
+        p[f"go{k + 1}"] = conductance[k, k] - (LOAD_S if k == OUT else 0.0)
 
     # node and coupling capacitances jointly over the entries they appear in
     unknowns = [f"c{k}" for k in range(1, len(NODES) + 1)] + list(COUPLING)
@@ -123,6 +139,16 @@ def fit_stages(frequency, node_admittance, input_current, supply_current, ugb_hz
         if not p[name] > 0:
             raise FitError(f"{name} came out {p[name]:.4g}, not positive")
     return {name: float(value) for name, value in p.items()}
+
+
+def _gate_sign(stage):
+    """Sign of the gate node in a stage's drive, negative where the drive is VDD less the gate."""
+    return -1 if stage in FROM_VDD else 1
+
+
+def stage_gains(p):
+    """Current each stage drives into its node per volt of its drive."""
+    return np.array([sign * p[name] for name, sign in zip(STAGES, STAGE_SIGN)])
 
 
 def capacitance_matrix(p):
@@ -150,15 +176,13 @@ def matrices(p, closed):
     # stage currents into their nodes, from the error less OUT when closed
     control = np.zeros((len(STAGES), n))
     error = np.zeros(len(STAGES))
-    error[0], error[4] = -p["gm1"], p["gmf1"]
-    if closed:
-        control[0, 3], control[4, 3] = p["gm1"], -p["gmf1"]
-    control[1, 0] = p["gm2"]
-    control[2, 1] = p["gm3"]
-    control[3, 2] = -p["gm4"]
-    control[5, 0] = -p["gmf2"]
-    control[6, 1] = -p["gmf3"]
-    control[7, 4] = -p["gmp"]
+    for stage, (name, drive, gain) in enumerate(zip(STAGES, STAGE_DRIVE, stage_gains(p))):
+        if drive == INPUT:
+            error[stage] = gain
+            if closed:
+                control[stage, OUT] = -gain
+        else:
+            control[stage, drive] = _gate_sign(name) * gain
     supply = np.array([p[f"supply{k}"] for k in range(1, n + 1)])
     return capacitance, conductance, distribution, control, error, supply
 
@@ -290,6 +314,9 @@ def fit_folder(folder):
     """Every fitted figure of the model from the tables that the three decks wrote in folder."""
     operating, path = _table(folder, "operating_point.txt")
     levels = {node: float(column(operating, f"v({node})", path)[0]) for node in NODES + ("vref", "vdd")}
+    supply_a = float(column(operating, "i(vpin)", path)[0])
+    if not supply_a > 0:
+        raise FitError(f"the supply current at the operating point is {supply_a:.3g} A")
     bias, path = _table(folder, "stage_bias.txt")
     currents = {stage: float(column(bias, f"bias_{stage}", path)[0]) for stage in STAGES}
     for stage, current in currents.items():
@@ -339,7 +366,8 @@ def fit_folder(folder):
     threshold = detector_threshold(column(detector, "v-sweep", path), column(detector, "v(cmp_test)", path))
 
     return {
-        "params": p, "bias": currents, "levels": levels, "loop": margins, "model_loop": model_margins,
+        "params": p, "bias": currents, "levels": levels, "supply_a": supply_a,
+        "loop": margins, "model_loop": model_margins,
         "fit_error_pct": error_pct, "poles_hz": pole_hz, "least_damping": damping,
         "dc_gain": dc_gain(p), "psrr_db": psrr_db, "model_psrr_db": model_psrr_db,
         "psrr_low_hz": float(frequency[0]), "psrr_low_db": psrr_low_db, "model_psrr_low_db": model_psrr_low_db,
@@ -354,6 +382,10 @@ def _real(value):
 
 def _array(name, values):
     return f"real {name} [0:{len(values) - 1}] = '{{{', '.join(_real(v) for v in values)}}};"
+
+
+def _ints(name, values):
+    return f"int {name} [0:{len(values) - 1}] = '{{{', '.join(str(int(v)) for v in values)}}};"
 
 
 def _matrix(name, rows):
@@ -375,18 +407,28 @@ def header(fit, corner, step_s, vdd=None, vref=None):
         f"localparam real STEP_NS = {step_s * 1e9:.3f};",
         f"localparam real VDD_V = {_real(vdd)};",
         f"localparam real VREF_V = {_real(vref)};",
+        f"localparam real IDD_A = {_real(fit['supply_a'])};",
         "",
-        "// operating point of the stage nodes in regulation",
+        "// nodes N1B, V02, V03, OUT and PG",
+        f"localparam int NODES = {len(NODES)};",
+        f"localparam int OUT_NODE = {OUT};",
+        _array("operating_point_v", [vref if node == "out" else levels[node] for node in NODES]),
+        _ints("rest_at_vdd", [node in REST_AT_VDD for node in NODES]),
+        "",
+        "// stages Gm1 to Gm4, Gmf1 to Gmf3 and the driven source",
+        f"localparam int STAGES = {len(STAGES)};",
+        _array("stage_gain_s", stage_gains(p)),
+        _array("stage_bias_a", [fit["bias"][stage] for stage in STAGES]),
+        _ints("stage_drive", STAGE_DRIVE),
+        _ints("stage_from_vdd", [stage in FROM_VDD for stage in STAGES]),
+        _ints("stage_cutoff", [CUTOFF.get(stage, 0) for stage in STAGES]),
+        "",
+        "// node equations, the 10 kOhm || 10 pF load apart",
+        _array("node_conductance_s", [p[f"go{k}"] for k in range(1, len(NODES) + 1)]),
+        _array("node_capacitance_f", [p[f"c{k}"] for k in range(1, len(NODES) + 1)]),
+        _array("node_supply_s", [p[f"supply{k}"] for k in range(1, len(NODES) + 1)]),
     ]
-    lines += [f"localparam real {node.upper()}_V = {_real(levels[node])};" for node in NODES if node != "out"]
-    lines += ["", "// stage transconductances and their bias currents"]
-    lines += [f"localparam real {stage.upper()}_S = {_real(p[stage])};" for stage in STAGES]
-    lines += [f"localparam real {stage.upper()}_BIAS_A = {_real(fit['bias'][stage])};" for stage in STAGES]
-    lines += ["", "// node equations, 10 kOhm || 10 pF load included at OUT"]
-    lines += [f"localparam real GO{k}_S = {_real(p[f'go{k}'])};" for k in range(1, len(NODES) + 1)]
-    lines += [f"localparam real C{k}_F = {_real(p[f'c{k}'])};" for k in range(1, len(NODES) + 1)]
     lines += [f"localparam real {name.upper()}_F = {_real(p[name])};" for name in COUPLING]
-    lines += [f"localparam real SUPPLY{k}_S = {_real(p[f'supply{k}'])};" for k in range(1, len(NODES) + 1)]
     lines += [f"localparam real LOAD_S = {_real(LOAD_S)};", f"localparam real LOAD_F = {_real(LOAD_F)};"]
     lines += [
         "",

@@ -225,6 +225,7 @@ def main():
         text, seconds = run_icarus(folder, "loop_gain", TESTBENCHES["loop_gain"])
         icarus_seconds += seconds
         model_ugb_hz = icarus_ugb(text, step_s)
+        model_supply_a = records(text, "supply", ("idd_a",))[0]["idd_a"]
 
         text, seconds = run_icarus(folder, "trim_sweep", TESTBENCHES["trim_sweep"])
         icarus_seconds += seconds
@@ -265,6 +266,8 @@ def main():
     print(f"psrr_low_khz = {fit['psrr_low_hz'] / 1e3:.3f}")
     print(f"psrr_low_db = {fit['psrr_low_db']:.2f}")
     print(f"model_psrr_low_db = {fit['model_psrr_low_db']:.2f}")
+    print(f"supply_ma = {fit['supply_a'] * 1e3:.3f}")
+    print(f"model_supply_ma = {model_supply_a * 1e3:.3f}")
     print(f"mean_step_uv = {fit['mean_step_v'] * 1e6:.2f}")
     print(f"half_step_uv = {fit['half_step_v'] * 1e6:.2f}")
     print(f"trim_dnl_uv = {fit['trim_dnl_v'] * 1e6:.2f}")

@@ -173,22 +173,34 @@ and the nodes obey
 
 where C holds the node capacitances, Cm1 to Cm3 and the level-shift capacitor XC4 between V03 and
 PG, G the output conductances, the replica diode on PG and the 10 kOhm load, S the supply currents
-into the nodes, and i the eight stage currents that D puts on their nodes. Gm1 to Gm4 drive N1B,
-V02, V03 and OUT, the feedforward stages drive OUT from the input (Gmf1), from N1B (Gmf2) and from
-V02 (Gmf3), and the driven source drives OUT from VDD less PG. A stage current follows its
-transconductance up to the stage's bias current, where it slews. Gm4 and the driven source only cut
-off, each at its own quiescent current, and either conducts as much as its gate asks otherwise.
-Every node is held between the rails. The linear part advances by its exact zero-order-hold
-matrices for a 2 ns step, computed with `scipy.linalg.expm`, and the current beyond a bias limit is
-held over the step. The model carries the four poles of the stages and a fifth of the level shift,
-and its inner pole pair sits near 175 MHz with a damping of 0.50 at tt, where an explicit step of
-1 ns would diverge. Once no node moves by more than 1 pV in a step, the model waits for its next
-input change, so a calibration costs a few seconds of Icarus time at most.
+into the nodes, and i the eight stage currents that D puts on their nodes. Each stage current is
+the stage's gain times its drive. Gm1 to Gm4 drive N1B, V02, V03 and OUT, the feedforward stages
+drive OUT from the input (Gmf1), from N1B (Gmf2) and from V02 (Gmf3), and the driven source drives
+OUT from VDD less PG. A stage current follows its transconductance up to the stage's bias current,
+where it slews. Gm4 and the driven source only cut off, each at its own quiescent current, and
+either conducts as much as its gate asks otherwise. Every node is held between the rails. The
+linear part advances by its exact zero-order-hold matrices for a 2 ns step, computed with
+`scipy.linalg.expm`,
+
+    v(k+1) = A v(k) + B u(k) - E e(k)
+
+where u holds the input-referred error and vdd - VDD_V, and e the current beyond each stage's bias
+limit, which is held over the step. The model carries the four poles of the stages and a fifth of
+the level shift, and its inner pole pair sits near 175 MHz with a damping of 0.50 at tt, where an
+explicit step of 1 ns would diverge. Once no node moves by more than 1 pV in a step, the model
+waits for its next input change, so a calibration costs a few seconds of Icarus time at most.
 
 While CAL is high the inputs are shorted to VREF, the loop is open and the half-step unit is on,
 and CMP is high while OUT is above the detector's threshold. While CAL is low the loop is closed
 and OUT is VREF plus the residual. While EN is low PG rests at VDD and every other node at VSS, as
 the core's power-down holds set them.
+
+The output `idd` is the current into the VDD pin. While EN is high it is the buffer's quiescent
+current at the corner (`IDD_A`) plus the driven source's departure from its own quiescent current,
+because that source is the one stage that draws its current from VDD and moves with the load. While
+EN is low `idd` is zero, as the buffer then draws leakage alone. `IDD_A` is taken at the VDD pin of
+the five blocks and leaves out the system's bias source, which the supply current of the calibration
+bench includes.
 
 | port | direction | type | meaning |
 |---|---|---|---|
@@ -199,6 +211,7 @@ the core's power-down holds set them.
 | vdd | in | real | supply, V |
 | vin | in | real | differential test input at the amplifier's input, V (0 in use) |
 | out | out | real | output, V |
+| idd | out | real | current into the VDD pin, A |
 | cmp | out | logic | detector output, low while CAL is low |
 
 The parameters come from the header `vilnestbuffer_params.svh`, found through `iverilog -I`. The
@@ -217,9 +230,17 @@ closed-loop residual at code c is `offset - trim_correction_v[c]`. The header of
 | `TRIM_DNL_V` | largest departure of one step from the mean step, V |
 | `DETECTOR_THRESHOLD_V` | OUT at which CMP rises, V |
 | `DC_GAIN` | open-loop gain at DC |
-| `GM1_S` to `GMF3_S`, `GMP_S`, `GM1_BIAS_A` to `GMF3_BIAS_A`, `GMP_BIAS_A` | stage transconductances and bias currents, the driven source's last |
-| `PG_V` | the driven source's gate in regulation, V |
-| `GO1_S` to `GO5_S`, `C1_F` to `C5_F`, `CM1_F` to `CM3_F`, `CC_F`, `SUPPLY1_S` to `SUPPLY5_S` | node equations, load apart |
+| `IDD_A` | quiescent current into the VDD pin in regulation, A |
+| `NODES`, `OUT_NODE` | number of nodes (N1B, V02, V03, OUT and PG in that order) and the index of OUT |
+| `operating_point_v[0:4]` | operating point of each node in regulation, VREF at OUT, V |
+| `rest_at_vdd[0:4]` | 1 for a node that rests at VDD while EN is low (PG), 0 for one that rests at VSS |
+| `STAGES` | number of stages (Gm1 to Gm4, Gmf1 to Gmf3 and the driven source in that order) |
+| `stage_gain_s[0:7]` | current that each stage drives into its node per volt of its drive, S |
+| `stage_bias_a[0:7]` | bias current of each stage, A |
+| `stage_drive[0:7]` | node at each stage's gate, `NODES` for the amplifier's input |
+| `stage_from_vdd[0:7]` | 1 for a stage driven by VDD less its gate node, whose current passes the VDD pin (the driven source) |
+| `stage_cutoff[0:7]` | 1 for a stage that only cuts off as it pushes its bias into its node (Gm4), -1 for one that only cuts off as it pulls its bias out (the driven source), 0 for one that slews both ways |
+| `node_conductance_s[0:4]`, `node_capacitance_f[0:4]`, `node_supply_s[0:4]`, `CM1_F` to `CM3_F`, `CC_F`, `LOAD_S`, `LOAD_F` | node equations, load apart |
 | `state_*`, `input_*`, `current_*` | step matrices for calibration and regulation |
 
 ### Model bench
@@ -230,7 +251,7 @@ under test and a copy of the core's subcircuit with V02, V03 and PG brought out 
 
 | deck | content |
 |---|---|
-| `model_op.sp` | operating point, node voltages and the drain currents of the stage bias devices |
+| `model_op.sp` | operating point, node voltages, the current into the five blocks' VDD pin and the drain currents of the stage bias devices |
 | `model_dc.sp` | OUT in regulation at every code, the half-step unit, and the threshold of a copy of the detector |
 | `model_ac.sp` | loop gain as `benches/loopgain.sp` takes it, the closed-loop supply gain, and with the loop opened for AC a drive at INN, a test current into each stage node in turn and the supply |
 
@@ -238,13 +259,14 @@ The five test currents give the node admittance matrix at every frequency and fi
 node voltages alone leave open. `tools/fit_model.py` takes the conductances from 1 to 100 kHz and
 the capacitances by least squares from a tenth of the core's unity-gain frequency to twice it. The
 fit fails when a transconductance, an output conductance of the first three stages, the replica's
-conductance, a Miller capacitance or the level-shift capacitance is not positive, or when the fitted open loop departs by more than 10 % in magnitude
-from the core's loop gain between 1 kHz and the unity-gain frequency. The bench then writes the
+conductance, a Miller capacitance, the level-shift capacitance or the supply current is not
+positive, or when the fitted open loop departs by more than 10 % in magnitude from the core's loop
+gain between 1 kHz and the unity-gain frequency. The bench then writes the
 header and runs three testbenches in Icarus, the last of them shared with the logic bench.
 
 | testbench | what it does |
 |---|---|
-| `model/loop_gain_tb.sv` | closed loop with sine tones of 5 to 112 MHz at `vin`, from which the model's loop gain and its unity-gain frequency follow |
+| `model/loop_gain_tb.sv` | the model's supply current once settled in regulation, then the closed loop with sine tones of 5 to 112 MHz at `vin`, from which the model's loop gain and its unity-gain frequency follow |
 | `model/trim_sweep_tb.sv` | `rtl/sar_logic.sv` searches 6301 offsets across the span from the correction of code 0 to that of code 63, each decision taken from the table, the half-step, the DC gain and the threshold |
 | `benches/logic_tb.sv` | the logic bench's testbench with this corner's header: `rtl/sar_logic.sv` and the model calibrate at codes 0, 32 and 63, with EN 0.1 us after a CLK edge, and OUT is checked against VREF at every step for 20 us after DONE |
 
@@ -255,8 +277,9 @@ header and runs three testbenches in Icarus, the last of them shared with the lo
 | `cal_time_us` | latest DONE after EN of the three calibrations | `model_calibration_time` (project row), at most 500 us |
 
 The bench also prints the fit's own figures (`fit_error_pct`, the five open-loop poles, the least
-damping, the PSRR of the core and of the model at 1 MHz, the mean step, the half-step and the DNL)
-and its time. It exits nonzero when a simulation, the fit or a testbench fails, or when OUT leaves
+damping, the PSRR of the core and of the model at 1 MHz, the mean step, the half-step and the DNL),
+the quiescent supply current of the circuit and of the model (`supply_ma`, `model_supply_ma`) and
+its time. It exits nonzero when a simulation, the fit or a testbench fails, or when OUT leaves
 1 mV of VREF after DONE.
 
 ## Logic bench
