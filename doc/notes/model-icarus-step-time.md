@@ -10,8 +10,10 @@ The step was written as loops over real arrays with variable indices. Icarus eva
 
 ## Fix
 
-The node updates are written out term by term with constant indices, and the matrices of the present mode are copied only when CAL changes. Once no node moves by more than 1e-12 V in a step, the model waits for its next input change and then rejoins its own step grid. The three calibrations now take 3 s and the loop-gain tones 1 s, with the same figures as before.
+The matrices of the present mode are copied only when CAL changes. Once no node moves by more than 1e-12 V in a step, the model waits for its next input change and then rejoins its own step grid. The three calibrations then took 3 s and the loop-gain tones 1 s with the update written out term by term.
+
+The step is now written as loops over the node and stage arrays, as the matrix equation reads, and the correction for the stages beyond their limits skips the stages within them. That costs about three times the Icarus time of the unrolled form: the model bench's Icarus part rose from 2.5 to about 7 s at tt and the logic bench from 44 to 128 s, with the same figures and the same calibration logs.
 
 ## Run
 
-Small Icarus benches of a matrix product in loops, unrolled on arrays and on parameters, and the model bench at tt before and after.
+Small Icarus benches of a matrix product in loops, unrolled on arrays and on parameters, and the model bench at tt before and after. The model bench at tt and ff_cold and `make logic` before and after the loops, on commit `7e8a0c3`.
