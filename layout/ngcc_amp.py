@@ -192,8 +192,8 @@ class Row:
             box(LAYER["psd"], TIE - 0.18, -0.3, self.size - TIE + 0.18, self.height + 0.3, self.cell)
 
         # source and drain tracks, beyond the far side of the gates where the finger is too narrow for them
-        if self.height >= 1.0:
-            spacing = (width - 0.8) / max(len(tracks) - 1, 1)
+        spacing = (width - 0.8) / max(len(tracks) - 1, 1)
+        if self.height >= 1.0 and spacing >= 0.6:
             self.tracks = {net: snap(0.4 + index * spacing) for index, net in enumerate(tracks)}
         else:
             sides = {unit[4] for unit in units}
@@ -326,13 +326,24 @@ def main(path):
 
     # output stage
     gm4 = Row("gm4", chain(fingers("XM16", "V03", "OUT", "VSS", "bottom")), ["VSS", "OUT"], "VSS")
-    # the replica in the middle of the source's own row
+    # the servo's replica finger in the middle of the source's own row
     split = SIZES["XM17"][3] // 2
     source = Row("source", chain(fingers("XM17", "PG", "OUT", "VDD", "top", split),
-                                 fingers("XM23", "PG", "PG", "VDD", "top"),
+                                 fingers("XMsr", "PG", "DR", "VDD", "top"),
                                  fingers("XM17", "PG", "OUT", "VDD", "top", SIZES["XM17"][3] - split)),
-                 ["OUT", "VDD", "PG"], "VDD")
+                 ["OUT", "VDD", "DR"], "VDD")
+    pg_diode = Row("pg_diode", chain(fingers("XM23", "PG", "PG", "VDD", "top")), ["VDD", "PG"], "VDD")
     pg_sink = Row("pg_sink", chain(fingers("XM24", "VBN", "PG", "VSS", "bottom")), ["VSS", "PG"], "VSS", "bottom")
+
+    # output current servo
+    servo_gate = Row("servo_gate", chain(fingers("XMsg", "SO", "PG", "VSS", "bottom")), ["VSS", "PG"], "VSS")
+    servo_tail = Row("servo_tail", chain(fingers("XMst", "VBP", "SV", "VDD", "top")), ["SV", "VDD"], "VDD")
+    # the gates on opposite sides, so that the DR and INP stubs never cross
+    servo_pair = Row("servo_pair", chain(fingers("XMsa", "DR", "SO", "SV", "top"), fingers("XMsb", "INP", "SD", "SV", "bottom")),
+                     ["SO", "SV", "SD"], "SV")
+    servo_mirror = Row("servo_mirror", chain(fingers("XMsd", "SD", "SD", "VSS", "top"), fingers("XMsm", "SD", "SO", "VSS", "top")),
+                       ["SD", "SO", "VSS"], "VSS")
+    servo_sink = Row("servo_sink", chain(fingers("XMsk", "VBN", "DR", "VSS", "bottom")), ["VSS", "DR"], "VSS", "bottom")
 
     # power-down inverter and holds
     inverter_n = switch("inverter_n", "XM26", "EN", "ENB", "VSS", "right")
@@ -343,12 +354,15 @@ def main(path):
     p2_hold = switch("p2_hold", "XM30", "EN", "P2", "VDD", "right")
     p3_hold = switch("p3_hold", "XM31", "EN", "P3", "VDD")
     pg_hold = switch("pg_hold", "XM32", "EN", "PG", "VDD")
+    so_hold = switch("so_hold", "XM34", "ENB", "SO", "VSS")
+    dr_hold = switch("dr_hold", "XM35", "ENB", "DR", "VSS")
+    sv_hold = switch("sv_hold", "XM36", "ENB", "SV", "VSS")
 
     wrong = {device: drawn.get(device, 0) for device, size in SIZES.items() if drawn.get(device, 0) != size[3]}
     if wrong:
         raise SystemExit(f"fingers drawn differ from the schematic: {wrong}")
-    if sorted(CAPACITORS) != ["XC1", "XC2", "XC3", "XC4"]:
-        raise SystemExit(f"the schematic has capacitors {', '.join(sorted(CAPACITORS))}, the layout XC1 to XC4")
+    if sorted(CAPACITORS) != ["XC1", "XC2", "XC3", "XC4", "XCs"]:
+        raise SystemExit(f"the schematic has capacitors {', '.join(sorted(CAPACITORS))}, the layout XC1 to XC4 and XCs")
 
     # first column, under Cm1
     stage_top = -5.3
@@ -418,49 +432,87 @@ def main(path):
     middle = CAP_SIDE - length / 2
     box(LAYER[6], cap_x[2] + CAP_SIDE - 1.0, middle - 1.0, x_c4 + 1.0, middle + 1.0)
 
-    # output source under XC4, its PG bar running on to the replica's hold and sink
+    # output source under XC4, its PG bar running on to the diode, the hold and the sink
     source.place(cap_x[2] + CAP_SIDE + 1.0, 0.2)
     bar_y = source.y + source.bars["PG"][0]
-    pg_hold.place(source.right + 2.0, bar_y - pg_hold.tracks["PG"])
+    pg_diode.place(source.right + 2.0, bar_y - pg_diode.tracks["PG"])
+    pg_hold.place(pg_diode.right + 2.0, bar_y - pg_hold.tracks["PG"])
     pg_sink.place(pg_hold.right + 0.8, bar_y - pg_sink.tracks["PG"])
-    x_pg = source.x + source.spans["PG"][0]
-    spine(x_pg, source.tap("PG", x_pg))
-    stack(x_pg, bar_y, 3, 5)
-    box(LAYER[5], x_pg - 0.2, bar_y, x_pg + 0.2, CAP_SIDE - length - 0.3)
+    x = pg_diode.x + pg_diode.bars["PG"][1]
+    spine(x, pg_diode.tap("PG", x))
     end = source.x + source.bars["PG"][2]
     stack(end, bar_y, 1, 2)
     hwire(2, bar_y, end, pg_sink.x + pg_sink.spans["PG"][1])
+    low, high = source.spans["OUT"]
+    out_vias = [source.x + low + step * 2.76 for step in range(int((high - low) / 2.76) + 1)]
+
+    # output current servo in a column beside the Gm3 sinks, under the left half of the source
+    column = max(sink.right for sink in gm3_sinks) + 1.4
+    servo_gate.place(column, stage_top - servo_gate.width)
+    # 2.5 um keeps the buried layer of the tail's ties 1 um off the N+ above (NBL.e), and 4.5 um
+    # keeps the VDD and SV wells 1.8 um apart (NW.b1)
+    servo_tail.place(column, servo_gate.y - 2.5)
+    servo_pair.place(column, servo_tail.y - 4.5)
+    servo_mirror.place(column, servo_pair.y - 2.5)
+    servo_sink.place(column, servo_mirror.y - 2.5 - servo_sink.width)
+    so_hold.place(column, servo_sink.y - 2.0)
+    dr_hold.place(column, so_hold.y - 2.7)
+    sv_hold.place(column, dr_hold.y - 2.7)
+
+    # SO beside the column, PG and DR up through the source between its OUT via stacks, the rest
+    # under XCs
+    x_so = max(part.right for part in (servo_gate, servo_tail, servo_pair, servo_mirror, servo_sink)) + 0.7
+    via = min(x for x in out_vias if x > x_so)
+    x_pg, x_dr = via + 0.98, via + 1.78
+    x_sd, x_sv, x_vdd_servo, x_inp_servo, x_vbp_servo, x_vbn_servo, x_vss_servo = (x_dr + 0.8 * (index + 1)
+                                                                                  for index in range(7))
+    spine(x_pg, source.tap("PG", x_pg), servo_gate.tap("PG", x_pg))
+    stack(x_pg, bar_y, 3, 5)
+    box(LAYER[5], x_pg - 0.2, bar_y, x_pg + 0.2, CAP_SIDE - length - 0.3)
+    spine(x_dr, source.tap("DR", x_dr), servo_pair.tap("DR", x_dr), servo_sink.tap("DR", x_dr), dr_hold.tap("DR", x_dr))
+    x_so, y_so = spine(x_so, *[part.tap("SO", x_so) for part in (servo_gate, servo_pair, servo_mirror, so_hold)])
+    spine(x_sd, servo_pair.tap("SD", x_sd), servo_mirror.tap("SD", x_sd))
+    spine(x_sv, servo_tail.tap("SV", x_sv), servo_pair.tap("SV", x_sv), sv_hold.tap("SV", x_sv))
 
     # OUT bus along the lower edge of the capacitor row, reaching up under the output source
     left, right = cap_x[0] - 0.6, cap_x[2] + CAP_SIDE + 0.6
     bus_low, bus_high = -2.6, -0.6
     bus_y = (bus_low + bus_high) / 2
     out_track = source.y + source.tracks["OUT"]
-    low, high = source.spans["OUT"]
     box(LAYER[5], left, bus_low, right, bus_high)
     box(LAYER[4], left, bus_low + 0.2, right, bus_high - 0.2)
-    box(LAYER[4], right - 1.0, bus_low + 0.2, source.x + high + 0.2, out_track + 0.4)
+    box(LAYER[4], right - 1.0, bus_low + 0.2, source.x + source.spans["OUT"][1] + 0.2, out_track + 0.4)
     for step in range(int(right - left - 1.0)):
         cut(4, left + 0.6 + step, bus_y)
-    for step in range(int((high - low) / 2.76) + 1):
-        stack(source.x + low + step * 2.76, out_track, 2, 4)
+    for x in out_vias:
+        stack(x, out_track, 2, 4)
 
     # supplies down the left edge and along a Metal4 rail over the stages
     x_vdd, x_vbp, vdd_rail = 1.0, 2.4, -4.6
     x_vdd_source = source.right + 1.0
     vdd = spine(x_vdd, vdd_rail, tails.tap("VDD", x_vdd))
-    vbp = spine(x_vbp, tails.tap("VBP", x_vbp))
     hwire(4, vdd_rail, x_vdd, x_vdd_source, RAIL)
     stack(x_vdd, vdd_rail, 3, 4)
-    for x, rows in ((x_vdd_source, [source, pg_hold]), (p2_hold.right + 0.6, [p2_hold]),
-                    (x_vdd_hold, [p3_hold, inverter_p])):
+    for x, rows in ((x_vdd_source, [source, pg_diode, pg_hold]), (p2_hold.right + 0.6, [p2_hold]),
+                    (x_vdd_hold, [p3_hold, inverter_p]), (x_vdd_servo, [servo_tail])):
         spine(x, vdd_rail, *[part.tap("VDD", x) for part in rows])
         stack(x, vdd_rail, 3, 4)
 
     # first column
     x_inn, x_inp = gmf1_upper.right + 0.8, gmf1_upper.right + 1.6
     inn = spine(x_inn, *[part.tap("INN", x_inn) for part in (gmf1_upper, gmf1_lower, gm1_upper, gm1_lower)])
-    inp = spine(x_inp, gmf1_upper.tap("INP", x_inp), gm1_upper.tap("INP", x_inp))
+    # INP runs on to the servo beside the VSS rail and VBP under the EN lines, because the two
+    # lines side by side coupled by 18 fF
+    ground = min(stage1_mirror.y, nf_mirror.y, gm3_sinks[1].y) - 2.0
+    inp_y, vbp_y = ground + 1.0, lower - 5.7
+    inp = spine(x_inp, gmf1_upper.tap("INP", x_inp), gm1_upper.tap("INP", x_inp), inp_y)
+    vbp = spine(x_vbp, tails.tap("VBP", x_vbp), vbp_y)
+    spine(x_inp_servo, servo_pair.tap("INP", x_inp_servo), inp_y)
+    spine(x_vbp_servo, servo_tail.tap("VBP", x_vbp_servo), vbp_y)
+    for y, ends in ((inp_y, (x_inp, x_inp_servo)), (vbp_y, (x_vbp, x_vbp_servo))):
+        hwire(4, y, *ends)
+        for x in ends:
+            stack(x, y, 3, 4)
     centre = (gmf1_upper.x + gmf1_upper.right) / 2
     spine(centre, gmf1_upper.tap("TAILF", centre), gmf1_lower.tap("TAILF", centre), tails.tap("TAILF", centre))
     x = centre - 1.6
@@ -515,7 +567,7 @@ def main(path):
     spine(x_enb, enb_y, inverter_n.tap("ENB", x_enb), inverter_p.tap("ENB", x_enb))
     en, enb = [x_en], [x_enb]
     for gate, y, xs, rows in (("EN", en_y, en, (p2_hold, p3_hold, pg_hold)),
-                              ("ENB", enb_y, enb, (n1b_hold, v02_hold, v03_hold))):
+                              ("ENB", enb_y, enb, (n1b_hold, v02_hold, v03_hold, so_hold, dr_hold, sv_hold))):
         for part in rows:
             x = part.x + part.bars[gate][1]
             spine(x, y, part.tap(gate, x))
@@ -525,23 +577,37 @@ def main(path):
             stack(x, y, 3, 4)
 
     # VBN and VSS along the bottom
-    ground = min(stage1_mirror.y, nf_mirror.y, gm3_sinks[1].y) - 2.0
     vbn_y = gm3_sinks[1].y - 1.4
     # the Gm2 sink reaches under the holds, so its VBN spine stands at its left end
     x_vbn2, x_vbn3, x_vbn4 = gm2_sink.x - 0.7, max(sink.right for sink in gm3_sinks) + 0.7, pg_sink.right + 0.7
     spine(x_vbn2, gm2_sink.tap("VBN", x_vbn2), vbn_y)
     spine(x_vbn3, *[sink.tap("VBN", x_vbn3) for sink in gm3_sinks], vbn_y)
     spine(x_vbn4, pg_sink.tap("VBN", x_vbn4), vbn_y)
+    spine(x_vbn_servo, servo_sink.tap("VBN", x_vbn_servo), vbn_y)
     hwire(4, vbn_y, x_vbn2, x_vbn4)
-    hwire(4, ground, left, x_vbn4 + 0.8, RAIL)
-    for x in (x_vbn2, x_vbn3, x_vbn4):
+    for x in (x_vbn2, x_vbn3, x_vbn4, x_vbn_servo):
         stack(x, vbn_y, 3, 4)
     for x, rows in ((nf_mirror.x + 0.5, [nf_mirror]), (stage1_mirror.x + 0.5, [stage1_mirror]),
                     (gm2_input.right - 0.5, [gm2_input, n1b_hold]), (gm3_input.x + 0.5, [cascode, gm3_input, gm2_sink]),
                     (x_vss_hold, [v02_hold, inverter_n]), (v03_hold.x - 0.6, [v03_hold]),
-                    (gm4.right - 0.5, [gm4] + gm3_sinks), (x_vbn4 + 0.8, [pg_sink])):
+                    (gm4.right - 0.5, [gm4] + gm3_sinks), (x_vbn4 + 0.8, [pg_sink]),
+                    (x_vss_servo, [servo_gate, servo_mirror, servo_sink, so_hold, dr_hold, sv_hold])):
         spine(x, ground, *[part.tap("VSS", x) for part in rows])
         stack(x, ground, 3, 4)
+
+    # XCs under the source, its bottom plate on the VSS rail and a TopMetal1 tab from its top plate to SO
+    width, length = CAPACITORS["XCs"]
+    x_cs = x_so + 3.6
+    top.add(gdstk.Reference(pcell("cmim", w=um(width), l=um(length)), (snap(x_cs), snap(ground + 0.1))))
+    box(LAYER[6], x_so - 0.7, y_so - 1.0, x_cs + 1.5, y_so + 1.0)
+    box(LAYER[5], x_so - 0.6, y_so - 0.6, x_so + 0.6, y_so + 0.6)
+    cut(5, x_so, y_so)
+    cut(4, x_so, y_so)
+    stack(x_so, y_so, 3, 4)
+    hwire(4, ground, left, max(x_vbn4 + 0.8, x_cs + width), RAIL)
+    # Via4 between the edges of the plate and of the MIM
+    for step in range(int(width)):
+        cut(4, x_cs + 0.5 + step, ground - 0.2)
 
     # ports
     ports = [("VDD", 3, vdd), ("VBP", 3, vbp), ("INN", 3, inn), ("INP", 3, inp), ("N1A", 3, n1a), ("N1B", 3, n1b),
