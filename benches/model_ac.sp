@@ -24,7 +24,7 @@ alter iinject acmag = 0
 * closed-loop supply gain
 alter vsupply acmag = 1
 ac dec 20 1k 1g
-wrdata supply_closed.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(inn) v(vref) v(vdd)
+wrdata supply_closed.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(so) v(inn) v(vref) v(vdd)
 alter vsupply acmag = 0
 
 * loop open for AC, inn driven through cbreak
@@ -32,30 +32,34 @@ alter lbreak = 1g
 alter cbreak = 1
 alter vdrive acmag = 1
 ac dec 20 1k 1g
-wrdata drive.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(inn) v(vref) v(vdd)
+wrdata drive.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(so) v(inn) v(vref) v(vdd)
 alter vdrive acmag = 0
 alter inode1 acmag = 1
 ac dec 20 1k 1g
-wrdata node1.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(inn) v(vref) v(vdd)
+wrdata node1.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(so) v(inn) v(vref) v(vdd)
 alter inode1 acmag = 0
 alter inode2 acmag = 1
 ac dec 20 1k 1g
-wrdata node2.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(inn) v(vref) v(vdd)
+wrdata node2.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(so) v(inn) v(vref) v(vdd)
 alter inode2 acmag = 0
 alter inode3 acmag = 1
 ac dec 20 1k 1g
-wrdata node3.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(inn) v(vref) v(vdd)
+wrdata node3.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(so) v(inn) v(vref) v(vdd)
 alter inode3 acmag = 0
 alter inode4 acmag = 1
 ac dec 20 1k 1g
-wrdata node4.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(inn) v(vref) v(vdd)
+wrdata node4.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(so) v(inn) v(vref) v(vdd)
 alter inode4 acmag = 0
 alter inode5 acmag = 1
 ac dec 20 1k 1g
-wrdata node5.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(inn) v(vref) v(vdd)
+wrdata node5.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(so) v(inn) v(vref) v(vdd)
 alter inode5 acmag = 0
+alter inode6 acmag = 1
+ac dec 20 1k 1g
+wrdata node6.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(so) v(inn) v(vref) v(vdd)
+alter inode6 acmag = 0
 alter vsupply acmag = 1
 ac dec 20 1k 1g
-wrdata supply_open.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(inn) v(vref) v(vdd)
+wrdata supply_open.txt v(n1b) v(v02) v(v03) v(out) v(pg) v(so) v(inn) v(vref) v(vdd)
 .endc
 .end

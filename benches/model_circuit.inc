@@ -1,4 +1,4 @@
-* the five blocks as in the top level, with V02, V03 and PG of the core brought out to ports, the
+* the five blocks as in the top level, with V02, V03, PG and SO of the core brought out to ports, the
 * loop broken at INN and the DAC's CAL on a net of its own
 vsupply supply 0 dc {vdd} ac 0
 rsupply supply vdd 0.2
@@ -9,7 +9,7 @@ vreference reference 0 {vref}
 rreference reference vref 1k
 
 xbias vdd_pin 0 ibias en vref vbp vbn vbc vbd bias_tree
-xamp vdd_pin 0 vref inn out n1a n1b vbp vbn vbc en v02 v03 pg ngcc_amp_stages
+xamp vdd_pin 0 vref inn out n1a n1b vbp vbn vbc en v02 v03 pg so ngcc_amp_stages
 xdac vdd_pin 0 vbd cal_dac t0 t1 t2 t3 t4 t5 n1a n1b trim_dac
 xsw vdd_pin 0 cal vref out feedback cal_switch
 xdet vdd_pin 0 cal out cmp out_detector
@@ -61,6 +61,7 @@ inode2 0 v02 dc 0 ac 0
 inode3 0 v03 dc 0 ac 0
 inode4 0 out dc 0 ac 0
 inode5 0 pg dc 0 ac 0
+inode6 0 so dc 0 ac 0
 
 * copy of the detector for its threshold
 vlevel level 0 0

@@ -13,42 +13,46 @@ from measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# a buffer near the schematic core at tt, its output source driven from V03 through cc
+# a buffer near the schematic core at tt, its output source driven from V03 through cc and its
+# current held by the servo through SO
 KNOWN = {
     "gm1": 0.41e-3, "gmf1": 0.42e-3, "gm2": 0.92e-3, "gm3": 3.5e-3, "gm4": 11.9e-3,
-    "gmf2": 0.83e-3, "gmf3": 3.3e-3, "gmp": 11.3e-3,
-    "go1": 17e-6, "go2": 37e-6, "go3": 144e-6, "go4": 1.8e-3, "go5": 0.31e-3,
-    "c1": 0.09e-12, "c2": 0.20e-12, "c3": 0.71e-12, "c4": 0.19e-12, "c5": 0.21e-12,
+    "gmf2": 0.83e-3, "gmf3": 3.3e-3, "gmp": 11.3e-3, "gms": 0.14e-3, "gmg": 52e-6,
+    "go1": 17e-6, "go2": 37e-6, "go3": 144e-6, "go4": 1.8e-3, "go5": 0.31e-3, "go6": 0.43e-6,
+    "c1": 0.09e-12, "c2": 0.20e-12, "c3": 0.71e-12, "c4": 0.19e-12, "c5": 0.21e-12, "c6": 2.05e-12,
     "cm1": 2.0e-12, "cm2": 2.02e-12, "cm3": 2.1e-12, "cc": 1.32e-12,
     "supply1": 0.27e-6, "supply2": 50e-6, "supply3": 190e-6, "supply4": 11.8e-3, "supply5": 0.31e-3,
+    "supply6": -0.14e-3,
 }
 LOAD_S, LOAD_F = 1e-4, 10e-12
 VDD, VREF = 1.2, 0.3
 SUPPLY_A = 1.86e-3
 STEP_V = 0.38e-3
 BIAS = {"gm1": 52e-6, "gm2": 70e-6, "gm3": 280e-6, "gm4": 900e-6,
-        "gmf1": 52e-6, "gmf2": 51e-6, "gmf3": 220e-6, "gmp": 900e-6}
+        "gmf1": 52e-6, "gmf2": 51e-6, "gmf3": 220e-6, "gmp": 900e-6, "gms": 1.4e-6, "gmg": 5e-6}
 
 
 def node_equations(p):
-    """G + sC of the five nodes with the loop open, and the currents leaving per volt of input."""
+    """G + sC of the six nodes with the loop open, and the currents leaving per volt of input."""
     cm1, cm2, cm3, cc = p["cm1"], p["cm2"], p["cm3"], p["cc"]
     conductance = np.array([
-        [p["go1"], 0, 0, 0, 0],
-        [-p["gm2"], p["go2"], 0, 0, 0],
-        [0, -p["gm3"], p["go3"], 0, 0],
-        [p["gmf2"], p["gmf3"], p["gm4"], p["go4"] + LOAD_S, p["gmp"]],
-        [0, 0, 0, 0, p["go5"]],
+        [p["go1"], 0, 0, 0, 0, 0],
+        [-p["gm2"], p["go2"], 0, 0, 0, 0],
+        [0, -p["gm3"], p["go3"], 0, 0, 0],
+        [p["gmf2"], p["gmf3"], p["gm4"], p["go4"] + LOAD_S, p["gmp"], 0],
+        [0, 0, 0, 0, p["go5"], p["gmg"]],
+        [0, 0, 0, 0, -p["gms"], p["go6"]],
     ])
     capacitance = np.array([
-        [p["c1"] + cm1, 0, 0, -cm1, 0],
-        [0, p["c2"] + cm2, 0, -cm2, 0],
-        [0, 0, p["c3"] + cm3 + cc, -cm3, -cc],
-        [-cm1, -cm2, -cm3, p["c4"] + LOAD_F + cm1 + cm2 + cm3, 0],
-        [0, 0, -cc, 0, p["c5"] + cc],
+        [p["c1"] + cm1, 0, 0, -cm1, 0, 0],
+        [0, p["c2"] + cm2, 0, -cm2, 0, 0],
+        [0, 0, p["c3"] + cm3 + cc, -cm3, -cc, 0],
+        [-cm1, -cm2, -cm3, p["c4"] + LOAD_F + cm1 + cm2 + cm3, 0, 0],
+        [0, 0, -cc, 0, p["c5"] + cc, 0],
+        [0, 0, 0, 0, 0, p["c6"]],
     ])
-    leaving = np.array([p["gm1"], 0, 0, -p["gmf1"], 0])
-    supply = np.array([p[f"supply{k}"] for k in range(1, 6)])
+    leaving = np.array([p["gm1"], 0, 0, -p["gmf1"], 0, 0])
+    supply = np.array([p[f"supply{k}"] for k in range(1, 7)])
     return conductance, capacitance, leaving, supply
 
 
@@ -78,7 +82,7 @@ def write_plain(path, names, columns):
             handle.write(" ".join(f"{value:.12e}" for value in np.atleast_1d(row)) + "\n")
 
 
-NAMES = ["v(n1b)", "v(v02)", "v(v03)", "v(out)", "v(pg)", "v(inn)", "v(vref)", "v(vdd)"]
+NAMES = ["v(n1b)", "v(v02)", "v(v03)", "v(out)", "v(pg)", "v(so)", "v(inn)", "v(vref)", "v(vdd)"]
 
 
 def write_run(path, frequency, nodes, inn, vref, vdd):
@@ -101,8 +105,8 @@ def write_folder(folder, stages, loop=None):
     frequency = np.logspace(3, 9, 121)
 
     write_plain(os.path.join(folder, "operating_point.txt"),
-                ["supply"] + NAMES[:5] + ["v(vref)", "v(vdd)", "i(vpin)"],
-                [[VDD], [0.39], [0.40], [0.43], [VREF], [0.69], [VREF], [VDD], [SUPPLY_A]])
+                ["supply"] + NAMES[:6] + ["v(vref)", "v(vdd)", "i(vpin)"],
+                [[VDD], [0.39], [0.40], [0.43], [VREF], [0.69], [0.39], [VREF], [VDD], [SUPPLY_A]])
     write_plain(os.path.join(folder, "stage_bias.txt"), ["supply"] + [f"bias_{s}" for s in BIAS],
                 [[VDD]] + [[value] for value in BIAS.values()])
 
@@ -110,13 +114,13 @@ def write_folder(folder, stages, loop=None):
     admittance = [conductance + 2j * math.pi * f * capacitance for f in frequency]
     drive = np.array([np.linalg.solve(y, leaving) for y in admittance]).T
     write_run(os.path.join(folder, "drive.txt"), frequency, drive, 1.0, 0.0, 0.0)
-    for k in range(5):
-        unit = np.eye(5)[k]
+    for k in range(6):
+        unit = np.eye(6)[k]
         nodes = np.array([np.linalg.solve(y, unit) for y in admittance]).T
         write_run(os.path.join(folder, f"node{k + 1}.txt"), frequency, nodes, 0.0, 0.0, 0.0)
     nodes = np.array([np.linalg.solve(y, supply) for y in admittance]).T
     write_run(os.path.join(folder, "supply_open.txt"), frequency, nodes, 0.0, 0.0, 1.0)
-    closed = [y - np.outer(leaving, np.eye(5)[3]) for y in admittance]
+    closed = [y - np.outer(leaving, np.eye(6)[3]) for y in admittance]
     nodes = np.array([np.linalg.solve(y, supply) for y in closed]).T
     write_run(os.path.join(folder, "supply_closed.txt"), frequency, nodes, 0.0, 0.0, 1.0)
 
@@ -158,7 +162,7 @@ def test_known_parameters_come_back(known_fit):
 def test_known_poles_come_back(known_fit):
     fit, _ = known_fit
     assert fit["poles_hz"] == pytest.approx(own_poles(KNOWN), rel=0.02)
-    assert fit["poles_hz"][0] < 1e3 < 10e6 < fit["poles_hz"][1]
+    assert fit["poles_hz"][0] < 1e3 < 1e6 < fit["poles_hz"][1]
 
 
 def test_supply_gain_keeps_its_sign(known_fit):
@@ -191,7 +195,7 @@ def test_source_joins_gm4_above_its_corner(known_fit):
     fit, _ = known_fit
     capacitance, conductance, distribution, control, _, _ = fit_model.matrices(fit["params"], closed=False)
 
-    # current leaving OUT per volt at V03, PG left to follow through cc
+    # current leaving OUT per volt at V03, PG left to follow through cc and SO held
     def pull(frequency):
         y = conductance + 2j * math.pi * frequency * capacitance - distribution @ control
         return (y[3, 2] - y[3, 4] * y[4, 2] / y[4, 4]).real
@@ -256,10 +260,10 @@ def test_header_holds_the_supply_current_and_stage_tables(known_fit):
     fit, _ = known_fit
     values = header_values(fit_model.header(fit, "tt", fit_model.STEP_S, VDD, VREF))
     assert values["IDD_A"] == pytest.approx(SUPPLY_A, rel=1e-9)
-    assert values["operating_point_v"] == pytest.approx([0.39, 0.40, 0.43, VREF, 0.69], rel=1e-9)
-    assert values["rest_at_vdd"] == [0, 0, 0, 0, 1]
+    assert values["operating_point_v"] == pytest.approx([0.39, 0.40, 0.43, VREF, 0.69, 0.39], rel=1e-9)
+    assert values["rest_at_vdd"] == [0, 0, 0, 0, 1, 0]
     assert values["stage_bias_a"] == pytest.approx([BIAS[s] for s in fit_model.STAGES], rel=1e-9)
-    assert values["stage_cutoff"] == [0, 0, 0, 1, 0, 0, 0, -1]
+    assert values["stage_cutoff"] == [0, 0, 0, 1, 0, 0, 0, -1, 0, 0]
 
     # the model's stage tables rebuild the fit's own stage currents, open and closed
     nodes, stages = int(values["NODES"]), int(values["STAGES"])
@@ -303,7 +307,7 @@ def test_discrete_step_is_exact_and_stable(known_fit):
     expected = np.exp(np.linalg.eigvals(a) * 5e-9)
     assert sorted(abs(np.linalg.eigvals(state))) == pytest.approx(sorted(abs(expected)), rel=1e-6)
     assert max(abs(np.linalg.eigvals(state))) < 1
-    assert max(abs(np.linalg.eigvals(np.eye(5) + a * 1e-9))) > 1
+    assert max(abs(np.linalg.eigvals(np.eye(6) + a * 1e-9))) > 1
 
 
 @pytest.mark.parametrize("name", ["node3.txt", "node5.txt"])
@@ -366,6 +370,9 @@ XM23 PG PG VDD VDD sg13_lv_pmos w=4.575u l=0.13u ng=1
 XM24 PG VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 XC4 V03 PG cap_cmim w=30u l=30u
 XM32 PG EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMsr DR PG VDD VDD sg13_lv_pmos w=4.575u l=0.13u ng=1
+XMst SV VBP VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XMsg PG SO VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 X18 TAILF VBP VDD VDD sg13_lv_pmos w=4.2u l=1u
 X10 OUT N1B VSS VSS sg13_lv_nmos w=12u l=0.25u
 X15 VSS V02 OUT VSS sg13_lv_nmos w=39u l=0.25u
@@ -382,7 +389,7 @@ def test_core_gets_its_stage_ports():
     text = model_bench.core_subcircuit(CORE)
     lines = text.splitlines()
     assert lines[0].split()[2:] == ["VDD", "VSS", "INP", "INN", "OUT", "N1A", "N1B", "VBP", "VBN", "EN",
-                                    "v02", "v03", "pg"]
+                                    "v02", "v03", "pg", "so"]
     assert lines[0].split()[0] == ".subckt" and "ngcc_amp_stages" in lines[0]
     assert lines[-1] == ".ends ngcc_amp_stages"
     assert "R1" not in text
@@ -395,7 +402,9 @@ def test_stage_devices_by_connection():
     assert devices["gm4"] == [("xm16", "sg13_lv_nmos")]
     assert devices["gmp"] == [("x17", "sg13_lv_pmos")]
     assert devices["gmf3"] == [("x15", "sg13_lv_nmos")]
-    for device in ("x0", "xm23", "xm24", "xm32"):
+    assert devices["gms"] == [("xmst", "sg13_lv_pmos")]
+    assert devices["gmg"] == [("xmsg", "sg13_lv_nmos")]
+    for device in ("x0", "xm23", "xm24", "xm32", "xmsr"):
         assert all(device not in dict(found) for found in devices.values()), device
     lines = model_bench.stage_current_lines(devices)
     assert "abs(@n.xamp.xm9.nsg13_lv_nmos[ids])" in lines
@@ -474,10 +483,10 @@ def test_model_steps_by_the_fitted_matrices(output_transcript):
     fit, text = output_transcript
     state, inputs, currents = fit_model.discrete(fit["params"], True, fit_model.STEP_S)
     for row, after in zip(transcript_values(text, "excess"), transcript_values(text, "next")):
-        before = np.array([0.0, 0.0, row["v03"], 0.0, row["pg"]])
+        before = np.array([0.0, 0.0, row["v03"], 0.0, row["pg"], 0.0])
         excess = np.zeros(len(fit_model.STAGES))
-        excess[fit_model.STAGES.index("gm4")] = row["gm4"]
-        excess[fit_model.STAGES.index("gmp")] = row["gmp"]
+        for stage in ("gm4", "gmp", "gms"):
+            excess[fit_model.STAGES.index(stage)] = row[stage]
         expected = state @ before + inputs[:, 0] * row["error"] - currents @ excess
-        found = [after[name] for name in ("n1b", "v02", "v03", "vout", "pg")]
+        found = [after[name] for name in ("n1b", "v02", "v03", "vout", "pg", "so")]
         assert found == pytest.approx(expected, abs=1e-9)

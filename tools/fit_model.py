@@ -13,16 +13,19 @@ from measure import MeasureError, column, loop_margins, read_table
 STEP_S = 2e-9
 LOAD_S = 1e-4
 LOAD_F = 10e-12
-NODES = ("n1b", "v02", "v03", "out", "pg")
+NODES = ("n1b", "v02", "v03", "out", "pg", "so")
 OUT = 3
 INPUT = len(NODES)
-STAGES = ("gm1", "gm2", "gm3", "gm4", "gmf1", "gmf2", "gmf3", "gmp")
-STAGE_NODE = (0, 1, 2, 3, 3, 3, 3, 3)
+STAGES = ("gm1", "gm2", "gm3", "gm4", "gmf1", "gmf2", "gmf3", "gmp", "gms", "gmg")
+STAGE_NODE = (0, 1, 2, 3, 3, 3, 3, 3, 5, 4)
 
 # node at each stage's gate (INPUT for the amplifier's input), and the sign of the current that
 # the stage drives into its own node as its drive rises
-STAGE_DRIVE = (INPUT, 0, 1, 2, INPUT, 0, 1, 4)
-STAGE_SIGN = (-1, 1, 1, -1, 1, -1, -1, 1)
+STAGE_DRIVE = (INPUT, 0, 1, 2, INPUT, 0, 1, 4, 4, 5)
+STAGE_SIGN = (-1, 1, 1, -1, 1, -1, -1, 1, 1, -1)
+
+# The output current servo is two stages: the replica and the servo amplifier drive SO from PG
+# (gms, DR's pole near 100 MHz left out), and XMsg drives PG from SO (gmg).
 
 # The driven source hangs from VDD, so its drive is VDD less PG and its current passes the VDD pin.
 FROM_VDD = ("gmp",)
@@ -135,7 +138,7 @@ def fit_stages(frequency, node_admittance, input_current, supply_current, ugb_hz
     for index, value in enumerate(supply_current[low].real.mean(axis=0), start=1):
         p[f"supply{index}"] = float(value)
 
-    for name in STAGES + ("go1", "go2", "go3", "go5") + tuple(COUPLING):
+    for name in STAGES + ("go1", "go2", "go3", "go5", "go6") + tuple(COUPLING):
         if not p[name] > 0:
             raise FitError(f"{name} came out {p[name]:.4g}, not positive")
     return {name: float(value) for name, value in p.items()}

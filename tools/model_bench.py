@@ -36,6 +36,8 @@ STAGE_DEVICES = {
     "gmf2": ("n1b", "out", "vss"),
     "gmf3": ("v02", "out", "vss"),
     "gmp": ("pg", "out", "vdd"),
+    "gms": ("vbp", "sv", "vdd"),
+    "gmg": ("so", "pg", "vss"),
 }
 
 
@@ -43,7 +45,7 @@ class BenchError(Exception):
     pass
 
 
-def core_subcircuit(netlist_text, name="ngcc_amp", copy="ngcc_amp_stages", ports=("v02", "v03", "pg")):
+def core_subcircuit(netlist_text, name="ngcc_amp", copy="ngcc_amp_stages", ports=("v02", "v03", "pg", "so")):
     """The core's subcircuit under a new name, with inner nets added to its ports."""
     lines = netlist_text.splitlines()
     start = None

@@ -9,6 +9,7 @@ module model_output_tb;
     localparam int PG = 4;
     localparam int GM4 = 3;
     localparam int SOURCE = 7;
+    localparam int SERVO = 8;
 
     logic en = 1'b0;
     logic cal = 1'b0;
@@ -33,10 +34,10 @@ module model_output_tb;
         model.node[PG] = pg;
         vin = vin + 1e-15;
         #(STEP_NS);
-        $display("excess v03 %.6e pg %.6e error %.15e gm4 %.9e gmp %.9e idd %.12e", v03, pg, model.error,
-                 model.excess[GM4], model.excess[SOURCE], idd);
-        $display("next n1b %.12e v02 %.12e v03 %.12e vout %.12e pg %.12e", model.node[0], model.node[1],
-                 model.node[2], model.node[3], model.node[4]);
+        $display("excess v03 %.6e pg %.6e error %.15e gm4 %.9e gmp %.9e gms %.9e idd %.12e", v03, pg,
+                 model.error, model.excess[GM4], model.excess[SOURCE], model.excess[SERVO], idd);
+        $display("next n1b %.12e v02 %.12e v03 %.12e vout %.12e pg %.12e so %.12e", model.node[0],
+                 model.node[1], model.node[2], model.node[3], model.node[4], model.node[5]);
     endtask
 
     initial begin

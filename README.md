@@ -166,17 +166,19 @@ picture is drawn by `tools/plot_layout.py` from the GDS of `make layout`.
 
 `model/vilnestbuffer.sv` is a real-number model of the buffer in calibration and in regulation,
 for testbenches of the SAR logic in Icarus. Its state is the departure of the four stage outputs
-N1B, V02, V03 and OUT and of the output source's gate PG from their operating point in regulation,
-and the nodes obey
+N1B, V02, V03 and OUT, of the output source's gate PG and of the current servo's output SO from
+their operating point in regulation, and the nodes obey
 
     C dv/dt = -G v + D i + S (vdd - VDD_V)
 
 where C holds the node capacitances, Cm1 to Cm3 and the level-shift capacitor XC4 between V03 and
-PG, G the output conductances, the replica diode on PG and the 10 kOhm load, S the supply currents
-into the nodes, and i the eight stage currents that D puts on their nodes. Each stage current is
+PG, G the output conductances, the diode on PG and the 10 kOhm load, S the supply currents into
+the nodes, and i the ten stage currents that D puts on their nodes. Each stage current is
 the stage's gain times its drive. Gm1 to Gm4 drive N1B, V02, V03 and OUT, the feedforward stages
 drive OUT from the input (Gmf1), from N1B (Gmf2) and from V02 (Gmf3), and the driven source drives
-OUT from VDD less PG. A stage current follows its transconductance up to the stage's bias current,
+OUT from VDD less PG. The current servo is two stages: the replica finger with the servo amplifier
+drives SO from PG (Gms, the replica's drain DR lumped in, its pole lying near 100 MHz), and XMsg
+drives PG from SO (Gmg). A stage current follows its transconductance up to the stage's bias current,
 where it slews. Gm4 and the driven source only cut off, each at its own quiescent current, and
 either conducts as much as its gate asks otherwise. Every node is held between the rails. The
 linear part advances by its exact zero-order-hold matrices for a 2 ns step, computed with
@@ -185,9 +187,9 @@ linear part advances by its exact zero-order-hold matrices for a 2 ns step, comp
     v(k+1) = A v(k) + B u(k) - E e(k)
 
 where u holds the input-referred error and vdd - VDD_V, and e the current beyond each stage's bias
-limit, which is held over the step. The model carries the four poles of the stages and a fifth of
-the level shift, and its inner pole pair sits near 175 MHz with a damping of 0.50 at tt, where an
-explicit step of 1 ns would diverge. Once no node moves by more than 1 pV in a step, the model
+limit, which is held over the step. The model carries the four poles of the stages, a fifth of
+the level shift and the servo's pair near 5 MHz. Its inner pole pair sits near 200 MHz with a
+damping of 0.57 at tt, where an explicit step of 1 ns would diverge. Once no node moves by more than 1 pV in a step, the model
 waits for its next input change, so a calibration costs a few seconds of Icarus time at most.
 
 While CAL is high the inputs are shorted to VREF, the loop is open and the half-step unit is on,
@@ -231,23 +233,23 @@ closed-loop residual at code c is `offset - trim_correction_v[c]`. The header of
 | `DETECTOR_THRESHOLD_V` | OUT at which CMP rises, V |
 | `DC_GAIN` | open-loop gain at DC |
 | `IDD_A` | quiescent current into the VDD pin in regulation, A |
-| `NODES`, `OUT_NODE` | number of nodes (N1B, V02, V03, OUT and PG in that order) and the index of OUT |
-| `operating_point_v[0:4]` | operating point of each node in regulation, VREF at OUT, V |
-| `rest_at_vdd[0:4]` | 1 for a node that rests at VDD while EN is low (PG), 0 for one that rests at VSS |
-| `STAGES` | number of stages (Gm1 to Gm4, Gmf1 to Gmf3 and the driven source in that order) |
-| `stage_gain_s[0:7]` | current that each stage drives into its node per volt of its drive, S |
-| `stage_bias_a[0:7]` | bias current of each stage, A |
-| `stage_drive[0:7]` | node at each stage's gate, `NODES` for the amplifier's input |
-| `stage_from_vdd[0:7]` | 1 for a stage driven by VDD less its gate node, whose current passes the VDD pin (the driven source) |
-| `stage_cutoff[0:7]` | 1 for a stage that only cuts off as it pushes its bias into its node (Gm4), -1 for one that only cuts off as it pulls its bias out (the driven source), 0 for one that slews both ways |
-| `node_conductance_s[0:4]`, `node_capacitance_f[0:4]`, `node_supply_s[0:4]`, `CM1_F` to `CM3_F`, `CC_F`, `LOAD_S`, `LOAD_F` | node equations, load apart |
+| `NODES`, `OUT_NODE` | number of nodes (N1B, V02, V03, OUT, PG and SO in that order) and the index of OUT |
+| `operating_point_v[0:5]` | operating point of each node in regulation, VREF at OUT, V |
+| `rest_at_vdd[0:5]` | 1 for a node that rests at VDD while EN is low (PG), 0 for one that rests at VSS |
+| `STAGES` | number of stages (Gm1 to Gm4, Gmf1 to Gmf3, the driven source, Gms and Gmg in that order) |
+| `stage_gain_s[0:9]` | current that each stage drives into its node per volt of its drive, S |
+| `stage_bias_a[0:9]` | bias current of each stage, A |
+| `stage_drive[0:9]` | node at each stage's gate, `NODES` for the amplifier's input |
+| `stage_from_vdd[0:9]` | 1 for a stage driven by VDD less its gate node, whose current passes the VDD pin (the driven source) |
+| `stage_cutoff[0:9]` | 1 for a stage that only cuts off as it pushes its bias into its node (Gm4), -1 for one that only cuts off as it pulls its bias out (the driven source), 0 for one that slews both ways |
+| `node_conductance_s[0:5]`, `node_capacitance_f[0:5]`, `node_supply_s[0:5]`, `CM1_F` to `CM3_F`, `CC_F`, `LOAD_S`, `LOAD_F` | node equations, load apart |
 | `state_*`, `input_*`, `current_*` | step matrices for calibration and regulation |
 
 ### Model bench
 
 The command bench `model` (`tools/model_bench.py`) runs at every corner on the five blocks with
 the core extracted. It completes three decks of `benches/` with the corner's header, the netlist
-under test and a copy of the core's subcircuit with V02, V03 and PG brought out to ports.
+under test and a copy of the core's subcircuit with V02, V03, PG and SO brought out to ports.
 
 | deck | content |
 |---|---|
@@ -255,14 +257,22 @@ under test and a copy of the core's subcircuit with V02, V03 and PG brought out 
 | `model_dc.sp` | OUT in regulation at every code, the half-step unit, and the threshold of a copy of the detector |
 | `model_ac.sp` | loop gain as `benches/loopgain.sp` takes it, the closed-loop supply gain, and with the loop opened for AC a drive at INN, a test current into each stage node in turn and the supply |
 
-The five test currents give the node admittance matrix at every frequency and fix the scale that
+The six test currents give the node admittance matrix at every frequency and fix the scale that
 node voltages alone leave open. `tools/fit_model.py` takes the conductances from 1 to 100 kHz and
 the capacitances by least squares from a tenth of the core's unity-gain frequency to twice it. The
-fit fails when a transconductance, an output conductance of the first three stages, the replica's
-conductance, a Miller capacitance, the level-shift capacitance or the supply current is not
-positive, or when the fitted open loop departs by more than 10 % in magnitude from the core's loop
-gain between 1 kHz and the unity-gain frequency. The bench then writes the
-header and runs three testbenches in Icarus, the last of them shared with the logic bench.
+fit fails when a transconductance, an output conductance of the first three stages, the
+conductance of PG or SO, a Miller capacitance, the level-shift capacitance or the supply current is
+not positive, or when the fitted open loop departs by more than 10 % in magnitude from the core's
+loop gain between 1 kHz and the unity-gain frequency. The bench then writes the header and runs
+three testbenches in Icarus, the last of them shared with the logic bench.
+
+The current leaving V03 per volt at PG is not that of XC4 alone. On the extracted core at tt it
+reads 2.3 pF up to 3 MHz and falls to XC4's 1.35 pF near 60 MHz, while the current leaving PG per
+volt at V03 stays at 1.35 pF, so some path outside the model's nodes, through the replica's drain
+DR, which follows PG with a gain near 11, adds to it. The fit takes one capacitance for both
+directions, which came out at 1.64 pF with -0.11 pF left at PG. Their sum matches the PG node, and
+the model's unity-gain frequency and PSRR agree with the core's (`make model CORNER=tt` on the
+circuits of `c725b26`).
 
 | testbench | what it does |
 |---|---|
@@ -276,7 +286,7 @@ header and runs three testbenches in Icarus, the last of them shared with the lo
 | `trim_residual_uv` | worst closed-loop residual of the offset sweep | `trim_residual` (project row), at most 600 uV |
 | `cal_time_us` | latest DONE after EN of the three calibrations | `model_calibration_time` (project row), at most 500 us |
 
-The bench also prints the fit's own figures (`fit_error_pct`, the five open-loop poles, the least
+The bench also prints the fit's own figures (`fit_error_pct`, the six open-loop poles, the least
 damping, the PSRR of the core and of the model at 1 MHz, the mean step, the half-step and the DNL),
 the quiescent supply current of the circuit and of the model (`supply_ma`, `model_supply_ma`) and
 its time. It exits nonzero when a simulation, the fit or a testbench fails, or when OUT leaves
