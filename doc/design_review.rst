@@ -273,3 +273,15 @@ closed. The stretch row on the shift itself stays open, with its best figure, in
      - At every corner whose supply lies inside the range, the offset bench also runs the search at
        1.08 V and at 1.32 V and reads each code at the other end.
      - ``held_supply`` at tt in CI, which takes the worst of the three searches.
+
+The same review checked, without a fault, a servo that sets the driven source's gate so that a
+replica finger with its drain at VREF carries its share, modelled ideally. It is now built in the
+core. XMsr, one of the source's fingers, has its drain held at INP, which is VREF in the buffer,
+and a PMOS-input amplifier adds to the current of the diode XM23 through XMsg until XMsr carries a
+copy of IBIAS, so the source carries 32 times that copy. The diode keeps a 5 uA floor, so the
+source conducts from EN rising, and EN low holds the servo's nodes at VSS. In ``signoff run
+signoff/vilnestbuffer.toml`` on ``acc0ade`` the project's 1.9 mA budget, now judged at every
+corner, read 1.830 to 1.863 mA, the new row ``source_servo_start`` 0.47 to 0.96 us, the least gain
+margin at 22 pF 6.83 dB (ff_cold) and the PSRR at 1 MHz 55.2 dB at worst. The source carries about
+0.85 mA, less than the 0.99 mA it drew at ff_cold before, which costs gain margin beyond the
+specified 22 pF (``doc/notes/source-servo-current.md``).

@@ -806,3 +806,61 @@ faults 48 s, and pytest ran 221 tests. ``signoff/pending`` held the drawn blocks
 away from tt, the settling stretch rows and the supply move's stretch row. The buffer's table of
 figures was the same as in ``signoff run signoff/vilnestbuffer.toml`` on ``3474e7d``, whose
 circuits it holds.
+
+Output branch current held at every corner
+------------------------------------------
+
+The driven source XM17 took its current from the diode XM23, whose drain sits at its own gate
+while the source's drain sits at OUT, so the source carried 733 uA at ss_cold and 1104 uA at
+ff_cold, and the buffer drew 1.72 to 2.09 mA over the corners. A servo now holds it. The replica
+finger XMsr, one of the source's 32 fingers, has its drain DR held at INP, which is VREF in the
+buffer, and must carry the current of XMsk, a copy of IBIAS on VBN. A PMOS pair compares DR with
+INP and drives XMsg, which adds to the diode's current, so PG moves until the replica and with it
+the source carry 32 times XMsk's current. The diode stays and XM24 keeps 5 uA in it, so PG conducts
+from EN rising and the loop cannot rest at zero current. SO, DR and the pair's tail SV are held at
+VSS while EN is low.
+
+The sizes were chosen with an operating-point deck of the regulating follower across the supply
+and the benches ``loopgain`` (0, 10 and 22 pF) and ``psrr``, on the schematics at the five corners.
+The least gain margin at 22 pF on the schematics was 7.66 dB (ff_cold) before the servo.
+
+- XMsk in five 1 um fingers (24 uA) with the full-width diode: the source carried 646 to 779 uA
+  and the buffer drew 1.65 to 1.75 mA, flat over the supply, but the gain margin at 22 pF fell to
+  5.92 dB at ff_cold, under the 6 dB row (``doc/notes/source-servo-current.md``).
+- The same with XM23 halved to 2.3 um and a 5 uA floor: 6.07 dB.
+- XMsk in three 2 um fingers (28 to 29 uA): 880 to 938 uA, 6.78 dB, but 1.926 mA at ff_cold, over
+  the 1.9 mA budget.
+- Kept, XMsk in two 2.7 um fingers (26.5 to 27.1 uA) with the half-width diode: 845 to 865 uA,
+  1.828 to 1.863 mA, and 6.86 dB at ff_cold.
+
+The servo's loop was measured on a scratch copy of the core with a 0 V source between SO and the
+gate of XMsg, which is not committed. On the kept sizes the loop gain at DC was 38 to 43 dB, it
+crossed unity at 2.5 MHz (ss_hot) to 4.5 MHz (ff_cold) with 61 to 69 degrees of phase margin, and
+its gain margin was 27 to 32 dB. The start-up row ``source_servo_start`` reads PG's settling into
+a 1 mV band after EN in the ``dacref`` testbench.
+
+The first ``powerdown`` run with the servo hung at ff_cold, because SV floated with EN low
+(``doc/notes/source-servo-off-state.md``). XM36 holds it at VSS.
+
+In ``signoff run signoff/vilnestbuffer.toml`` on ``acc0ade`` (20 min 45 s, ``SIGNOFF PASS``, 33 of 33
+items) the project's budget row, now judged at every corner, read 1.845 mA at tt, 1.830 mA at
+ss_hot and 1.863 mA at ff_cold, and PG settled within 0.47 to 0.96 us of EN. The least gain margin
+at 22 pF was 6.83 dB (ff_cold, 7.62 dB before), the least phase margin at 0 and 22 pF 56.2
+degrees, the PSRR at 1 MHz 55.2 dB at worst as before, and the bandwidth 23.8 MHz at ss_hot as
+before. The settling rows are now met at ff_hot (159.9 ns, 225.7 ns before) and still missed at
+ss_hot (225.6 ns). The supply move reads 181 to 223 uV as before. The held offset at -40 and 85 C
+reads 784 uV at worst (ss_cold, 708 uV before), because the servo's devices take part in the
+mismatch draw and the samples differ.
+
+``make regulation`` on ``acc0ade`` gave 1.809 to 1.843 mA at the VDD pin alone over the corners,
+moving by at most 1.1 uA from 1.08 to 1.32 V, line regulation of -747 to -908 uV/V and load
+regulation of 7.1 to 15.0 uV/mA (datasheet, section Regulation). ``make noise`` on ``acc0ade`` gave
+the same figures as on ``3474e7d``.
+
+The model bench first failed at tt with a pole in the right half-plane. With five nodes the fit
+took PG's conductance from 1 to 100 kHz, where the servo's loop raises it, and PG's capacitance
+from 3 to 60 MHz, where the servo has little gain left, so the two described different nodes.
+The servo's output SO is now a sixth node of the model, with two stages, the replica and servo
+amplifier from PG to SO and XMsg from SO to PG, and the test current into SO holds the servo open
+in the admittance fit. The model's unity-gain frequency then agreed with the extracted core's
+within 2.29 to 3.14 % over the corners.

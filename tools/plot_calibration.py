@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import textwrap
 
 import matplotlib
 
@@ -44,7 +45,7 @@ def main(argv=None):
     output.set_ylabel("OUT - VREF (mV)")
     output.set_xlabel("time (us)")
     if args.title:
-        logic.set_title(args.title, fontsize=9)
+        logic.set_title("\n".join(textwrap.wrap(args.title, 80)), fontsize=9)
     figure.tight_layout()
     figure.savefig(args.png, dpi=90)
     return 0

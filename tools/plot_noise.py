@@ -43,7 +43,7 @@ def main(argv=None):
     axes.set_ylabel("output noise (nV/rtHz)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"Output noise at {args.corner}, estimate from .noise in regulation, {args.command}\n"
+    axes.set_title(f"Output noise at {args.corner}, estimate from .noise in regulation\n{args.command}, "
                    f"{os.path.normpath(args.run)}", fontsize=8)
     figure.tight_layout()
     figure.savefig(args.png, dpi=100)

@@ -43,8 +43,8 @@ def main(argv=None):
     axes.set_ylabel("OUT (V)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"Follower step, 0.25 to 0.35 V, 10 kOhm || {args.load}F, {args.command}\n{os.path.normpath(args.run)}",
-                   fontsize=8)
+    axes.set_title(f"Follower step, 0.25 to 0.35 V, 10 kOhm || {args.load}F\n{args.command}, "
+                   f"{os.path.normpath(args.run)}", fontsize=8)
     figure.tight_layout()
     figure.savefig(args.png, dpi=100)
     return 0

@@ -16,8 +16,10 @@ the second stage's input matches the first-stage diode, so the trimmed output st
 of VREF from -40 to 85 C. A cascode on the second stage's input and a servo on the first-stage tail
 keep it within 0.6 mV when the supply later moves anywhere from 1.08 to 1.32 V.
 The output source is driven from the third stage through a capacitive level shift, so the output
-stage pushes and pulls and the follower stays stable from 0 to 22 pF beside the 10 kOhm load. With
-EN low every stage output is held at a rail and the buffer draws leakage alone.
+stage pushes and pulls and the follower stays stable from 0 to 22 pF beside the 10 kOhm load. A
+slow servo holds the source's current at 32 times a copy of IBIAS, through a replica finger whose
+drain sits at VREF, so the supply current stays near 1.85 mA at every corner and across the supply.
+With EN low every stage output is held at a rail and the buffer draws leakage alone.
 
 Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rsil, and the SAR logic is
 SystemVerilog. The NGCC core is drawn and every bench of the buffer runs its extraction. The bias
@@ -61,7 +63,7 @@ and the detector powers down, and DONE rises one period later.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`, which
+Every figure below comes from `signoff run signoff/vilnestbuffer.toml` on commit `acc0ade`, which
 ended in SIGNOFF PASS. The core was extracted from its layout (`parasitics = "c"`), and the bias
 tree, trim DAC, calibration switch and detector were schematics with estimated wire loads.
 Because those blocks are schematics, the sign-off command reports the buffer's rows as "met on the
@@ -72,34 +74,36 @@ figures are in `doc/runs.rst`.
 
 | figure | limit | tt | worst (corner) |
 |---|---|---|---|
-| open-loop DC gain | at least 80 dB | 95.7 dB | 92.1 dB (ss_hot) |
+| open-loop DC gain | at least 80 dB | 95.4 dB | 92.6 dB (ss_hot) |
 | unity-gain bandwidth | at least 20 MHz | 30.4 MHz | 23.8 MHz (ss_hot) |
-| phase margin | at least 45 deg | 57.2 deg | 55.8 deg (ff_hot) |
-| gain margin (project row) | at least 6 dB | 9.8 dB | 9.2 dB (ff_cold) |
-| least phase margin at 0 and 22 pF (project row) | at least 45 deg | 56.5 deg | 55.2 deg (ff_hot, 22 pF) |
-| least gain margin at 0 and 22 pF (project row) | at least 6 dB | 8.2 dB | 7.6 dB (ff_cold, 22 pF) |
+| phase margin | at least 45 deg | 57.7 deg | 56.3 deg (ff_hot) |
+| gain margin (project row) | at least 6 dB | 9.8 dB | 9.0 dB (ff_cold) |
+| least phase margin at 0 and 22 pF (project row) | at least 45 deg | 57.7 deg | 56.2 deg (ff_hot, 22 pF) |
+| least gain margin at 0 and 22 pF (project row) | at least 6 dB | 8.1 dB | 6.8 dB (ff_cold, 22 pF) |
 | 0 dB crossings at 0 and 22 pF (project row) | exactly 1 | 1 | 1 (every corner) |
-| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 58.6 dB | 55.3 dB (ss_cold) |
-| settling to 0.1%, 0.25 to 0.35 V (stretch, missed) | at most 200 ns | 145.0 ns | 227.9 ns (ss_hot) |
-| settling to 0.1% into 22 pF (stretch, project row, missed) | at most 200 ns | 144.8 ns | 227.9 ns (ss_hot) |
-| offset after trim | at most 600 uV | 153 uV | 181 uV (ss_cold) |
-| offset with the code held at -40 and 85 C (project row) | at most 1000 uV | 357 uV | 708 uV (ss_cold) |
+| PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 58.5 dB | 55.2 dB (ss_cold) |
+| settling to 0.1%, 0.25 to 0.35 V (stretch, missed) | at most 200 ns | 143.6 ns | 225.6 ns (ss_hot) |
+| settling to 0.1% into 22 pF (stretch, project row, missed) | at most 200 ns | 143.3 ns | 225.7 ns (ss_hot) |
+| offset after trim | at most 600 uV | 140 uV | 178 uV (ff_cold) |
+| offset with the code held at -40 and 85 C (project row) | at most 1000 uV | 430 uV | 784 uV (ss_cold) |
 | change of the trim span from -40 to 85 C (project row) | within 5 % | +1.15 % | +1.50 % (ss_cold, ss_hot) |
-| offset with the code held at 1.08 and 1.32 V (project row) | at most 600 uV | 370 uV | 391 uV (ss_hot) |
+| offset with the code held at 1.08 and 1.32 V (project row) | at most 600 uV | 385 uV | 395 uV (ff_hot) |
 | change of the trim span from 1.08 to 1.32 V (project row) | within 1 % | +0.34 % | +0.53 % (ss_cold) |
-| move of OUT from the calibration supply over 1.08 to 1.32 V (stretch, project row, missed) | at most 200 uV | 201 uV | 222 uV (ss_cold) |
-| offset before trim (stretch) | at most 8000 uV | 4658 uV | 5158 uV (ss_hot) |
+| move of OUT from the calibration supply over 1.08 to 1.32 V (stretch, project row, missed) | at most 200 uV | 203 uV | 223 uV (ss_cold) |
+| offset before trim (stretch) | at most 8000 uV | 3939 uV | 4395 uV (ss_hot) |
 | calibration done and OUT within 1 mV, after 120 us of power-down | at most 500 us | 449.9 us | 449.9 us (every run) |
-| output error after calibration | at most 1000 uV | 130 uV (3 samples), 219 uV nominal | 234 uV (ff_hot) |
-| supply current while regulating | at most 2.0 mA (1.9 mA project row) | 1.885 mA | tt only |
+| output error after calibration | at most 1000 uV | 101 uV (3 samples), 219 uV nominal | 167 uV (ss_hot) |
+| supply current while regulating | at most 2.0 mA (typical) | 1.845 mA | tt only |
+| supply current while regulating (project row) | at most 1.9 mA at every corner | 1.845 mA | 1.863 mA (ff_cold) |
 | VDD pin current with EN low (project row) | at most 5 uA | 0.026 uA | 1.44 uA (ff_hot) |
 | IBIAS headroom (project row) | at least 0.4 V | 0.78 V | 0.60 V (ss_cold) |
 | DAC reference settled after EN (project row) | at most 50 us | 1.82 us | 2.10 us (ss_hot) |
-| tail servo settled after EN (project row) | at most 50 us | 0.28 us | 0.28 us (tt) |
+| tail servo settled after EN (project row) | at most 50 us | 0.31 us | 0.31 us (tt) |
+| output source's gate settled after EN (project row) | at most 50 us | 0.66 us | 0.96 us (ss_cold) |
 | trim span towards code 0 (project row) | at least 8 mV | 11.1 mV | 11.0 mV (ff_cold) |
 | trim span towards code 63 (project row) | at least 8 mV | 10.8 mV | 10.7 mV (ff_cold) |
-| model UGB against the extracted core (model) | at most 15 % | 2.00 % | 2.47 % (ff_cold) |
-| trim residual of the model's offset sweep (model, project row) | at most 600 uV | 183.3 uV | 186.9 uV (ff_hot) |
+| model UGB against the extracted core (model) | at most 15 % | 2.61 % | 3.14 % (ff_cold) |
+| trim residual of the model's offset sweep (model, project row) | at most 600 uV | 183.9 uV | 187.4 uV (ff_hot) |
 | DONE after EN, model calibrations (model, project row) | at most 500 us | 449.9 us | 449.9 us (every corner) |
 | logic bench failures (model and RTL) | 0 | 0 of 64 calibrations | tt only |
 | outputs unknown after reset (RTL) | 0 | 0 at 7 release phases | tt only |
@@ -107,27 +111,31 @@ figures are in `doc/runs.rst`.
 | worst hold slack, slow and fast, 5 % derate (routed logic) | at least 0 ns | 0.126 ns (fast) | one run |
 | routing DRC, antenna and unrouted nets (routed logic) | 0 | 0 | one run |
 
-The settling rows miss at ss_hot and ff_hot because the trim correction is a fixed fraction of
-VREF, so a step of VREF also scales the correction, and OUT follows it with the 0.3 us time
-constant of the DAC's unit reference (`doc/notes/trim-correction-follows-vref.md`). The tail servo
-follows VREF as well, through a 65 ns filter (`doc/notes/tail-servo-vref-step.md`). The fast edge
-settles within about 40 ns. The supply move misses its 200 uV goal by up to 22 uV, which is the
-stage-2 mirror's ratio term left after the cascode and the tail servo (`doc/runs.rst`). Both
-misses stand in `signoff/pending`.
+The settling rows miss at ss_hot because the trim correction is a fixed fraction of VREF, so a
+step of VREF also scales the correction, and OUT follows it with the 0.3 us time constant of the
+DAC's unit reference (`doc/notes/trim-correction-follows-vref.md`). The tail servo follows VREF as
+well, through a 65 ns filter (`doc/notes/tail-servo-vref-step.md`). The fast edge settles within
+about 40 ns. The supply move misses its 200 uV goal by up to 23 uV at tt, ss_cold and ff_hot,
+which is the stage-2 mirror's ratio term left after the cascode and the tail servo
+(`doc/runs.rst`). Both misses stand in `signoff/pending`.
 
-The buffer's specification rows took 1426 s in that run and its three planted faults 84 s. Each
-planted fault was caught: `cm1_half_area` (Cm1 at half its area) by the phase margin (24.5 to 27.5
+The output current servo holds the driven source at 32 times a copy of IBIAS, with the replica's
+drain at VREF, so the supply current spreads only from 1.830 mA (ss_hot) to 1.863 mA (ff_cold) and
+stays flat over the supply (1.81 to 1.84 mA at the VDD pin alone, moving by at most 1.1 uA from 1.08
+to 1.32 V, in `make regulation`). The servo's loop crosses unity at 2.5 to 4.5 MHz with 61 to 69
+degrees of margin, a tenth of the main loop's bandwidth, in a loop-break run on the schematics
+(`doc/runs.rst`).
+
+The buffer's specification rows took 1124 s in that run and its three planted faults 120 s. Each
+planted fault was caught: `cm1_half_area` (Cm1 at half its area) by the phase margin (24.5 to 28.6
 deg), `trim_bit4_double` (bit 4 of the DAC drawn with 32 units) by the model's trim residual (5670
 to 5769 uV), `sar_search_ends_early` (the search ends one bit early) by the logic bench (32
 failures), and the layout fault `gm1_drains_swapped` of the core's configuration by LVS.
 
 The core alone as a follower (bench `core` of `signoff/ngcc_amp.toml`, the whole core extracted)
-reached 23.8 MHz at ss_hot and 41.0 MHz at most in `signoff run signoff/ngcc_amp.toml` on commit
-`6fb02af` (the circuits of `3474e7d`), over the project's own 22 MHz row, with zero DRC errors and
-an LVS match. The offset bench with 300 mismatch samples at ss_cold and ff_hot (`make yield` on the
-circuits of commit `3603ae7`, before the cascode and the tail servo) gave at most 210.1 uV after
-trim, at most 970.6 uV with the code held at -40 and 85 C (ss_cold), and final codes 18 to 49
-(`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
+reached 23.8 MHz at ss_hot and 41.1 MHz at most in `signoff run signoff/ngcc_amp.toml` on commit
+`7d11c03` (the circuits of `acc0ade`), over the project's own 22 MHz row, with zero DRC errors and
+an LVS match. YIELD_PLACEHOLDER The crossings of `make crossings` are in `doc/crossings.md`.
 
 ![Start-up of the whole buffer at tt](doc/calibration_tt.png)
 
@@ -144,13 +152,16 @@ each corner, the output-noise estimate and the other plots.
 `layout/ngcc_amp.py` places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim), made by
 KLayout in a batch run one PCell at a time with the sizes of `spice/ngcc_amp.spice`, and wires
 them with straight paths and vias. It writes
-`build/layout/ngcc_amp.gds` and prints the core's area, 167.9 um by 79.7 um (0.0134 mm2). Cm1 to
+`build/layout/ngcc_amp.gds` and prints the core's area, 175.0 um by 79.7 um (0.0139 mm2). Cm1 to
 Cm3 stand in a row with their bottom plates on the OUT bus, and the level-shift capacitor XC4
 stands beside Cm3, its top plate joined to Cm3's on V03. The Gm1 pair and the Gmf1 pair are
 common-centroid arrays, each in an n-well of its own tied to its own tail. The mirrors are
 interdigitated with dummies. Gm4 is a wide finger array beside the OUT bus, and the driven output
-source shares one row with its replica diode, which sits in the middle of the 32 source fingers
-under XC4's bottom plate, so the gate net PG stays short (24 fF of wiring). The power-down holds
+source shares one row with the servo's replica finger XMsr, which sits in the middle of the 32
+source fingers under XC4's bottom plate with the same PCell and gate side, so it sees what the
+source sees. The diode XM23 has a row of its own beside the source on the PG bar, and PG carries
+29.5 fF of wiring. The servo's amplifier stands in a column beside the Gm3 sinks, its pair in an
+n-well of its own, and its 2 pF capacitor XCs lies under the source. The power-down holds
 and the EN inverter are one-finger rows beside the nodes they hold. The stage-2 cascode has a row
 of its own under the stage-2 mirror, so P2 drops straight onto it and D6 stays about 1.5 um
 long. Every port is labelled on metal in the top cell.

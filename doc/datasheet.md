@@ -10,7 +10,7 @@ its output as a comparator. The code is held as logic, so no clock runs and noth
 capacitor after calibration.
 
 The IP consists of the analog top level (`spice/vilnestbuffer.spice`) and the SAR logic
-(`rtl/sar_logic.sv`). The NGCC core is drawn, 167.9 um by 79.7 um (0.0134 mm2), and every
+(`rtl/sar_logic.sv`). The NGCC core is drawn, 175.0 um by 79.7 um (0.0139 mm2), and every
 transistor-level figure below was simulated on its capacitance extraction. The bias tree, trim DAC, calibration switch and
 output detector are schematics with estimated wire loads.
 
@@ -32,7 +32,7 @@ output detector are schematics with estimated wire loads.
 | block | function |
 |---|---|
 | bias_tree | Takes IBIAS and makes the source, sink, cascode and DAC references VBP, VBN, VBC and VBD. A servo sets VBP so that a replica finger of the first-stage tail, its drain at the tail's voltage, carries a copy of IBIAS, so the tail currents hold over the supply. VBC is a VSS-referred diode voltage. VBD follows a replica of the input pair driven by a fixed fraction of VREF, which it loads with gates only, so the trim step holds over temperature and supply. EN low turns it off. |
-| ngcc_amp | Four gain stages Gm1 to Gm4, feedforward stages Gmf1 to Gmf3 and three 2 pF Miller capacitors. An NMOS cascode on VBC holds the drain of the Gm2 input while VDD moves. The output source is driven from V03 through a 1.35 pF level-shift capacitor, so the output stage pushes and pulls. EN low holds every stage output at a rail. |
+| ngcc_amp | Four gain stages Gm1 to Gm4, feedforward stages Gmf1 to Gmf3 and three 2 pF Miller capacitors. An NMOS cascode on VBC holds the drain of the Gm2 input while VDD moves. The output source is driven from V03 through a 1.35 pF level-shift capacitor, so the output stage pushes and pulls. A slow servo holds the source's current at 32 times a copy of IBIAS through a replica finger whose drain sits at VREF. EN low holds every stage output at a rail. |
 | trim_dac | 63 binary-weighted long PMOS units, steered into N1A or N1B by T0 to T5, and one more unit into N1A while CAL is high (the half step). |
 | cal_switch | S_fb closes the follower loop from OUT to INN while CAL is low. S_short ties INN to VREF while CAL is high. Break-before-make delays keep both from conducting at once. |
 | out_detector | Two inverters from OUT to CMP, powered only while CAL is high. CMP is held low otherwise. |
@@ -119,7 +119,7 @@ rising edge of EN.
 ![Start-up of the whole buffer at tt](calibration_tt.png)
 
 The start-up plot shows EN, CAL, DONE, the trim code and OUT in the first mismatch sample of the
-calibration testbench at tt, on the extracted core, in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`. It is drawn by `make plots`. Every calibration testbench holds EN low for
+calibration testbench at tt, on the extracted core, in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `acc0ade`. It is drawn by `make plots`. Every calibration testbench holds EN low for
 120 us before it rises, so each calibration starts from the power-down state.
 
 ## Offset over temperature
@@ -135,14 +135,14 @@ step changes by +0.07 to +0.53 % (section Offset over the supply).
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst held offset at -40 and 85 C, 20 samples (uV) | 357 | 708 | 598 | 696 | 562 |
+| worst held offset at -40 and 85 C, 20 samples (uV) | 430 | 784 | 748 | 726 | 627 |
 | span from code 0 to 63 at -40 C (mV) | 21.78 | 21.78 | 21.78 | 21.76 | 21.76 |
 | span from code 0 to 63 at 85 C (mV) | 22.03 | 22.11 | 22.11 | 22.00 | 22.00 |
 | change of the span, -40 to 85 C (%) | +1.15 | +1.50 | +1.50 | +1.13 | +1.13 |
 
 The held offset is the larger magnitude of OUT less VREF at -40 and at 85 C with the final code of
 the search held, which includes the residual of the trim itself. The figures are from the offset
-testbench in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`, with mismatch for the held offset and without it for the span. A unit current
+testbench in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `acc0ade`, with mismatch for the held offset and without it for the span. A unit current
 that was a fixed fraction of the tail current moved the span by +34 % over the same range, and
 left up to 1.7 mV of held offset (`doc/runs.rst`). The figures assume an IBIAS that does not move
 with temperature, as the testbench's source does not.
@@ -166,8 +166,8 @@ by about -0.2 mV.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst held offset at 1.08 and 1.32 V, 20 samples (uV) | 370 | 380 | 391 | 316 | 365 |
-| move of OUT from the calibration supply, no mismatch (uV) | 201 | 222 | 188 | 180 | 213 |
+| worst held offset at 1.08 and 1.32 V, 20 samples (uV) | 385 | 371 | 380 | 360 | 395 |
+| move of OUT from the calibration supply, no mismatch (uV) | 203 | 223 | 190 | 181 | 215 |
 | span from code 0 to 63 at 1.08 V (mV) | 21.82 | 21.79 | 22.11 | 21.66 | 21.96 |
 | span from code 0 to 63 at 1.32 V (mV) | 21.90 | 21.90 | 22.13 | 21.76 | 22.00 |
 | change of the span, 1.08 to 1.32 V (%) | +0.34 | +0.53 | +0.07 | +0.42 | +0.20 |
@@ -177,9 +177,9 @@ the search held, which includes the residual of the trim itself. The slow and fa
 calibrate at one end of the range and are read at the other. The tt corner calibrates at 1.2 V
 and also at 1.08 and 1.32 V, and each code is read at both ends, so the tt figure covers a part
 trimmed at either end and run at the other. The figures are from the offset testbench in the
-sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`. The project bounds the
+sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `acc0ade`. The project bounds the
 held offset at 600 uV and the change of the span at 1 %. The move without mismatch has a stretch
-goal of 200 uV, which tt, ss_cold and ff_hot miss by up to 22 uV. The testbench's IBIAS, a PMOS
+goal of 200 uV, which tt, ss_cold and ff_hot miss by up to 23 uV. The testbench's IBIAS, a PMOS
 mirror from VDD, itself moves by about 0.8 % over the range and is part of these figures.
 
 ## Regulation
@@ -203,19 +203,24 @@ the five corners outside the sign-off run, because no row of the specification u
 and writes the table below.
 
 <!-- regulation begin -->
-Generated by `tools/regulation.py` from the run of `make regulation` on commit `0539eed`, whose logs are in `build/signoff/vilnestbuffer.sim.regulation`.
+Generated by `tools/regulation.py` from the run of `make regulation` on commit `acc0ade`, whose logs are in `build/signoff/vilnestbuffer.sim.regulation`.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | supply of the corner (V) | 1.20 | 1.08 | 1.08 | 1.32 | 1.32 |
-| line regulation, 1.08 to 1.32 V (uV/V) | -824 | -902 | -787 | -741 | -883 |
-| steepest line regulation, 10 mV steps (uV/V) | -890 | -1280 | -947 | -862 | -941 |
-| load regulation, -200 to 200 uA drawn from OUT (uV/mA) | 9.2 | 11.8 | 18.0 | 5.3 | 10.4 |
-| steepest load regulation, 10 uA steps (uV/mA) | 12.7 | 21.1 | 30.1 | 6.5 | 13.2 |
-| supply current at the supply of the corner (mA) | 1.864 | 1.698 | 1.710 | 2.069 | 2.015 |
-| supply current at 1.08 V (mA) | 1.769 | 1.698 | 1.710 | 1.843 | 1.835 |
-| supply current at 1.32 V (mA) | 1.961 | 1.911 | 1.877 | 2.069 | 2.015 |
+| line regulation, 1.08 to 1.32 V (uV/V) | -830 | -908 | -795 | -747 | -891 |
+| steepest line regulation, 10 mV steps (uV/V) | -898 | -1291 | -955 | -869 | -950 |
+| load regulation, -200 to 200 uA drawn from OUT (uV/mA) | 10.1 | 9.1 | 15.0 | 7.1 | 13.9 |
+| steepest load regulation, 10 uA steps (uV/mA) | 14.5 | 13.4 | 22.4 | 9.8 | 19.7 |
+| supply current at the supply of the corner (mA) | 1.824 | 1.827 | 1.809 | 1.842 | 1.821 |
+| supply current at 1.08 V (mA) | 1.824 | 1.827 | 1.809 | 1.843 | 1.820 |
+| supply current at 1.32 V (mA) | 1.824 | 1.827 | 1.809 | 1.842 | 1.821 |
 <!-- regulation end -->
+
+The output current servo holds the driven source at 32 times a copy of IBIAS, so the supply
+current moves by at most 1.1 uA across the supply at any corner and stays within 1.81 to 1.84 mA
+over the corners. The line regulation is the supply move of the section Offset over the supply,
+without mismatch.
 
 ## Power-down
 
@@ -225,10 +230,10 @@ VSS. The VDD pin then draws leakage alone.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| VDD pin current with EN low (uA) | 0.026 | 0.0003 | 0.055 | 0.013 | 1.44 |
+| VDD pin current with EN low (uA) | 0.026 | 0.0003 | 0.053 | 0.013 | 1.44 |
 
 The figures are from the `powerdown` testbench (a transient of 20 us with EN low, averaged over its
-last 10 us) in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`. The project bounds
+last 10 us) in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `acc0ade`. The project bounds
 them at 5 uA at every corner. IBIAS is clamped to VSS while EN is low, so the system's bias current
 still flows into the pin and on to VSS. The system should turn its source off with EN. That
 current is not part of the figures above, because the testbench feeds IBIAS from a supply of its
@@ -238,18 +243,27 @@ own.
 
 The follower is stable with 0 to 22 pF in parallel with the 10 kOhm load. Its output source is
 driven from V03 through a 1.35 pF capacitor, so the output stage pushes and pulls above about
-30 MHz, where the inner pole pair of the loop lies. Below that frequency the source's gate follows a
-replica diode and so VDD, and the source is a fixed current, which keeps the supply rejection. The
+15 MHz, below the loop's unity-gain frequency and its inner pole pair. Below that frequency the
+source's gate follows the diode XM23 and so VDD, and the source is a fixed current, which keeps the
+supply rejection. The
 characteristics below give the least phase and gain margins over every 0 dB and -180 degree
-crossing at 0 and 22 pF, and the number of 0 dB crossings, which is one at every corner. At 33 pF
-the least gain margin was 6.02 dB (ff_cold), at 47 pF 3.47 dB with one crossing, and at 100 pF the
-gain margin was negative at every corner (the load-range run of `doc/runs.rst`).
+crossing at 0 and 22 pF, and the number of 0 dB crossings, which is one at every corner. Beyond
+22 pF the follower is not specified. At 33 pF the least gain margin was 3.83 dB at ff_cold, where
+the magnitude crossed 0 dB three times, and 5.95 to 7.44 dB with one crossing at the other corners.
+At 47 pF only ss_hot kept one crossing (5.19 dB), and at 100 pF the gain margin was -16.1 dB at
+ss_hot, while at the other corners the measured phase never reached -180 degrees, so no margin
+was found (`signoff sim signoff/vilnestbuffer.toml loopgain --at cload=33p,47p,100p` at the five
+corners on commit `acc0ade`).
 
-The source's current is set by its replica diode, whose drain sits at its own gate voltage while
-the source's drain sits at VDD less 0.3 V, so the current rises with the supply. While regulating
-the buffer drew 1.72 mA at ss_cold, 1.73 mA at ss_hot, 1.88 mA at tt, 2.04 mA at ff_hot and
-2.09 mA at ff_cold, in the bias testbench (`supply_ma`) of the sign-off run. The specification bounds the supply current at
-tt alone.
+A servo holds the source's current. A replica finger of the source, its drain held at VREF, must
+carry a copy of IBIAS, and a small amplifier adds to the current of the diode that sets the
+source's gate until it does, so the source carries 32 times that copy, about 0.85 mA, at every
+corner and supply. While regulating the buffer drew 1.845 mA at tt and 1.830 (ss_hot) to
+1.863 mA (ff_cold) over the corners, in the calibration testbench (`idd_ma`) of the sign-off run,
+against 1.72 to 2.09 mA before the servo. The project bounds it at 1.9 mA at every corner. The
+servo's loop crosses unity at 2.5 to 4.5 MHz, about a tenth of the follower's bandwidth, and PG
+settles into a 1 mV band 0.47 to 0.96 us after EN. The lower source current at the fast corners
+cost gain margin beyond 22 pF (6.02 dB at 33 pF and ff_cold before).
 
 ![Follower step into 22 pF at the five corners](step_22p.png)
 
@@ -257,8 +271,8 @@ The step of VREF from 0.25 to 0.35 V into 10 kOhm in parallel with 22 pF is from
 of the same sign-off run. The fast edge settles within about 40 ns at every corner, as before the
 trim's reference followed VREF, but the 0.1 % band is reached only after a slow tail of about
 140 uV, because the step of VREF also scales the trim correction (section Offset over
-temperature), and the tail servo follows VREF through a 65 ns filter. The settling times are 133
-to 228 ns, over the stretch limit of 200 ns at ss_hot and ff_hot.
+temperature), and the tail servo follows VREF through a 65 ns filter. The settling times are 128
+to 226 ns, over the stretch limit of 200 ns at ss_hot.
 
 ## Electrical characteristics
 
@@ -273,46 +287,47 @@ real-number model (fitted at the same corner to the extracted core and the other
 model with the SAR RTL in Icarus, or the logic routed by the OpenROAD flow.
 
 <!-- characteristics begin -->
-Generated by `make characteristics` from `table.md` and `values.csv` in `build/signoff/vilnestbuffer/spec`, written by `signoff run signoff/vilnestbuffer.toml on commit 3474e7d`.
+Generated by `make characteristics` from `table.md` and `values.csv` in `build/signoff/vilnestbuffer/spec`, written by `signoff run signoff/vilnestbuffer.toml on commit acc0ade`.
 
 | figure | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | per corner | netlist | figure from |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain | at least 80 | dB | 95.68 | 95.65 | 92.07 | 99.03 | 93.66 | nominal | schematic | extracted core, other blocks schematic |
-| Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | MHz | 30.37 | 32.32 | 23.79 | 40.98 | 29.82 | nominal | schematic | extracted core, other blocks schematic |
-| Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | deg | 57.18 | 56.89 | 56.71 | 56.61 | 55.83 | nominal | schematic | extracted core, other blocks schematic |
-| PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | dB | 58.57 | 55.32 | 57.05 | 61.72 | 59.06 | nominal | schematic | extracted core, other blocks schematic |
-| Offset magnitude after trim, each mismatch sample | at most 600 | uV | 152.5 | 181 | 173.4 | 166 | 149.9 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Open-loop DC gain | at least 80 | dB | 95.42 | 96.45 | 92.58 | 98.17 | 92.87 | nominal | schematic | extracted core, other blocks schematic |
+| Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | MHz | 30.38 | 32.29 | 23.77 | 41.07 | 29.89 | nominal | schematic | extracted core, other blocks schematic |
+| Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | deg | 57.73 | 57.58 | 57.35 | 57.1 | 56.31 | nominal | schematic | extracted core, other blocks schematic |
+| PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | dB | 58.46 | 55.24 | 56.62 | 61.61 | 58.9 | nominal | schematic | extracted core, other blocks schematic |
+| Offset magnitude after trim, each mismatch sample | at most 600 | uV | 139.8 | 149 | 155.1 | 177.5 | 166.3 | worst of 20 samples | schematic | extracted core, other blocks schematic |
 | Enable to calibration done with the output within 1 mV of the reference | at most 500 | us | 449.9 | 449.9 | 449.9 | 449.9 | 449.9 | worst of 3 samples | schematic | extracted core, other blocks schematic |
-| Output error after calibration, whole circuit | at most 1000 | uV | 130 | 180.8 | 151 | 166.2 | 233.6 | worst of 3 samples | schematic | extracted core, other blocks schematic |
-| Output error after calibration, whole circuit, typical | at most 1000 | uV | 219.2 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
-| Supply current while regulating, typical | at most 2 | mA | 1.885 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
-| Model unity-gain bandwidth against the extracted core | at most 15 | % | 2 | 1.94 | 1.67 | 2.47 | 1.98 | nominal | schematic | model |
+| Output error after calibration, whole circuit | at most 1000 | uV | 100.9 | 152.6 | 167.2 | 53.6 | 134.8 | worst of 3 samples | schematic | extracted core, other blocks schematic |
+| Output error after calibration, whole circuit, typical | at most 1000 | uV | 218.7 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
+| Supply current while regulating, typical | at most 2 | mA | 1.845 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
+| Model unity-gain bandwidth against the extracted core | at most 15 | % | 2.61 | 2.65 | 2.29 | 3.14 | 2.68 | nominal | schematic | model |
 | Self-checking calibration bench on the model, failures | at most 0 |  | 0 |  |  |  |  | nominal | configured | model and RTL |
 | Outputs unknown after reset | at most 0 |  | 0 |  |  |  |  | nominal | configured | model and RTL |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 14.7 |  |  |  |  | nominal | configured | routed logic |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.126 |  |  |  |  | nominal | configured | routed logic |
 | Routing and DRC violations of the routed logic | at most 0 |  | 0 |  |  |  |  | nominal | configured | routed logic |
-| PSRR from VDD at 1 MHz, stretch | at least 40 (stretch) | dB | 58.57 | 55.32 | 57.05 | 61.72 | 59.06 | nominal | schematic | extracted core, other blocks schematic |
-| Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 (stretch) | ns | 144.9 | 133.3 | 227.8 | 134.6 | 225.7 | nominal | schematic | extracted core, other blocks schematic |
-| Offset magnitude before trim, each mismatch sample (reported) | at most 8000 (stretch) | uV | 4658 | 4822 | 5158 | 4274 | 4456 | worst of 20 samples | schematic | extracted core, other blocks schematic |
-| Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | dB | 9.82 | 9.64 | 10.11 | 9.19 | 9.68 | nominal | schematic | extracted core, other blocks schematic |
-| Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | deg | 56.49 | 55.96 | 55.89 | 55.97 | 55.17 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
-| Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | dB | 8.22 | 7.76 | 8.46 | 7.62 | 8.3 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
+| PSRR from VDD at 1 MHz, stretch | at least 40 (stretch) | dB | 58.46 | 55.24 | 56.62 | 61.61 | 58.9 | nominal | schematic | extracted core, other blocks schematic |
+| Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 (stretch) | ns | 143.6 | 128.6 | 225.6 | 134.8 | 159.8 | nominal | schematic | extracted core, other blocks schematic |
+| Offset magnitude before trim, each mismatch sample (reported) | at most 8000 (stretch) | uV | 3939 | 4179 | 4395 | 3595 | 3683 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | dB | 9.84 | 9.94 | 10.37 | 8.95 | 9.52 | nominal | schematic | extracted core, other blocks schematic |
+| Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | deg | 57.65 | 57.48 | 57.21 | 57.1 | 56.21 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
+| Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | dB | 8.13 | 8.28 | 8.94 | 6.83 | 7.87 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
 | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 |  | 1 | 1 | 1 | 1 | 1 | nominal, worst of cload=0p and cload=22p | schematic | extracted core, other blocks schematic |
-| Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 (stretch) | ns | 144.8 | 133.1 | 227.8 | 134.4 | 225.8 | nominal, at cload=22p | schematic | extracted core, other blocks schematic |
-| VDD pin current with EN low, system bias source apart | at most 5 | uA | 0.02617 | 0.0002614 | 0.05453 | 0.01254 | 1.442 | nominal | schematic | extracted core, other blocks schematic |
-| Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | mA | 1.885 |  |  |  |  | nominal | schematic | extracted core, other blocks schematic |
+| Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 (stretch) | ns | 143.2 | 127.8 | 225.7 | 134.7 | 159.7 | nominal, at cload=22p | schematic | extracted core, other blocks schematic |
+| VDD pin current with EN low, system bias source apart | at most 5 | uA | 0.02587 | 0.0002612 | 0.05345 | 0.01256 | 1.436 | nominal | schematic | extracted core, other blocks schematic |
+| Supply current while regulating, with 5 % left to the specification's limit at every corner | at most 1.9 | mA | 1.845 | 1.848 | 1.83 | 1.863 | 1.842 | nominal | schematic | extracted core, other blocks schematic |
 | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | V | 0.7804 | 0.5988 | 0.6266 | 0.93 | 0.9588 | nominal | schematic | extracted core, other blocks schematic |
 | Input-referred trim correction from the start code to code 0 | at least 8 | mV | 11.09 | 11.05 | 11.22 | 11.04 | 11.17 | nominal | schematic | extracted core, other blocks schematic |
 | Input-referred trim correction from the start code to code 63 | at least 8 | mV | 10.77 | 10.73 | 10.89 | 10.72 | 10.84 | nominal | schematic | extracted core, other blocks schematic |
-| Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | uV | 357 | 708 | 598 | 696.5 | 562.4 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | uV | 430.3 | 784.1 | 747.6 | 726 | 627.4 | worst of 20 samples | schematic | extracted core, other blocks schematic |
 | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | % | 1.145 | 1.502 | 1.502 | 1.133 | 1.133 | nominal | schematic | extracted core, other blocks schematic |
-| VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | us | 1.817 | 1.611 | 2.103 | 1.488 | 1.937 | nominal | schematic | extracted core, other blocks schematic |
-| Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | uV | 370 | 379.5 | 391.4 | 316.3 | 365.4 | worst of 20 samples | schematic | extracted core, other blocks schematic |
-| Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | % | 0.3448 | 0.5289 | 0.06907 | 0.4242 | 0.1971 | nominal | schematic | extracted core, other blocks schematic |
-| Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 (stretch) | uV | 201.1 | 221.5 | 187.9 | 180 | 213.1 | nominal | schematic | extracted core, other blocks schematic |
-| VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | us | 0.2765 | 0.2256 | 0.2235 | 0.2127 | 0.2524 | nominal | schematic | extracted core, other blocks schematic |
-| Worst closed-loop residual of the model over the trim span, searched by the SAR logic | at most 600 | uV | 183.3 | 182 | 186.1 | 182 | 186.9 | nominal | schematic | model |
+| VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | us | 1.816 | 1.609 | 2.096 | 1.492 | 1.939 | nominal | schematic | extracted core, other blocks schematic |
+| Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | uV | 384.5 | 371.3 | 380.2 | 360 | 395.4 | worst of 20 samples | schematic | extracted core, other blocks schematic |
+| Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | % | 0.3445 | 0.5285 | 0.06855 | 0.424 | 0.1968 | nominal | schematic | extracted core, other blocks schematic |
+| Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 (stretch) | uV | 202.7 | 223.1 | 190 | 181.3 | 215 | nominal | schematic | extracted core, other blocks schematic |
+| VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | us | 0.3061 | 0.2945 | 0.2812 | 0.2943 | 0.2691 | nominal | schematic | extracted core, other blocks schematic |
+| The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | us | 0.6611 | 0.9638 | 0.9112 | 0.4668 | 0.4791 | nominal | schematic | extracted core, other blocks schematic |
+| Worst closed-loop residual of the model over the trim span, searched by the SAR logic | at most 600 | uV | 183.9 | 181.2 | 186 | 182 | 187.4 | nominal | schematic | model |
 | Latest DONE after EN in three calibrations of the model with the SAR logic | at most 500 | us | 449.9 | 449.9 | 449.9 | 449.9 | 449.9 | nominal | schematic | model |
 <!-- characteristics end -->
 
@@ -320,15 +335,16 @@ Generated by `make characteristics` from `table.md` and `values.csv` in `build/s
 
 The real-number model `model/vilnestbuffer.sv` is fitted at every corner, in the same sign-off
 run, to block simulations of the extracted core, the trim DAC and the detector. Its unity-gain
-bandwidth, measured by running the model in Icarus, is within 2.47 % of the extracted core's at
-every corner, and its PSRR at 1 MHz is within 2.0 dB of the core's. At 1 kHz, far inside the
-loop's bandwidth, where the PSRR is the DC rejection (57.5 to 71.3 dB over the corners), the model
-is within 0.03 dB of the core. Besides the four stage nodes
+bandwidth, measured by running the model in Icarus, is within 3.14 % of the extracted core's at
+every corner, and its PSRR at 1 MHz is within 2.3 dB of the core's. At 1 kHz, far inside the
+loop's bandwidth, where the PSRR is the DC rejection (57.4 to 70.9 dB over the corners), the model
+is within 0.03 dB of the core. Its supply current output `idd` reads the blocks' VDD pin in
+regulation, 1.809 to 1.842 mA over the corners. Besides the four stage nodes
 it carries the gate of the driven output source, coupled to V03 by the level-shift capacitor and
-held by the replica diode. The model leaves out the mirror poles of the stages, so its phase
+held by the diode XM23, and the output of the source's current servo. The model leaves out the mirror poles of the stages, so its phase
 margin is higher than the core's, and it is not used for any stability figure. Its trim table holds the closed-loop correction of all 64
 codes from DC points of the whole buffer. The SAR RTL searched 6301 offsets across the trim span
-with its decisions taken from that table, and the worst residual was 186.9 uV (ff_hot). Three full
+with its decisions taken from that table, and the worst residual was 187.4 uV (ff_hot). Three full
 calibrations of the model with the RTL ended 449.9 us after EN at every corner.
 
 The logic testbench calibrates the model with the committed tt parameters once for each of the 64
@@ -344,7 +360,7 @@ The worst setup slack is 14.70 ns at the slow corner and the worst hold slack 0.
 corner, with no routing DRC, antenna or unrouted-net violation. At the 50 us clock of use the setup
 slack is larger by nearly 50 us.
 
-These figures are from the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`.
+These figures are from the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `acc0ade`.
 
 ## Output noise
 
@@ -359,7 +375,7 @@ it adds little at mid-code and most at codes 0 and 63. The same testbench with t
 or 63 gave 62.1 uV rms and 368 nV/rtHz at 1 kHz at tt, in runs made outside `make noise` while the
 DAC reference was designed.
 
-The figures below are from `make noise` on commit `3474e7d`, at mid-code.
+The figures below are from `make noise` on commit `acc0ade`, at mid-code.
 
 | figure | bench figure | tt |
 |---|---|---|
@@ -385,7 +401,7 @@ Every plot below is drawn by `make plots` from a recorded run, which its title n
 ![Loop gain at the five corners](loopgain.png)
 
 The loop gain of the follower, broken at INN behind S_fb, is from the loopgain testbench of
-the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `3474e7d`, with 10 pF. The legend gives the
+the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `acc0ade`, with 10 pF. The legend gives the
 unity-gain bandwidth and the least phase margin of each corner.
 
 ![PSRR at the five corners](psrr.png)
@@ -409,7 +425,9 @@ and 745.5 uV at ff_hot, and the worst offset after trim 190.5 and 210.1 uV.
 
 ![The drawn NGCC core](layout.png)
 
-The drawn core is 167.9 um by 79.7 um. Cm1 to Cm3 stand in a row with their bottom plates on the
+The drawn core is 175.0 um by 79.7 um. Cm1 to Cm3 stand in a row with their bottom plates on the
 OUT bus, with the level-shift capacitor beside Cm3 and the driven output source below it, and the
-Gm1 and Gmf1 pairs are common-centroid arrays, each in an n-well of its own. The
+Gm1 and Gmf1 pairs are common-centroid arrays, each in an n-well of its own. The servo's replica
+finger sits in the middle of the source's fingers, and its amplifier in a column beside the Gm3
+sinks. The
 picture is drawn by `tools/plot_layout.py` from the GDS of `make layout`.

@@ -10,8 +10,12 @@ The driven source XM17 copies its replica diode XM23 at 0.13 um. The replica's d
 
 ## Fix
 
-None yet. The specification bounds the supply current at tt only, and every corner stays below its 2.0 mA. The miss stands in `signoff/pending`. A replica held at the source's drain voltage, for example by a small loop that servos the replica's drain to VREF, would hold the current over the supply. A longer source (0.18 um) was tried for its lower drain dependence and lost 3.5 dB of gain margin at 22 pF (`load-capacitance-ringing.md`).
+A servo holds the source's current. The replica finger XMsr, one of the source's fingers, has its
+drain held at INP (VREF in the buffer) and must carry a copy of IBIAS on VBN, and a small PMOS-input
+amplifier adds to the diode's current through XMsg until it does (`source-servo-current.md`). The
+buffer then drew 1.830 to 1.863 mA over the corners in the sign-off run on `acc0ade`, flat over the
+supply, and the project's 1.9 mA budget is judged at every corner.
 
 ## Run
 
-Operating-point deck of the regulating follower on the schematic at the five corners and four crossings, the `bias` testbench (`supply_ma`) of the sign-off run on `658fb17`, and `make crossings` on `6813e6f` and `658fb17`.
+Operating-point deck of the regulating follower on the schematic at the five corners and four crossings, the `bias` testbench (`supply_ma`) of the sign-off run on `658fb17`, and `make crossings` on `6813e6f` and `658fb17`. The sign-off run and `make crossings` on `acc0ade` after the servo.

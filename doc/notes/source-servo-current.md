@@ -24,8 +24,12 @@ at every corner and over the supply, and the gain margin at 22 pF is 6.86 dB at 
 also halved to 2.3 um, since it no longer has to match the source, which saves about 8 uA and added
 0.15 dB at 22 pF.
 
+The margin beyond the specified 22 pF is not kept. At 33 pF and ff_cold the extracted core gave
+3.83 dB with three 0 dB crossings, against 6.02 dB before the servo, because the source there
+carries 0.86 mA instead of 0.99 mA.
+
 ## Run
 
 Operating-point deck of the regulating follower across the supply, and benches `loopgain` (0, 10
 and 22 pF) and `psrr`, at the five corners on the schematics, with the sizes above and commit
-`d8547da` last.
+`d8547da` last. Bench `loopgain` at 33, 47 and 100 pF on the extracted core of commit `acc0ade`.
