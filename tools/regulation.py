@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from characteristics import SheetError, splice
+from characteristics import SheetError, write_section
 
 BEGIN = "<!-- regulation begin -->"
 END = "<!-- regulation end -->"
@@ -92,13 +92,10 @@ def main(argv=None):
         figures = {corner: read_figures(os.path.join(args.run, "spec", "regulation", corner, "run.log"), names)
                    for corner in corners}
         block = section(figures, corners, args.command, commit, args.run, args.by)
-        with open(args.datasheet) as handle:
-            document = splice(handle.read(), block, BEGIN, END)
+        write_section(args.datasheet, block, BEGIN, END)
     except (OSError, SheetError) as error:
         print(f"regulation: {error}", file=sys.stderr)
         return 1
-    with open(args.datasheet, "w") as handle:
-        handle.write(document)
     return 0
 
 
