@@ -864,3 +864,16 @@ The servo's output SO is now a sixth node of the model, with two stages, the rep
 amplifier from PG to SO and XMsg from SO to PG, and the test current into SO holds the servo open
 in the admittance fit. The model's unity-gain frequency then agreed with the extracted core's
 within 2.29 to 3.14 % over the corners.
+
+Crossings with the output current servo
+---------------------------------------
+
+``make crossings JOBS=3`` on commit ``acc0ade`` took 23 min, beside the yield run below. It ran the
+same benches as before at the four crossings, and ``doc/crossings.md`` holds its record. The
+project's 1.9 mA budget, which had drawn 1.931 mA at ss_cold_1v32 and 2.036 mA at ff_hot_wcs, read
+1.841 mA (ff_hot_1v08), 1.842 mA (ff_hot_wcs), 1.848 mA (ss_cold_1v32) and 1.848 mA (ss_cold_bcs).
+PG settled within 0.53 to 0.82 us of EN. The least gain margin at 22 pF was 6.92 dB (ss_cold_bcs,
+6.46 dB before), the least phase margin 55.4 degrees, the PSRR at 1 MHz at least 55.7 dB, the held
+offset at -40 and 85 C at most 782.7 uV and at 1.08 and 1.32 V at most 351.4 uV, and the settling
+rows read 129 to 172 ns. Only the stretch row on the supply move was missed, with 214.8 to
+223.0 uV, as before.

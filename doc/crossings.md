@@ -5,106 +5,110 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | Run | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---
 | ff_hot_1v08.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.71949 | V | ff_hot_1v08 | 0.71949 | 0.71949 | met on the schematic |
-| ff_hot_1v08.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 97.2 | uV | ff_hot_1v08 | 97.2 | 97.2 | met on the schematic |
-| ff_hot_1v08.calibration | Supply current while regulating, typical | at most 2 | 1.8558 | mA | ff_hot_1v08 | 1.8558 | 1.8558 | met on the schematic |
-| ff_hot_1v08.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.8558 | mA | ff_hot_1v08 | 1.8558 | 1.8558 | met on the schematic |
-| ff_hot_1v08.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.9461 | us | ff_hot_1v08 | 1.9461 | 1.9461 | met on the schematic |
-| ff_hot_1v08.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.23106 | us | ff_hot_1v08 | 0.23106 | 0.23106 | met on the schematic |
-| ff_hot_1v08.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 29.775 | MHz | ff_hot_1v08 | 29.775 | 29.775 | met on the schematic |
-| ff_hot_1v08.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 55.15 | deg | ff_hot_1v08 | 55.15 | 55.15 | met on the schematic |
-| ff_hot_1v08.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 9.25 | dB | ff_hot_1v08 | 9.25 | 9.25 | met on the schematic |
-| ff_hot_1v08.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 54.23 | deg | ff_hot_1v08 cload=22p | 54.23 | 55.87 | met on the schematic |
-| ff_hot_1v08.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 7.59 | dB | ff_hot_1v08 cload=22p | 7.59 | 10.6 | met on the schematic |
+| ff_hot_1v08.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 97.7 | uV | ff_hot_1v08 | 97.7 | 97.7 | met on the schematic |
+| ff_hot_1v08.calibration | Supply current while regulating, typical | at most 2 | 1.841 | mA | ff_hot_1v08 | 1.841 | 1.841 | met on the schematic |
+| ff_hot_1v08.calibration | Supply current while regulating, with 5 % left to the specification's limit at every corner | at most 1.9 | 1.841 | mA | ff_hot_1v08 | 1.841 | 1.841 | met on the schematic |
+| ff_hot_1v08.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.9448 | us | ff_hot_1v08 | 1.9448 | 1.9448 | met on the schematic |
+| ff_hot_1v08.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.25982 | us | ff_hot_1v08 | 0.25982 | 0.25982 | met on the schematic |
+| ff_hot_1v08.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.52982 | us | ff_hot_1v08 | 0.52982 | 0.52982 | met on the schematic |
+| ff_hot_1v08.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 29.794 | MHz | ff_hot_1v08 | 29.794 | 29.794 | met on the schematic |
+| ff_hot_1v08.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 55.77 | deg | ff_hot_1v08 | 55.77 | 55.77 | met on the schematic |
+| ff_hot_1v08.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 9.3 | dB | ff_hot_1v08 | 9.3 | 9.3 | met on the schematic |
+| ff_hot_1v08.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 55.57 | deg | ff_hot_1v08 cload=22p | 55.57 | 55.92 | met on the schematic |
+| ff_hot_1v08.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 7.59 | dB | ff_hot_1v08 cload=22p | 7.59 | 10.52 | met on the schematic |
 | ff_hot_1v08.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ff_hot_1v08 cload=0p | 1 | 1 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 127.83 | uV | ff_hot_1v08 sample 3 | 14.466 | 127.83 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 2087.3 | uV | ff_hot_1v08 sample 3 | 90.828 | 2087.3 | met on the schematic (stretch) |
+| ff_hot_1v08.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 85.939 | uV | ff_hot_1v08 sample 2 | 27.895 | 85.939 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1618.7 | uV | ff_hot_1v08 sample 3 | 686.34 | 1618.7 | met on the schematic (stretch) |
 | ff_hot_1v08.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.144 | mV | ff_hot_1v08 | 11.144 | 11.144 | met on the schematic |
 | ff_hot_1v08.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.816 | mV | ff_hot_1v08 | 10.816 | 10.816 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 412.99 | uV | ff_hot_1v08 sample 2 | 127.83 | 412.99 | met on the schematic |
-| ff_hot_1v08.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.3627 | % | ff_hot_1v08 | 1.3627 | 1.3627 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 224.85 | uV | ff_hot_1v08 sample 2 | 121.27 | 224.85 | met on the schematic |
-| ff_hot_1v08.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.19714 | % | ff_hot_1v08 | 0.19714 | 0.19714 | met on the schematic |
-| ff_hot_1v08.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 213.8 | uV | ff_hot_1v08 | 213.8 | 213.8 | missed on the schematic (stretch) |
-| ff_hot_1v08.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.2539 | uA | ff_hot_1v08 | 1.2539 | 1.2539 | met on the schematic |
-| ff_hot_1v08.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 58.4 | dB | ff_hot_1v08 | 58.4 | 58.4 | met on the schematic |
-| ff_hot_1v08.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 58.4 | dB | ff_hot_1v08 | 58.4 | 58.4 | met on the schematic (stretch) |
-| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 172.15 | ns | ff_hot_1v08 | 172.15 | 172.15 | met on the schematic (stretch) |
-| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 171.95 | ns | ff_hot_1v08 cload=22p | 171.95 | 171.95 | met on the schematic (stretch) |
-| ff_hot_wcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.95881 | V | ff_hot_wcs | 0.95881 | 0.95881 | met on the schematic |
-| ff_hot_wcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 33.7 | uV | ff_hot_wcs | 33.7 | 33.7 | met on the schematic |
-| ff_hot_wcs.calibration | Supply current while regulating, typical | at most 2 | 2.0363 | mA | ff_hot_wcs | 2.0363 | 2.0363 | missed on the schematic |
-| ff_hot_wcs.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 2.0363 | mA | ff_hot_wcs | 2.0363 | 2.0363 | missed on the schematic |
-| ff_hot_wcs.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.9412 | us | ff_hot_wcs | 1.9412 | 1.9412 | met on the schematic |
-| ff_hot_wcs.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.32122 | us | ff_hot_wcs | 0.32122 | 0.32122 | met on the schematic |
-| ff_hot_wcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 24.43 | MHz | ff_hot_wcs | 24.43 | 24.43 | met on the schematic |
-| ff_hot_wcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 57.78 | deg | ff_hot_wcs | 57.78 | 57.78 | met on the schematic |
-| ff_hot_wcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.67 | dB | ff_hot_wcs | 10.67 | 10.67 | met on the schematic |
-| ff_hot_wcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 57.29 | deg | ff_hot_wcs cload=22p | 57.29 | 58.18 | met on the schematic |
-| ff_hot_wcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 9.43 | dB | ff_hot_wcs cload=22p | 9.43 | 11.68 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 711.03 | uV | ff_hot_1v08 sample 3 | 214.19 | 711.03 | met on the schematic |
+| ff_hot_1v08.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.3626 | % | ff_hot_1v08 | 1.3626 | 1.3626 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 246.02 | uV | ff_hot_1v08 sample 3 | 125.14 | 246.02 | met on the schematic |
+| ff_hot_1v08.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.19684 | % | ff_hot_1v08 | 0.19684 | 0.19684 | met on the schematic |
+| ff_hot_1v08.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 215.71 | uV | ff_hot_1v08 | 215.71 | 215.71 | missed on the schematic (stretch) |
+| ff_hot_1v08.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.2475 | uA | ff_hot_1v08 | 1.2475 | 1.2475 | met on the schematic |
+| ff_hot_1v08.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 58.22 | dB | ff_hot_1v08 | 58.22 | 58.22 | met on the schematic |
+| ff_hot_1v08.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 58.22 | dB | ff_hot_1v08 | 58.22 | 58.22 | met on the schematic (stretch) |
+| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 172.05 | ns | ff_hot_1v08 | 172.05 | 172.05 | met on the schematic (stretch) |
+| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 172.05 | ns | ff_hot_1v08 cload=22p | 172.05 | 172.05 | met on the schematic (stretch) |
+| ff_hot_wcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.95885 | V | ff_hot_wcs | 0.95885 | 0.95885 | met on the schematic |
+| ff_hot_wcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 31.3 | uV | ff_hot_wcs | 31.3 | 31.3 | met on the schematic |
+| ff_hot_wcs.calibration | Supply current while regulating, typical | at most 2 | 1.8419 | mA | ff_hot_wcs | 1.8419 | 1.8419 | met on the schematic |
+| ff_hot_wcs.calibration | Supply current while regulating, with 5 % left to the specification's limit at every corner | at most 1.9 | 1.8419 | mA | ff_hot_wcs | 1.8419 | 1.8419 | met on the schematic |
+| ff_hot_wcs.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.935 | us | ff_hot_wcs | 1.935 | 1.935 | met on the schematic |
+| ff_hot_wcs.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.31997 | us | ff_hot_wcs | 0.31997 | 0.31997 | met on the schematic |
+| ff_hot_wcs.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.57497 | us | ff_hot_wcs | 0.57497 | 0.57497 | met on the schematic |
+| ff_hot_wcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 24.468 | MHz | ff_hot_wcs | 24.468 | 24.468 | met on the schematic |
+| ff_hot_wcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.21 | deg | ff_hot_wcs | 58.21 | 58.21 | met on the schematic |
+| ff_hot_wcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.53 | dB | ff_hot_wcs | 10.53 | 10.53 | met on the schematic |
+| ff_hot_wcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.14 | deg | ff_hot_wcs cload=22p | 58.14 | 58.27 | met on the schematic |
+| ff_hot_wcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 9.13 | dB | ff_hot_wcs cload=22p | 9.13 | 11.55 | met on the schematic |
 | ff_hot_wcs.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ff_hot_wcs cload=0p | 1 | 1 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 123.31 | uV | ff_hot_wcs sample 1 | 93.865 | 123.31 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1871.5 | uV | ff_hot_wcs sample 3 | 123.31 | 1871.5 | met on the schematic (stretch) |
+| ff_hot_wcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 129.57 | uV | ff_hot_wcs sample 2 | 79.552 | 129.57 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1836.2 | uV | ff_hot_wcs sample 3 | 470.48 | 1836.2 | met on the schematic (stretch) |
 | ff_hot_wcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.191 | mV | ff_hot_wcs | 11.191 | 11.191 | met on the schematic |
 | ff_hot_wcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.859 | mV | ff_hot_wcs | 10.859 | 10.859 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 437.95 | uV | ff_hot_wcs sample 1 | 255.31 | 437.95 | met on the schematic |
-| ff_hot_wcs.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.0627 | % | ff_hot_wcs | 1.0627 | 1.0627 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 332.85 | uV | ff_hot_wcs sample 2 | 121.69 | 332.85 | met on the schematic |
-| ff_hot_wcs.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.20142 | % | ff_hot_wcs | 0.20142 | 0.20142 | met on the schematic |
-| ff_hot_wcs.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 212.91 | uV | ff_hot_wcs | 212.91 | 212.91 | missed on the schematic (stretch) |
-| ff_hot_wcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.4422 | uA | ff_hot_wcs | 1.4422 | 1.4422 | met on the schematic |
-| ff_hot_wcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 58.46 | dB | ff_hot_wcs | 58.46 | 58.46 | met on the schematic |
-| ff_hot_wcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 58.46 | dB | ff_hot_wcs | 58.46 | 58.46 | met on the schematic (stretch) |
-| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 168.15 | ns | ff_hot_wcs | 168.15 | 168.15 | met on the schematic (stretch) |
-| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 167.95 | ns | ff_hot_wcs cload=22p | 167.95 | 167.95 | met on the schematic (stretch) |
-| ss_cold_1v32.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.8381 | V | ss_cold_1v32 | 0.8381 | 0.8381 | met on the schematic |
-| ss_cold_1v32.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 162.7 | uV | ss_cold_1v32 | 162.7 | 162.7 | met on the schematic |
-| ss_cold_1v32.calibration | Supply current while regulating, typical | at most 2 | 1.9313 | mA | ss_cold_1v32 | 1.9313 | 1.9313 | met on the schematic |
-| ss_cold_1v32.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.9313 | mA | ss_cold_1v32 | 1.9313 | 1.9313 | missed on the schematic |
-| ss_cold_1v32.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.5903 | us | ss_cold_1v32 | 1.5903 | 1.5903 | met on the schematic |
-| ss_cold_1v32.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.27534 | us | ss_cold_1v32 | 0.27534 | 0.27534 | met on the schematic |
-| ss_cold_1v32.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 32.607 | MHz | ss_cold_1v32 | 32.607 | 32.607 | met on the schematic |
-| ss_cold_1v32.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.14 | deg | ss_cold_1v32 | 58.14 | 58.14 | met on the schematic |
-| ss_cold_1v32.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.22 | dB | ss_cold_1v32 | 10.22 | 10.22 | met on the schematic |
-| ss_cold_1v32.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 57.61 | deg | ss_cold_1v32 cload=22p | 57.61 | 58.56 | met on the schematic |
-| ss_cold_1v32.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 8.73 | dB | ss_cold_1v32 cload=22p | 8.73 | 11.4 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 559.88 | uV | ff_hot_wcs sample 3 | 279.85 | 559.88 | met on the schematic |
+| ff_hot_wcs.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.0626 | % | ff_hot_wcs | 1.0626 | 1.0626 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 323.69 | uV | ff_hot_wcs sample 1 | 129.57 | 323.69 | met on the schematic |
+| ff_hot_wcs.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.20109 | % | ff_hot_wcs | 0.20109 | 0.20109 | met on the schematic |
+| ff_hot_wcs.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 214.82 | uV | ff_hot_wcs | 214.82 | 214.82 | missed on the schematic (stretch) |
+| ff_hot_wcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.4365 | uA | ff_hot_wcs | 1.4365 | 1.4365 | met on the schematic |
+| ff_hot_wcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 58.25 | dB | ff_hot_wcs | 58.25 | 58.25 | met on the schematic |
+| ff_hot_wcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 58.25 | dB | ff_hot_wcs | 58.25 | 58.25 | met on the schematic (stretch) |
+| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 166.55 | ns | ff_hot_wcs | 166.55 | 166.55 | met on the schematic (stretch) |
+| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 166.05 | ns | ff_hot_wcs cload=22p | 166.05 | 166.05 | met on the schematic (stretch) |
+| ss_cold_1v32.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.83811 | V | ss_cold_1v32 | 0.83811 | 0.83811 | met on the schematic |
+| ss_cold_1v32.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 162.2 | uV | ss_cold_1v32 | 162.2 | 162.2 | met on the schematic |
+| ss_cold_1v32.calibration | Supply current while regulating, typical | at most 2 | 1.8479 | mA | ss_cold_1v32 | 1.8479 | 1.8479 | met on the schematic |
+| ss_cold_1v32.calibration | Supply current while regulating, with 5 % left to the specification's limit at every corner | at most 1.9 | 1.8479 | mA | ss_cold_1v32 | 1.8479 | 1.8479 | met on the schematic |
+| ss_cold_1v32.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.5945 | us | ss_cold_1v32 | 1.5945 | 1.5945 | met on the schematic |
+| ss_cold_1v32.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.33955 | us | ss_cold_1v32 | 0.33955 | 0.33955 | met on the schematic |
+| ss_cold_1v32.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.82455 | us | ss_cold_1v32 | 0.82455 | 0.82455 | met on the schematic |
+| ss_cold_1v32.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 32.609 | MHz | ss_cold_1v32 | 32.609 | 32.609 | met on the schematic |
+| ss_cold_1v32.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.62 | deg | ss_cold_1v32 | 58.62 | 58.62 | met on the schematic |
+| ss_cold_1v32.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.19 | dB | ss_cold_1v32 | 10.19 | 10.19 | met on the schematic |
+| ss_cold_1v32.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.62 | deg | ss_cold_1v32 cload=0p | 58.62 | 58.62 | met on the schematic |
+| ss_cold_1v32.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 8.56 | dB | ss_cold_1v32 cload=22p | 8.56 | 11.31 | met on the schematic |
 | ss_cold_1v32.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ss_cold_1v32 cload=0p | 1 | 1 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 100.11 | uV | ss_cold_1v32 sample 2 | 18.556 | 100.11 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1935.7 | uV | ss_cold_1v32 sample 3 | 51.317 | 1935.7 | met on the schematic (stretch) |
+| ss_cold_1v32.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 114.18 | uV | ss_cold_1v32 sample 3 | 14.192 | 114.18 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1968.6 | uV | ss_cold_1v32 sample 3 | 456.8 | 1968.6 | met on the schematic (stretch) |
 | ss_cold_1v32.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.113 | mV | ss_cold_1v32 | 11.113 | 11.113 | met on the schematic |
 | ss_cold_1v32.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.787 | mV | ss_cold_1v32 | 10.787 | 10.787 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 566.88 | uV | ss_cold_1v32 sample 2 | 340.09 | 566.88 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 583.86 | uV | ss_cold_1v32 sample 3 | 358.92 | 583.86 | met on the schematic |
 | ss_cold_1v32.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.0376 | % | ss_cold_1v32 | 1.0376 | 1.0376 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 323.9 | uV | ss_cold_1v32 sample 2 | 164.96 | 323.9 | met on the schematic |
-| ss_cold_1v32.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.52888 | % | ss_cold_1v32 | 0.52888 | 0.52888 | met on the schematic |
-| ss_cold_1v32.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 219.84 | uV | ss_cold_1v32 | 219.84 | 219.84 | missed on the schematic (stretch) |
-| ss_cold_1v32.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00070645 | uA | ss_cold_1v32 | 0.00070645 | 0.00070645 | met on the schematic |
-| ss_cold_1v32.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 60.06 | dB | ss_cold_1v32 | 60.06 | 60.06 | met on the schematic |
-| ss_cold_1v32.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 60.06 | dB | ss_cold_1v32 | 60.06 | 60.06 | met on the schematic (stretch) |
-| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 131.25 | ns | ss_cold_1v32 | 131.25 | 131.25 | met on the schematic (stretch) |
-| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 131.05 | ns | ss_cold_1v32 cload=22p | 131.05 | 131.05 | met on the schematic (stretch) |
-| ss_cold_bcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.5988 | V | ss_cold_bcs | 0.5988 | 0.5988 | met on the schematic |
-| ss_cold_bcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 43.1 | uV | ss_cold_bcs | 43.1 | 43.1 | met on the schematic |
-| ss_cold_bcs.calibration | Supply current while regulating, typical | at most 2 | 1.7193 | mA | ss_cold_bcs | 1.7193 | 1.7193 | met on the schematic |
-| ss_cold_bcs.calibration | Supply current while regulating, typical, with 5 % left to the specification's limit | at most 1.9 | 1.7193 | mA | ss_cold_bcs | 1.7193 | 1.7193 | met on the schematic |
-| ss_cold_bcs.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.5992 | us | ss_cold_bcs | 1.5992 | 1.5992 | met on the schematic |
-| ss_cold_bcs.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.25924 | us | ss_cold_bcs | 0.25924 | 0.25924 | met on the schematic |
-| ss_cold_bcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 39.501 | MHz | ss_cold_bcs | 39.501 | 39.501 | met on the schematic |
-| ss_cold_bcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 54.69 | deg | ss_cold_bcs | 54.69 | 54.69 | met on the schematic |
-| ss_cold_bcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 8.56 | dB | ss_cold_bcs | 8.56 | 8.56 | met on the schematic |
-| ss_cold_bcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 53.43 | deg | ss_cold_bcs cload=22p | 53.43 | 55.65 | met on the schematic |
-| ss_cold_bcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 6.46 | dB | ss_cold_bcs cload=22p | 6.46 | 10.26 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 318.72 | uV | ss_cold_1v32 sample 1 | 114.18 | 318.72 | met on the schematic |
+| ss_cold_1v32.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.52851 | % | ss_cold_1v32 | 0.52851 | 0.52851 | met on the schematic |
+| ss_cold_1v32.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 221.45 | uV | ss_cold_1v32 | 221.45 | 221.45 | missed on the schematic (stretch) |
+| ss_cold_1v32.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00070748 | uA | ss_cold_1v32 | 0.00070748 | 0.00070748 | met on the schematic |
+| ss_cold_1v32.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 59.96 | dB | ss_cold_1v32 | 59.96 | 59.96 | met on the schematic |
+| ss_cold_1v32.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 59.96 | dB | ss_cold_1v32 | 59.96 | 59.96 | met on the schematic (stretch) |
+| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 128.95 | ns | ss_cold_1v32 | 128.95 | 128.95 | met on the schematic (stretch) |
+| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 128.35 | ns | ss_cold_1v32 cload=22p | 128.35 | 128.35 | met on the schematic (stretch) |
+| ss_cold_bcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.59877 | V | ss_cold_bcs | 0.59877 | 0.59877 | met on the schematic |
+| ss_cold_bcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 44.2 | uV | ss_cold_bcs | 44.2 | 44.2 | met on the schematic |
+| ss_cold_bcs.calibration | Supply current while regulating, typical | at most 2 | 1.8483 | mA | ss_cold_bcs | 1.8483 | 1.8483 | met on the schematic |
+| ss_cold_bcs.calibration | Supply current while regulating, with 5 % left to the specification's limit at every corner | at most 1.9 | 1.8483 | mA | ss_cold_bcs | 1.8483 | 1.8483 | met on the schematic |
+| ss_cold_bcs.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.5986 | us | ss_cold_bcs | 1.5986 | 1.5986 | met on the schematic |
+| ss_cold_bcs.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.7036 | us | ss_cold_bcs | 0.7036 | 0.7036 | met on the schematic |
+| ss_cold_bcs.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.7986 | us | ss_cold_bcs | 0.7986 | 0.7986 | met on the schematic |
+| ss_cold_bcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 39.46 | MHz | ss_cold_bcs | 39.46 | 39.46 | met on the schematic |
+| ss_cold_bcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 55.52 | deg | ss_cold_bcs | 55.52 | 55.52 | met on the schematic |
+| ss_cold_bcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 8.88 | dB | ss_cold_bcs | 8.88 | 8.88 | met on the schematic |
+| ss_cold_bcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 55.36 | deg | ss_cold_bcs cload=22p | 55.36 | 55.64 | met on the schematic |
+| ss_cold_bcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 6.92 | dB | ss_cold_bcs cload=22p | 6.92 | 10.22 | met on the schematic |
 | ss_cold_bcs.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ss_cold_bcs cload=0p | 1 | 1 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 167.46 | uV | ss_cold_bcs sample 1 | 18.609 | 167.46 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 2154.8 | uV | ss_cold_bcs sample 3 | 167.46 | 2154.8 | met on the schematic (stretch) |
+| ss_cold_bcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 129.64 | uV | ss_cold_bcs sample 2 | 26.034 | 129.64 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1748.3 | uV | ss_cold_bcs sample 3 | 676.03 | 1748.3 | met on the schematic (stretch) |
 | ss_cold_bcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.021 | mV | ss_cold_bcs | 11.021 | 11.021 | met on the schematic |
 | ss_cold_bcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.705 | mV | ss_cold_bcs | 10.705 | 10.705 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 544.09 | uV | ss_cold_bcs sample 1 | 227.25 | 544.09 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 782.69 | uV | ss_cold_bcs sample 3 | 156.01 | 782.69 | met on the schematic |
 | ss_cold_bcs.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.5747 | % | ss_cold_bcs | 1.5747 | 1.5747 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 285.84 | uV | ss_cold_bcs sample 3 | 167.46 | 285.84 | met on the schematic |
-| ss_cold_bcs.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.51224 | % | ss_cold_bcs | 0.51224 | 0.51224 | met on the schematic |
-| ss_cold_bcs.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 221.36 | uV | ss_cold_bcs | 221.36 | 221.36 | missed on the schematic (stretch) |
-| ss_cold_bcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00026139 | uA | ss_cold_bcs | 0.00026139 | 0.00026139 | met on the schematic |
-| ss_cold_bcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 55.81 | dB | ss_cold_bcs | 55.81 | 55.81 | met on the schematic |
-| ss_cold_bcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 55.81 | dB | ss_cold_bcs | 55.81 | 55.81 | met on the schematic (stretch) |
-| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 146.65 | ns | ss_cold_bcs | 146.65 | 146.65 | met on the schematic (stretch) |
-| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 146.45 | ns | ss_cold_bcs cload=22p | 146.45 | 146.45 | met on the schematic (stretch) |
+| ss_cold_bcs.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 351.38 | uV | ss_cold_bcs sample 2 | 117.24 | 351.38 | met on the schematic |
+| ss_cold_bcs.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.51184 | % | ss_cold_bcs | 0.51184 | 0.51184 | met on the schematic |
+| ss_cold_bcs.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 222.97 | uV | ss_cold_bcs | 222.97 | 222.97 | missed on the schematic (stretch) |
+| ss_cold_bcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00026134 | uA | ss_cold_bcs | 0.00026134 | 0.00026134 | met on the schematic |
+| ss_cold_bcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 55.73 | dB | ss_cold_bcs | 55.73 | 55.73 | met on the schematic |
+| ss_cold_bcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 55.73 | dB | ss_cold_bcs | 55.73 | 55.73 | met on the schematic (stretch) |
+| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 146.95 | ns | ss_cold_bcs | 146.95 | 146.95 | met on the schematic (stretch) |
+| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 147.05 | ns | ss_cold_bcs cload=22p | 147.05 | 147.05 | met on the schematic (stretch) |
