@@ -357,8 +357,9 @@ Run the whole circuit from enable through calibration into regulation:
     make cal CORNER=tt
 
 On a fresh clone this first draws the core into `build/layout/ngcc_amp.gds` (about 90 s), because
-every bench simulates its extraction. It took 2 min 33 s in all at tt on a fresh clone of
-`476364a`.
+every bench simulates its extraction. It took 3 min 25 s in all at tt on a fresh clone of
+`6e05eab`, beside the yield run. `tests/test_make.py` checks on a fresh clone that `make -n cal`
+and `make sim` draw every block's layout first.
 
 Build everything, run the tests and the whole sign-off:
 
@@ -372,7 +373,7 @@ Other targets:
 | `make size F='1 2 5 7'` | Gm_i and Cm_i for GB = 30 MHz and 10 pF, the ideal margins and least closed-loop damping; fails unless f4 > f2 and f4 > f2/(1 - f1/f3) |
 | `make sim CORNER=ss_cold VDD=1.08 T=85` | the openloop, loopgain, psrr and step benches at one corner |
 | `make rtl` | the SAR logic and its d_cosim wrapper compiled for Icarus |
-| `make pytest` | the tests of the sizing, measurement, fit, record and bench code and the logic's enable-phase test |
+| `make pytest` | the tests of the sizing, measurement, fit, record and bench code, the logic's enable-phase test and the bench targets on a fresh clone |
 | `make plot` | redraws `doc/calibration_tt.png` from the record of `make cal CORNER=tt` |
 | `make model CORNER=tt` | the model bench at one corner; at tt it also writes the header into `model/tt/` |
 | `make logic` | the logic bench and reset test on the model with the committed tt header |
