@@ -877,3 +877,18 @@ PG settled within 0.53 to 0.82 us of EN. The least gain margin at 22 pF was 6.92
 offset at -40 and 85 C at most 782.7 uV and at 1.08 and 1.32 V at most 351.4 uV, and the settling
 rows read 129 to 172 ns. Only the stretch row on the supply move was missed, with 214.8 to
 223.0 uV, as before.
+
+Mismatch yield with the output current servo
+--------------------------------------------
+
+``make yield JOBS=3`` ran 300 mismatch samples at ss_cold and 300 at ff_hot on commit ``acc0ade``,
+the two corners side by side, the first 23 min beside ``make crossings``. It took 98 min of wall
+time. ``doc/yield.md`` holds its record, now with the held offset over the supply as well, which
+``tools/runs.py`` adds from the same logs. Every sample met the specification's 600 uV after trim
+(206.2 uV worst at ss_cold, 191.2 uV at ff_hot), the project's 1000 uV on the offset held at -40
+and 85 C, and the project's 600 uV on the offset held at 1.08 and 1.32 V (420.4 uV at ss_cold and
+419.1 uV at ff_hot). The held offset over temperature reached 989.9 uV at ss_cold (sample 139),
+1 % under its bound, against 970.6 uV in the run on ``3603ae7``, and 841.2 uV at ff_hot against
+745.5 uV. Since that run the untrimmed mean has moved from 875 to 1470 uV at ss_cold and from
+-86 to 1128 uV at ff_hot, the systematic offset at mid-code that the stage-2 cascode added, and
+the final codes now reach 55.

@@ -12,12 +12,13 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 """
 
 
-def write_log(folder, name, code, trimmed, untrimmed, cold=100.0, hot=-100.0):
+def write_log(folder, name, code, trimmed, untrimmed, cold=100.0, hot=-100.0, supply=200.0):
     path = folder / name
     path.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
                     f"final_code = {code}\ntrimmed_signed_uv = {trimmed}\n"
                     f"trimmed_uv = {abs(trimmed)}\nheld_cold_uv = {cold}\n"
-                    f"held_hot_uv = {hot}\nuntrimmed_signed_uv = {untrimmed}\n")
+                    f"held_hot_uv = {hot}\nheld_supply_uv = {supply}\n"
+                    f"untrimmed_signed_uv = {untrimmed}\n")
     return str(path)
 
 
@@ -60,6 +61,15 @@ def test_yield_picks_the_largest_held_offset_at_either_end(tmp_path, order):
     figures = runs.offset_yield(logs)
     assert figures["worst_held_uv"] == 710.0
     assert figures["worst_held_log"].endswith(f"s{2 if order == 1 else 0}.log")
+
+
+def test_yield_picks_the_largest_held_offset_over_the_supply(tmp_path):
+    values = [(20, 150.0, -3000.0, 300.0, -650.0, 310.0), (44, -420.0, 1000.0, -20.0, 40.0, 455.0),
+              (31, 90.0, 2000.0, 710.0, 80.0, 120.0)]
+    logs = [write_log(tmp_path, f"s{index}.log", *value) for index, value in enumerate(values)]
+    figures = runs.offset_yield(logs)
+    assert figures["worst_held_supply_uv"] == 455.0
+    assert figures["worst_held_supply_log"].endswith("s1.log")
 
 
 def test_yield_without_held_offset_fails(tmp_path):

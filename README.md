@@ -135,7 +135,10 @@ failures), and the layout fault `gm1_drains_swapped` of the core's configuration
 The core alone as a follower (bench `core` of `signoff/ngcc_amp.toml`, the whole core extracted)
 reached 23.8 MHz at ss_hot and 41.1 MHz at most in `signoff run signoff/ngcc_amp.toml` on commit
 `7d11c03` (the circuits of `acc0ade`), over the project's own 22 MHz row, with zero DRC errors and
-an LVS match. YIELD_PLACEHOLDER The crossings of `make crossings` are in `doc/crossings.md`.
+an LVS match. The offset bench with 300 mismatch samples at ss_cold and ff_hot (`make yield` on
+commit `acc0ade`) gave at most 206.2 uV after trim, at most 989.9 uV with the code held at -40
+and 85 C (ss_cold), at most 420.4 uV with the code held at 1.08 and 1.32 V, and final codes 20 to
+55 (`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
 
 ![Start-up of the whole buffer at tt](doc/calibration_tt.png)
 

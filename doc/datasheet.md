@@ -419,9 +419,11 @@ holds the trim at mid-code.
 
 The histograms hold the input offset before and after trim, and the held offset at the larger of
 -40 and 85 C, of 300 mismatch samples at ss_cold and 300 at ff_hot, from the records of
-`make yield` on the circuits of commit `3603ae7`. The dashed lines mark the 600 uV bound of the specification and
-the project's 1000 uV bound on the held offset. The worst held offset was 970.6 uV at ss_cold
-and 745.5 uV at ff_hot, and the worst offset after trim 190.5 and 210.1 uV.
+`make yield` on commit `acc0ade`. The dashed lines mark the 600 uV bound of the specification and
+the project's 1000 uV bound on the held offset. The worst held offset was 989.9 uV at ss_cold
+and 841.2 uV at ff_hot, and the worst offset after trim 206.2 and 191.2 uV. With the code held
+and the supply moved to 1.08 and 1.32 V, the worst was 420.4 uV at ss_cold and 419.1 uV at
+ff_hot, against the project's 600 uV (`doc/yield.md`).
 
 ![The drawn NGCC core](layout.png)
 
