@@ -892,3 +892,14 @@ and 85 C, and the project's 600 uV on the offset held at 1.08 and 1.32 V (420.4 
 745.5 uV. Since that run the untrimmed mean has moved from 875 to 1470 uV at ss_cold and from
 -86 to 1128 uV at ff_hot, the systematic offset at mid-code that the stage-2 cascode added, and
 the final codes now reach 55.
+
+Whole CI run with the output current servo
+------------------------------------------
+
+``.ci/run`` on a clean clone of commit ``c7492de``, with shared/ beside it, an empty HOME and
+``CI=true``, ran green in 28 min of wall time beside the last 27 min of the yield run, and
+``make test`` took 1706 s. Both configurations ended ``SIGNOFF PASS``. The buffer's 33
+specification items took 1492 s and its three planted faults 118 s, and pytest ran 245 tests.
+``signoff/pending`` held the drawn blocks, the settling stretch rows and the supply move's stretch
+row. The buffer's table of figures was the same as in ``signoff run signoff/vilnestbuffer.toml``
+on ``acc0ade``, whose circuits it holds.
