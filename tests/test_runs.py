@@ -28,12 +28,20 @@ def test_echoes_take_the_last_value(tmp_path):
     assert runs.read_echoes(str(path), ["final_code"]) == {"final_code": 40.0}
 
 
-@pytest.mark.parametrize("text", ["final_code = twelve\n", "final_code = nan\n", "code = 3\n"])
+@pytest.mark.parametrize("text", ["final_code = twelve\n", "final_code = nan\n", "code = 3\n", "final_code = \n",
+                                  "final_code = 1 2\n"])
 def test_garbled_or_missing_echo_fails(tmp_path, text):
     path = tmp_path / "run.log"
     path.write_text(text)
     with pytest.raises(RecordError):
         runs.read_echoes(str(path), ["final_code"])
+
+
+def test_echo_printed_twice_fails_when_once_is_asked(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("final_code = 12\nfinal_code = 40\n")
+    with pytest.raises(RecordError, match="twice"):
+        runs.read_echoes(str(path), ["final_code"], once=True)
 
 
 def test_missing_log_fails(tmp_path):

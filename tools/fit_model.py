@@ -16,6 +16,9 @@ LOAD_F = 10e-12
 NODES = ("n1b", "v02", "v03", "out", "pg", "so")
 OUT = 3
 INPUT = len(NODES)
+
+# The output current servo is two stages: the replica and the servo amplifier drive SO from PG
+# (gms, DR's pole near 100 MHz left out), and XMsg drives PG from SO (gmg).
 STAGES = ("gm1", "gm2", "gm3", "gm4", "gmf1", "gmf2", "gmf3", "gmp", "gms", "gmg")
 STAGE_NODE = (0, 1, 2, 3, 3, 3, 3, 3, 5, 4)
 
@@ -23,9 +26,6 @@ STAGE_NODE = (0, 1, 2, 3, 3, 3, 3, 3, 5, 4)
 # the stage drives into its own node as its drive rises
 STAGE_DRIVE = (INPUT, 0, 1, 2, INPUT, 0, 1, 4, 4, 5)
 STAGE_SIGN = (-1, 1, 1, -1, 1, -1, -1, 1, 1, -1)
-
-# The output current servo is two stages: the replica and the servo amplifier drive SO from PG
-# (gms, DR's pole near 100 MHz left out), and XMsg drives PG from SO (gmg).
 
 # The driven source hangs from VDD, so its drive is VDD less PG and its current passes the VDD pin.
 FROM_VDD = ("gmp",)
@@ -412,13 +412,13 @@ def header(fit, corner, step_s, vdd=None, vref=None):
         f"localparam real VREF_V = {_real(vref)};",
         f"localparam real IDD_A = {_real(fit['supply_a'])};",
         "",
-        "// nodes N1B, V02, V03, OUT and PG",
+        "// nodes N1B, V02, V03, OUT, PG and SO",
         f"localparam int NODES = {len(NODES)};",
         f"localparam int OUT_NODE = {OUT};",
         _array("operating_point_v", [vref if node == "out" else levels[node] for node in NODES]),
         _ints("rest_at_vdd", [node in REST_AT_VDD for node in NODES]),
         "",
-        "// stages Gm1 to Gm4, Gmf1 to Gmf3 and the driven source",
+        "// stages Gm1 to Gm4, Gmf1 to Gmf3, the driven source, Gms and Gmg",
         f"localparam int STAGES = {len(STAGES)};",
         _array("stage_gain_s", stage_gains(p)),
         _array("stage_bias_a", [fit["bias"][stage] for stage in STAGES]),

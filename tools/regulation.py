@@ -1,16 +1,15 @@
 """Regulation section of the datasheet from the corner logs of make regulation."""
 
 import argparse
-import math
 import os
 import re
 import sys
 
 from characteristics import SheetError, write_section
+from runs import RecordError, read_echoes
 
 BEGIN = "<!-- regulation begin -->"
 END = "<!-- regulation end -->"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 COMMIT = re.compile(r"^[0-9a-f]{7,40}$")
 
 ROWS = [
@@ -23,32 +22,6 @@ ROWS = [
     ("supply_low_ma", "supply current at 1.08 V (mA)", "{:.3f}"),
     ("supply_high_ma", "supply current at 1.32 V (mA)", "{:.3f}"),
 ]
-
-
-def read_figures(path, names):
-    """Each name's value in a corner's run.log, printed exactly once as a finite number."""
-    if not os.path.isfile(path):
-        raise SheetError(f"{path}: no such file")
-    found = {}
-    with open(path, errors="replace") as handle:
-        for number, line in enumerate(handle, start=1):
-            match = FIGURE.match(line)
-            if match is None or match.group(1) not in names:
-                continue
-            name, text = match.group(1), match.group(2).strip()
-            try:
-                value = float(text)
-            except ValueError:
-                raise SheetError(f"{path}:{number}: {name} is {text!r}, not a number") from None
-            if not math.isfinite(value):
-                raise SheetError(f"{path}:{number}: {name} is {value}")
-            if name in found:
-                raise SheetError(f"{path}:{number}: {name} is printed twice")
-            found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SheetError(f"{path}: no {', '.join(missing)} printed")
-    return found
 
 
 def read_commit(run):
@@ -89,11 +62,12 @@ def main(argv=None):
         if not corners:
             raise SheetError("no corners given")
         commit = read_commit(args.run)
-        figures = {corner: read_figures(os.path.join(args.run, "spec", "regulation", corner, "run.log"), names)
+        figures = {corner: read_echoes(os.path.join(args.run, "spec", "regulation", corner, "run.log"), names,
+                                       once=True)
                    for corner in corners}
         block = section(figures, corners, args.command, commit, args.run, args.by)
         write_section(args.datasheet, block, BEGIN, END)
-    except (OSError, SheetError) as error:
+    except (OSError, SheetError, RecordError) as error:
         print(f"regulation: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,25 +12,29 @@ class RecordError(Exception):
     pass
 
 
-ECHO = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+ECHO = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 
 
-def read_echoes(path, names):
-    """The last value printed as 'name = number' for each name."""
+def read_echoes(path, names, once=False):
+    """The value printed as 'name = number' for each name, the last one unless once asks for one."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such file")
     found = {}
     with open(path, errors="replace") as handle:
-        for line in handle:
+        for number, line in enumerate(handle, start=1):
             match = ECHO.match(line)
-            if match and match.group(1) in names:
-                try:
-                    value = float(match.group(2))
-                except ValueError:
-                    raise RecordError(f"{path}: {match.group(1)} is not a number") from None
-                if not math.isfinite(value):
-                    raise RecordError(f"{path}: {match.group(1)} is {value}")
-                found[match.group(1)] = value
+            if match is None or match.group(1) not in names:
+                continue
+            name, text = match.group(1), match.group(2).strip()
+            try:
+                value = float(text)
+            except ValueError:
+                raise RecordError(f"{path}:{number}: {name} is {text!r}, not a number") from None
+            if not math.isfinite(value):
+                raise RecordError(f"{path}:{number}: {name} is {value}")
+            if once and name in found:
+                raise RecordError(f"{path}:{number}: {name} is printed twice")
+            found[name] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise RecordError(f"{path}: no {', '.join(missing)} printed")

@@ -4,13 +4,13 @@ localparam real VDD_V = 1.200000000e+00;
 localparam real VREF_V = 3.000000000e-01;
 localparam real IDD_A = 1.824083516e-03;
 
-// nodes N1B, V02, V03, OUT and PG
+// nodes N1B, V02, V03, OUT, PG and SO
 localparam int NODES = 6;
 localparam int OUT_NODE = 3;
 real operating_point_v [0:5] = '{4.232272456e-01, 3.969968907e-01, 4.214422591e-01, 3.000000000e-01, 6.919785516e-01, 3.888100487e-01};
 int rest_at_vdd [0:5] = '{0, 0, 0, 0, 1, 0};
 
-// stages Gm1 to Gm4, Gmf1 to Gmf3 and the driven source
+// stages Gm1 to Gm4, Gmf1 to Gmf3, the driven source, Gms and Gmg
 localparam int STAGES = 10;
 real stage_gain_s [0:9] = '{-3.989581814e-04, 9.876228014e-04, 3.485271245e-03, -1.012443142e-02, 4.011672932e-04, -1.032287296e-03, -3.264120397e-03, 1.084528661e-02, 1.360927851e-04, -5.184322632e-05};
 real stage_bias_a [0:9] = '{4.824558701e-05, 1.093514582e-04, 2.809937204e-04, 4.982635834e-04, 4.820495797e-05, 1.080355538e-04, 2.191708826e-04, 8.542612134e-04, 1.371982450e-06, 5.009807904e-06};
