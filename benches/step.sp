@@ -18,7 +18,9 @@ cload out 0 {cload}
 set wr_singlescale
 set wr_vecnames
 save out
-tran 0.1n 1.2u
+* the trim correction follows vref with a 0.3 us tail, so run 4 us past the step and take the
+* final value from the last microsecond, where it is the steady state
+tran 0.5n 4.1u
 wrdata step.txt v(out)
 .endc
 .end

@@ -236,6 +236,50 @@ def test_unsettled_step_fails():
         measure.step_response(t, v, 0.0, 0.25, 0.35, 1e-4)
 
 
+def step_with_slow_tail(record):
+    # fast edge of 5 ns and a 150 uV tail of 0.3 us, so the band of 100 uV is reached at 0.3 us ln 1.5
+    t = np.arange(0, 100e-9 + record, 0.5e-9)
+    after = np.clip(t - 100e-9, 0, None)
+    v = np.where(t < 100e-9, 0.25, 0.35 - 0.1 * np.exp(-after / 5e-9) + 150e-6 * np.exp(-after / 0.3e-6))
+    return t, v
+
+
+def write_step(path, t, v):
+    with open(path, "w") as handle:
+        handle.write("time v(out)\n")
+        handle.writelines(f"{a:.6e} {b:.9e}\n" for a, b in zip(t, v))
+    return str(path)
+
+
+def test_step_final_value_after_a_slow_tail(tmp_path, capsys):
+    path = write_step(tmp_path / "step.txt", *step_with_slow_tail(4e-6))
+    assert measure.main(["step", path, "--t-step", "100e-9", "--low", "0.25", "--high", "0.35"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["settle_ns"]) == pytest.approx(0.3e3 * math.log(1.5), abs=1.0)
+
+
+def test_step_record_ending_in_the_tail_fails(tmp_path, capsys):
+    t, v = step_with_slow_tail(1.1e-6)
+    path = write_step(tmp_path / "step.txt", t, v)
+    assert measure.main(["step", path, "--t-step", "100e-9", "--low", "0.25", "--high", "0.35"]) == 1
+    assert "still moves" in capsys.readouterr().err
+
+    # the mean of the last 50 ns lies 4 uV above the steady state and moves the figure by 12 ns
+    early = float(np.mean(v[t >= t[-1] - 50e-9]))
+    settle, _ = measure.step_response(t, v, 100e-9, 0.25, early, 1e-4)
+    assert settle * 1e9 < 0.3e3 * math.log(1.5) - 8
+
+
+def test_final_value_drift_limit():
+    t = np.linspace(0, 2e-6, 4001)
+    slope = 0.35 + 2e-6 * t / 1e-6
+    assert measure.final_value(t, slope, 1e-6, 2.5e-6) == pytest.approx(0.35 + 3e-6, abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.final_value(t, slope, 1e-6, 1.5e-6)
+    with pytest.raises(MeasureError):
+        measure.final_value(t, slope, 3e-6, 2.5e-6)
+
+
 @pytest.mark.parametrize("values", [[45.0, 61.2, 52.0], [52.0, 61.2, 45.0]])
 def test_worst_minimum_either_order(values):
     assert measure.worst(values, "min") == 45.0

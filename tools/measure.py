@@ -175,6 +175,20 @@ def step_response(time, value, t_step, v_before, v_after, band):
     return settle, overshoot
 
 
+def final_value(time, value, window, limit):
+    """Mean of the record's last window, which must move by no more than limit within it."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time[-1] - time[0] < window:
+        raise MeasureError(f"the record is shorter than its final window of {window * 1e9:g} ns")
+    tail = time >= time[-1] - window
+    drift = float(np.ptp(value[tail]))
+    if drift > limit:
+        raise MeasureError(f"the output still moves by {drift * 1e6:.2f} uV in the last {window * 1e9:g} ns "
+                           f"of the record, over {limit * 1e6:.2f} uV")
+    return float(np.mean(value[tail]))
+
+
 def _first_rise(time, value, level, after=None):
     start = 0 if after is None else np.searchsorted(time, after)
     above = np.nonzero(value[start:] > level)[0]
@@ -278,12 +292,11 @@ def _psrr(args):
 def _step(args):
     table = read_table(_path(args.file))
     time, value = column(table, "time"), column(table, args.vector)
+    if time[-1] - args.tail <= args.t_step:
+        raise MeasureError("the final window starts before the step")
     before = float(np.interp(args.t_step, time, value))
-    tail = time >= time[-1] - args.tail
-    after = float(np.mean(value[tail]))
     band = args.band * abs(args.high - args.low)
-    if np.ptp(value[tail]) > band:
-        raise MeasureError("the output still moves at the end of the record")
+    after = final_value(time, value, args.tail, args.drift * band)
     settle, overshoot = step_response(time, value, args.t_step, before, after, band)
     print(f"settle_ns = {settle * 1e9:.2f}")
     print(f"overshoot_pct = {overshoot:.2f}")
@@ -337,7 +350,8 @@ def main(argv=None):
     step.add_argument("--low", type=float, required=True)
     step.add_argument("--high", type=float, required=True)
     step.add_argument("--band", type=float, default=1e-3, help="fraction of the step")
-    step.add_argument("--tail", type=float, default=50e-9, help="final-value window, s")
+    step.add_argument("--tail", type=float, default=1e-6, help="final-value window, s")
+    step.add_argument("--drift", type=float, default=0.01, help="largest move within that window, fraction of the band")
     step.set_defaults(run=_step)
 
     noise = sub.add_parser("noise")
