@@ -273,6 +273,11 @@ closed. The stretch row on the shift itself stays open, with its best figure, in
      - At every corner whose supply lies inside the range, the offset bench also runs the search at
        1.08 V and at 1.32 V and reads each code at the other end.
      - ``held_supply`` at tt in CI, which takes the worst of the three searches.
+   * - A final value taken 1.1 us after the step, inside the 0.3 us tail, gave 159.8 ns at ff_hot
+       instead of 244.8 ns.
+     - Minor
+     - A 4 us record, and a measure that fails on drift.
+     - ``tests/test_measure.py`` and ``step`` in CI.
 
 The same review checked, without a fault, a servo that sets the driven source's gate so that a
 replica finger with its drain at VREF carries its share, modelled ideally. It is now built in the

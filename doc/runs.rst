@@ -893,6 +893,42 @@ and 85 C, and the project's 600 uV on the offset held at 1.08 and 1.32 V (420.4 
 -86 to 1128 uV at ff_hot, the systematic offset at mid-code that the stage-2 cascode added, and
 the final codes now reach 55.
 
+Step testbench to the steady state
+----------------------------------
+
+The step testbench now runs 4 us past the step at a 0.5 ns time step, and the measure takes the
+final value from the last microsecond (``doc/notes/step-final-value.md``). ``signoff run
+signoff/vilnestbuffer.toml`` on ``e1bd884`` ended ``SIGNOFF PASS`` in 34 min of wall time beside
+``make crossings``, with 33 of 33 items in 1802 s and three planted faults in 141 s. Its
+characteristics table differed from the run on ``acc0ade`` only in the two settling rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 10 pF, ns
+     - 146.35
+     - 129.86
+     - 242.34
+     - 135.37
+     - 244.79
+   * - 22 pF, ns
+     - 146.35
+     - 129.37
+     - 242.34
+     - 135.37
+     - 245.29
+
+The last microsecond of each record moved by at most 0.006 uV, against the 1 uV that the measure
+allows. ``make crossings JOBS=3`` on ``e1bd884`` took 36 min beside that run, and
+``doc/crossings.md`` holds its record. It differed from the run on ``acc0ade`` only in the settling
+rows, which read 129.9 to 180.5 ns at the four crossings (128.4 to 172.1 ns before) and are met.
+
 Whole CI run with the output current servo
 ------------------------------------------
 

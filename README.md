@@ -69,8 +69,9 @@ tree, trim DAC, calibration switch and detector were schematics with estimated w
 Because those blocks are schematics, the sign-off command reports the buffer's rows as "met on the
 schematic". The run covered tt, ss_cold, ss_hot (1.08 V, -40 and 85 C, worst-case passives),
 ff_cold and ff_hot (1.32 V, best-case passives), with 20 mismatch samples a corner for the offset
-and 3 for calibration. The core's own row and the crossings, the yield run and the schematic
-figures are in `doc/runs.rst`.
+and 3 for calibration. The two settling rows come from the same command on commit `e1bd884`,
+whose step testbench runs 4 us past the step, and every other figure of that run was the same. The
+core's own row and the crossings, the yield run and the schematic figures are in `doc/runs.rst`.
 
 | figure | limit | tt | worst (corner) |
 |---|---|---|---|
@@ -82,8 +83,8 @@ figures are in `doc/runs.rst`.
 | least gain margin at 0 and 22 pF (project row) | at least 6 dB | 8.1 dB | 6.8 dB (ff_cold, 22 pF) |
 | 0 dB crossings at 0 and 22 pF (project row) | exactly 1 | 1 | 1 (every corner) |
 | PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 58.5 dB | 55.2 dB (ss_cold) |
-| settling to 0.1%, 0.25 to 0.35 V (stretch, missed) | at most 200 ns | 143.6 ns | 225.6 ns (ss_hot) |
-| settling to 0.1% into 22 pF (stretch, project row, missed) | at most 200 ns | 143.3 ns | 225.7 ns (ss_hot) |
+| settling to 0.1%, 0.25 to 0.35 V (stretch, missed) | at most 200 ns | 146.3 ns | 244.8 ns (ff_hot) |
+| settling to 0.1% into 22 pF (stretch, project row, missed) | at most 200 ns | 146.3 ns | 245.3 ns (ff_hot) |
 | offset after trim | at most 600 uV | 140 uV | 178 uV (ff_cold) |
 | offset with the code held at -40 and 85 C (project row) | at most 1000 uV | 430 uV | 784 uV (ss_cold) |
 | change of the trim span from -40 to 85 C (project row) | within 5 % | +1.15 % | +1.50 % (ss_cold, ss_hot) |
@@ -111,13 +112,14 @@ figures are in `doc/runs.rst`.
 | worst hold slack, slow and fast, 5 % derate (routed logic) | at least 0 ns | 0.126 ns (fast) | one run |
 | routing DRC, antenna and unrouted nets (routed logic) | 0 | 0 | one run |
 
-The settling rows miss at ss_hot because the trim correction is a fixed fraction of VREF, so a
-step of VREF also scales the correction, and OUT follows it with the 0.3 us time constant of the
-DAC's unit reference (`doc/notes/trim-correction-follows-vref.md`). The tail servo follows VREF as
-well, through a 65 ns filter (`doc/notes/tail-servo-vref-step.md`). The fast edge settles within
-about 40 ns. The supply move misses its 200 uV goal by up to 23 uV at tt, ss_cold and ff_hot,
-which is the stage-2 mirror's ratio term left after the cascode and the tail servo
-(`doc/runs.rst`). Both misses stand in `signoff/pending`.
+The settling rows miss at ss_hot (242.3 ns) and ff_hot (244.8 ns, 245.3 ns into 22 pF) and are met
+at tt, ss_cold and ff_cold (129 to 146 ns). They miss because the trim correction is a fixed
+fraction of VREF, so a step of VREF also scales the correction, and OUT follows it with the 0.3 us
+time constant of the DAC's unit reference (`doc/notes/trim-correction-follows-vref.md`). The tail
+servo follows VREF as well, through a 65 ns filter (`doc/notes/tail-servo-vref-step.md`). The fast
+edge settles within about 40 ns. The supply move misses its 200 uV goal by up to 23 uV at tt,
+ss_cold and ff_hot, which is the stage-2 mirror's ratio term left after the cascode and the tail
+servo (`doc/runs.rst`). Both misses stand in `signoff/pending`.
 
 The output current servo holds the driven source at 32 times a copy of IBIAS, with the replica's
 drain at VREF, so the supply current spreads only from 1.830 mA (ss_hot) to 1.863 mA (ff_cold) and

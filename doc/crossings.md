@@ -29,8 +29,8 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | ff_hot_1v08.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.2475 | uA | ff_hot_1v08 | 1.2475 | 1.2475 | met on the schematic |
 | ff_hot_1v08.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 58.22 | dB | ff_hot_1v08 | 58.22 | 58.22 | met on the schematic |
 | ff_hot_1v08.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 58.22 | dB | ff_hot_1v08 | 58.22 | 58.22 | met on the schematic (stretch) |
-| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 172.05 | ns | ff_hot_1v08 | 172.05 | 172.05 | met on the schematic (stretch) |
-| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 172.05 | ns | ff_hot_1v08 cload=22p | 172.05 | 172.05 | met on the schematic (stretch) |
+| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 180.35 | ns | ff_hot_1v08 | 180.35 | 180.35 | met on the schematic (stretch) |
+| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 180.48 | ns | ff_hot_1v08 cload=22p | 180.48 | 180.48 | met on the schematic (stretch) |
 | ff_hot_wcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.95885 | V | ff_hot_wcs | 0.95885 | 0.95885 | met on the schematic |
 | ff_hot_wcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 31.3 | uV | ff_hot_wcs | 31.3 | 31.3 | met on the schematic |
 | ff_hot_wcs.calibration | Supply current while regulating, typical | at most 2 | 1.8419 | mA | ff_hot_wcs | 1.8419 | 1.8419 | met on the schematic |
@@ -56,8 +56,8 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | ff_hot_wcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.4365 | uA | ff_hot_wcs | 1.4365 | 1.4365 | met on the schematic |
 | ff_hot_wcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 58.25 | dB | ff_hot_wcs | 58.25 | 58.25 | met on the schematic |
 | ff_hot_wcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 58.25 | dB | ff_hot_wcs | 58.25 | 58.25 | met on the schematic (stretch) |
-| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 166.55 | ns | ff_hot_wcs | 166.55 | 166.55 | met on the schematic (stretch) |
-| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 166.05 | ns | ff_hot_wcs cload=22p | 166.05 | 166.05 | met on the schematic (stretch) |
+| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 176.35 | ns | ff_hot_wcs | 176.35 | 176.35 | met on the schematic (stretch) |
+| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 175.85 | ns | ff_hot_wcs cload=22p | 175.85 | 175.85 | met on the schematic (stretch) |
 | ss_cold_1v32.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.83811 | V | ss_cold_1v32 | 0.83811 | 0.83811 | met on the schematic |
 | ss_cold_1v32.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 162.2 | uV | ss_cold_1v32 | 162.2 | 162.2 | met on the schematic |
 | ss_cold_1v32.calibration | Supply current while regulating, typical | at most 2 | 1.8479 | mA | ss_cold_1v32 | 1.8479 | 1.8479 | met on the schematic |
@@ -83,8 +83,8 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | ss_cold_1v32.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00070748 | uA | ss_cold_1v32 | 0.00070748 | 0.00070748 | met on the schematic |
 | ss_cold_1v32.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 59.96 | dB | ss_cold_1v32 | 59.96 | 59.96 | met on the schematic |
 | ss_cold_1v32.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 59.96 | dB | ss_cold_1v32 | 59.96 | 59.96 | met on the schematic (stretch) |
-| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 128.95 | ns | ss_cold_1v32 | 128.95 | 128.95 | met on the schematic (stretch) |
-| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 128.35 | ns | ss_cold_1v32 cload=22p | 128.35 | 128.35 | met on the schematic (stretch) |
+| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 130.36 | ns | ss_cold_1v32 | 130.36 | 130.36 | met on the schematic (stretch) |
+| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 129.86 | ns | ss_cold_1v32 cload=22p | 129.86 | 129.86 | met on the schematic (stretch) |
 | ss_cold_bcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.59877 | V | ss_cold_bcs | 0.59877 | 0.59877 | met on the schematic |
 | ss_cold_bcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 44.2 | uV | ss_cold_bcs | 44.2 | 44.2 | met on the schematic |
 | ss_cold_bcs.calibration | Supply current while regulating, typical | at most 2 | 1.8483 | mA | ss_cold_bcs | 1.8483 | 1.8483 | met on the schematic |
@@ -110,5 +110,5 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | ss_cold_bcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00026134 | uA | ss_cold_bcs | 0.00026134 | 0.00026134 | met on the schematic |
 | ss_cold_bcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 55.73 | dB | ss_cold_bcs | 55.73 | 55.73 | met on the schematic |
 | ss_cold_bcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 55.73 | dB | ss_cold_bcs | 55.73 | 55.73 | met on the schematic (stretch) |
-| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 146.95 | ns | ss_cold_bcs | 146.95 | 146.95 | met on the schematic (stretch) |
-| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 147.05 | ns | ss_cold_bcs cload=22p | 147.05 | 147.05 | met on the schematic (stretch) |
+| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 147.36 | ns | ss_cold_bcs | 147.36 | 147.36 | met on the schematic (stretch) |
+| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 147.87 | ns | ss_cold_bcs cload=22p | 147.87 | 147.87 | met on the schematic (stretch) |

@@ -24,7 +24,7 @@ None in the circuit. A trimmed part regulates at the code that cancels its own o
 a fixed 0.3 V in use, so the tail appears only when VREF itself steps. Slowing the bias tree's
 copy of VREF would move the same tail beyond the testbench's record without removing it, and a
 faster VBD needs several times its current. The datasheet gives the correction's dependence on
-VREF, and the stretch row stays listed in `signoff/pending` as missed at ff_hot.
+VREF, and the stretch rows stay listed in `signoff/pending`.
 
 ## Run
 
