@@ -245,9 +245,7 @@ def step_with_slow_tail(record):
 
 
 def write_step(path, t, v):
-    with open(path, "w") as handle:
-        handle.write("time v(out)\n")
-        handle.writelines(f"{a:.6e} {b:.9e}\n" for a, b in zip(t, v))
+    np.savetxt(path, np.column_stack([t, v]), fmt="%.9e", header="time v(out)", comments="")
     return str(path)
 
 
