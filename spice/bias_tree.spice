@@ -41,7 +41,7 @@ XMot OS VBN VSS VSS sg13_lv_nmos w=0.4u l=1u $ 2 ua tail, a fifth of the sink re
 XMom OM OM VDD VDD sg13_lv_pmos w=0.4u l=1u $ mirror diode
 XMoc VBP OM VDD VDD sg13_lv_pmos w=0.4u l=1u $ mirror copy into vbp
 XCs TS VSS cap_cmim w=18u l=18u $ 0.5 pf, dominant pole, far below that of vbp
-XMrs TF VSS TR TR sg13_lv_pmos w=0.3u l=1.75u $ 155 kohm in triode at tt (115 to 200 over the corners), with xcr about 75 ns, so a step of vref reaches the servo without a jolt
+XMrs TF VSS TR TR sg13_lv_pmos w=0.3u l=2.5u $ 215 kohm in triode at tt (150 to 280 over the corners), with xcr about 105 ns, so a step of vref reaches the servo without a jolt and the servo keeps 45 degrees at ff_cold
 XCr TF VSS cap_cmim w=18u l=18u $ 0.5 pf
 XMsoff TS ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the replica drain low
 
