@@ -44,6 +44,7 @@ XCs TS VSS cap_cmim w=18u l=18u $ 0.5 pf, dominant pole, far below that of vbp
 XMrs TF VSS TR TR sg13_lv_pmos w=0.3u l=2.5u $ 215 kohm in triode at tt (150 to 280 over the corners), with xcr about 105 ns, so a step of vref reaches the servo without a jolt and the servo keeps 45 degrees at ff_cold
 XCr TF VSS cap_cmim w=18u l=18u $ 0.5 pf
 XMsoff TS ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the replica drain low
+XMfhold TF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ holds the filter low, as xmrs turns off with tr; long for low leakage
 
 * stage-2 cascode gate
 * A diode referred to VSS and fed from the servoed VBP, so the gate and the cascode's source stay
