@@ -260,7 +260,7 @@ closed. The stretch row on the shift itself stays open, with its best figure, in
        before stays, so VBP conducts from EN rising and the loop has no rest at zero current.
      - The project's row ``trim_step_supply`` holds the change of the span from 1.08 to 1.32 V
        within 1 % at every corner in CI (+0.07 to +0.53 %), and ``tail_servo_start`` holds VBP's
-       settling from EN at 50 us at every corner (0.28 us worst).
+       settling from EN at 50 us at every corner (0.64 us worst, on ``52a9ad9``).
    * - A step reference taken from an rsil divider of VDD held over temperature but rose by 22 %
        over the supply range.
      - Major

@@ -929,6 +929,71 @@ allows. ``make crossings JOBS=3`` on ``e1bd884`` took 36 min beside that run, an
 ``doc/crossings.md`` holds its record. It differed from the run on ``acc0ade`` only in the settling
 rows, which read 129.9 to 180.5 ns at the four crossings (128.4 to 172.1 ns before) and are met.
 
+Tail servo's filter on sg13_lv MOS
+----------------------------------
+
+The tail servo's filter resistor was rhigh, outside the devices the buffer may use. It is now a
+PMOS in triode, with a hold on the filter node while EN is low
+(``doc/notes/servo-filter-resistor.md``, which also gives the rsil attempt and the lengths
+tried). The servo's loop was broken at the gate of XMoa, the pair's TS side, with a 1 V AC source
+in scratch copies of the step testbench's decks of the sign-off run below and of ``signoff sim
+benches/crossings.toml step`` on the same circuits, and ``tools/measure.py loopgain`` read the
+margins. The copies are not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - unity gain
+     - phase margin
+     - gain margin
+   * - tt
+     - 7.93 MHz
+     - 55.8 deg
+     - 31.6 dB
+   * - ss_cold
+     - 7.87 MHz
+     - 61.4 deg
+     - 32.8 dB
+   * - ss_hot
+     - 3.41 MHz
+     - 87.1 deg
+     - no -180 degree crossing below 10 GHz
+   * - ff_cold
+     - 11.29 MHz
+     - 45.8 deg
+     - 28.6 dB
+   * - ff_hot
+     - 7.97 MHz
+     - 52.5 deg
+     - 31.1 dB
+   * - four crossings
+     - 6.96 to 9.07 MHz
+     - 54.8 to 58.6 deg
+     - 31.4 to 32.6 dB
+
+The loop gain at DC is 11.5 (ss_hot) to 24.3 dB (ff_cold). With rhigh the same break gave 45.2
+degrees at ff_cold. At the fast hot corners the hold's leakage sets TF about 1 mV below TR, far
+under the servo pair's own mismatch.
+
+``signoff run signoff/vilnestbuffer.toml`` on ``52a9ad9`` ended ``SIGNOFF PASS`` in 30 min beside
+``make crossings``, with 33 of 33 items in 1578 s and the three planted faults in 105 s, caught
+by the same figures as before. Against the run on ``acc0ade``, the PSRR moved by at most 0.06 dB
+(ss_hot), the bandwidth by 0.01 MHz and the supply move by 0.4 uV, and the margins, supply
+current, power-down current and trim spans read the same. The new devices take part in
+the kit's mismatch draw, which goes in instance order, so every mismatch sample is another one: the
+worst offset after trim reads 179.4 uV (ss_cold), the held offset at -40 and 85 C 679.6 uV
+(ss_cold) and at 1.08 and 1.32 V 398.3 uV (ff_hot). VBP now settles within 0.39 to 0.64 us of EN
+(0.27 to 0.31 us before), and the step settles in 119.4 to 167.3 ns at four corners and 272.8 ns
+at ss_hot, with 10 and 22 pF.
+
+``make crossings JOBS=3`` on ``52a9ad9`` took 27 min beside that run, and ``doc/crossings.md``
+holds its record. Every row was met but the supply move's stretch row, as before. The step settled
+in 121.4 to 194.4 ns and the least gain margin at 22 pF was 6.92 dB (ss_cold_bcs). ``make noise``
+and ``make regulation`` on ``52a9ad9`` gave the same noise figures, and line regulation within
+3 uV/V of the run on ``acc0ade``. The tt header of the model was copied from that run's model bench
+and differs from the old one in the eighth digit.
+
 Whole CI run with the output current servo
 ------------------------------------------
 

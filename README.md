@@ -63,15 +63,14 @@ and the detector powers down, and DONE rises one period later.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/vilnestbuffer.toml` on commit `acc0ade`, which
+Every figure below comes from `signoff run signoff/vilnestbuffer.toml` on commit `52a9ad9`, which
 ended in SIGNOFF PASS. The core was extracted from its layout (`parasitics = "c"`), and the bias
 tree, trim DAC, calibration switch and detector were schematics with estimated wire loads.
 Because those blocks are schematics, the sign-off command reports the buffer's rows as "met on the
 schematic". The run covered tt, ss_cold, ss_hot (1.08 V, -40 and 85 C, worst-case passives),
 ff_cold and ff_hot (1.32 V, best-case passives), with 20 mismatch samples a corner for the offset
-and 3 for calibration. The two settling rows come from the same command on commit `e1bd884`,
-whose step testbench runs 4 us past the step, and every other figure of that run was the same. The
-core's own row and the crossings, the yield run and the schematic figures are in `doc/runs.rst`.
+and 3 for calibration. The core's own row and the crossings, the yield run and the schematic
+figures are in `doc/runs.rst`.
 
 | figure | limit | tt | worst (corner) |
 |---|---|---|---|
@@ -83,28 +82,28 @@ core's own row and the crossings, the yield run and the schematic figures are in
 | least gain margin at 0 and 22 pF (project row) | at least 6 dB | 8.1 dB | 6.8 dB (ff_cold, 22 pF) |
 | 0 dB crossings at 0 and 22 pF (project row) | exactly 1 | 1 | 1 (every corner) |
 | PSRR at 1 MHz | at least 20 dB (40 dB stretch) | 58.5 dB | 55.2 dB (ss_cold) |
-| settling to 0.1%, 0.25 to 0.35 V (stretch, missed) | at most 200 ns | 146.3 ns | 244.8 ns (ff_hot) |
-| settling to 0.1% into 22 pF (stretch, project row, missed) | at most 200 ns | 146.3 ns | 245.3 ns (ff_hot) |
-| offset after trim | at most 600 uV | 140 uV | 178 uV (ff_cold) |
-| offset with the code held at -40 and 85 C (project row) | at most 1000 uV | 430 uV | 784 uV (ss_cold) |
-| change of the trim span from -40 to 85 C (project row) | within 5 % | +1.15 % | +1.50 % (ss_cold, ss_hot) |
-| offset with the code held at 1.08 and 1.32 V (project row) | at most 600 uV | 385 uV | 395 uV (ff_hot) |
+| settling to 0.1%, 0.25 to 0.35 V (stretch, missed) | at most 200 ns | 145.3 ns | 272.8 ns (ss_hot) |
+| settling to 0.1% into 22 pF (stretch, project row, missed) | at most 200 ns | 144.8 ns | 272.8 ns (ss_hot) |
+| offset after trim | at most 600 uV | 150 uV | 179 uV (ss_cold) |
+| offset with the code held at -40 and 85 C (project row) | at most 1000 uV | 411 uV | 680 uV (ss_cold) |
+| change of the trim span from -40 to 85 C (project row) | within 5 % | +1.14 % | +1.50 % (ss_cold, ss_hot) |
+| offset with the code held at 1.08 and 1.32 V (project row) | at most 600 uV | 395 uV | 398 uV (ff_hot) |
 | change of the trim span from 1.08 to 1.32 V (project row) | within 1 % | +0.34 % | +0.53 % (ss_cold) |
 | move of OUT from the calibration supply over 1.08 to 1.32 V (stretch, project row, missed) | at most 200 uV | 203 uV | 223 uV (ss_cold) |
-| offset before trim (stretch) | at most 8000 uV | 3939 uV | 4395 uV (ss_hot) |
+| offset before trim (stretch) | at most 8000 uV | 3751 uV | 4153 uV (ss_hot) |
 | calibration done and OUT within 1 mV, after 120 us of power-down | at most 500 us | 449.9 us | 449.9 us (every run) |
-| output error after calibration | at most 1000 uV | 101 uV (3 samples), 219 uV nominal | 167 uV (ss_hot) |
+| output error after calibration | at most 1000 uV | 160 uV (3 samples), 219 uV nominal | 183 uV (ss_hot) |
 | supply current while regulating | at most 2.0 mA (typical) | 1.845 mA | tt only |
 | supply current while regulating (project row) | at most 1.9 mA at every corner | 1.845 mA | 1.863 mA (ff_cold) |
 | VDD pin current with EN low (project row) | at most 5 uA | 0.026 uA | 1.44 uA (ff_hot) |
 | IBIAS headroom (project row) | at least 0.4 V | 0.78 V | 0.60 V (ss_cold) |
-| DAC reference settled after EN (project row) | at most 50 us | 1.82 us | 2.10 us (ss_hot) |
-| tail servo settled after EN (project row) | at most 50 us | 0.31 us | 0.31 us (tt) |
-| output source's gate settled after EN (project row) | at most 50 us | 0.66 us | 0.96 us (ss_cold) |
+| DAC reference settled after EN (project row) | at most 50 us | 1.83 us | 2.14 us (ss_hot) |
+| tail servo settled after EN (project row) | at most 50 us | 0.50 us | 0.64 us (ss_hot) |
+| output source's gate settled after EN (project row) | at most 50 us | 0.69 us | 0.98 us (ss_cold) |
 | trim span towards code 0 (project row) | at least 8 mV | 11.1 mV | 11.0 mV (ff_cold) |
 | trim span towards code 63 (project row) | at least 8 mV | 10.8 mV | 10.7 mV (ff_cold) |
 | model UGB against the extracted core (model) | at most 15 % | 2.61 % | 3.14 % (ff_cold) |
-| trim residual of the model's offset sweep (model, project row) | at most 600 uV | 183.9 uV | 187.4 uV (ff_hot) |
+| trim residual of the model's offset sweep (model, project row) | at most 600 uV | 183.9 uV | 187.3 uV (ff_hot) |
 | DONE after EN, model calibrations (model, project row) | at most 500 us | 449.9 us | 449.9 us (every corner) |
 | logic bench failures (model and RTL) | 0 | 0 of 64 calibrations | tt only |
 | outputs unknown after reset (RTL) | 0 | 0 at 7 release phases | tt only |
@@ -112,11 +111,10 @@ core's own row and the crossings, the yield run and the schematic figures are in
 | worst hold slack, slow and fast, 5 % derate (routed logic) | at least 0 ns | 0.126 ns (fast) | one run |
 | routing DRC, antenna and unrouted nets (routed logic) | 0 | 0 | one run |
 
-The settling rows miss at ss_hot (242.3 ns) and ff_hot (244.8 ns, 245.3 ns into 22 pF) and are met
-at tt, ss_cold and ff_cold (129 to 146 ns). They miss because the trim correction is a fixed
-fraction of VREF, so a step of VREF also scales the correction, and OUT follows it with the 0.3 us
+The settling rows miss at ss_hot (272.8 ns with 10 and 22 pF) and are met at the other corners
+(119 to 167 ns). They miss because the trim correction is a fixed fraction of VREF, so a step of VREF also scales the correction, and OUT follows it with the 0.3 us
 time constant of the DAC's unit reference (`doc/notes/trim-correction-follows-vref.md`). The tail
-servo follows VREF as well, through a 65 ns filter (`doc/notes/tail-servo-vref-step.md`). The fast
+servo follows VREF as well, through a filter of about 0.1 us (`doc/notes/tail-servo-vref-step.md`). The fast
 edge settles within about 40 ns. The supply move misses its 200 uV goal by up to 23 uV at tt,
 ss_cold and ff_hot, which is the stage-2 mirror's ratio term left after the cascode and the tail
 servo (`doc/runs.rst`). Both misses stand in `signoff/pending`.
@@ -126,9 +124,12 @@ drain at VREF, so the supply current spreads only from 1.830 mA (ss_hot) to 1.86
 stays flat over the supply (1.81 to 1.84 mA at the VDD pin alone, moving by at most 1.1 uA from 1.08
 to 1.32 V, in `make regulation`). The servo's loop crosses unity at 2.5 to 4.5 MHz with 61 to 69
 degrees of margin, a tenth of the main loop's bandwidth, in a loop-break run on the schematics
-(`doc/runs.rst`).
+(`doc/runs.rst`). The tail servo in the bias tree crosses unity at 3.4 to 11.3 MHz with 45.8 to
+87.1 degrees of phase margin and at least 28.6 dB of gain margin, measured the same way on the
+netlist of the sign-off run.
 
-The buffer's specification rows took 1124 s in that run and its three planted faults 120 s. Each
+The buffer's specification rows took 1578 s in that run, beside `make crossings`, and its three
+planted faults 105 s. Each
 planted fault was caught: `cm1_half_area` (Cm1 at half its area) by the phase margin (24.5 to 28.6
 deg), `trim_bit4_double` (bit 4 of the DAC drawn with 32 units) by the model's trim residual (5670
 to 5769 uV), `sar_search_ends_early` (the search ends one bit early) by the logic bench (32
@@ -138,9 +139,10 @@ The core alone as a follower (bench `core` of `signoff/ngcc_amp.toml`, the whole
 reached 23.8 MHz at ss_hot and 41.1 MHz at most in `signoff run signoff/ngcc_amp.toml` on commit
 `7d11c03` (the circuits of `acc0ade`), over the project's own 22 MHz row, with zero DRC errors and
 an LVS match. The offset bench with 300 mismatch samples at ss_cold and ff_hot (`make yield` on
-commit `acc0ade`) gave at most 206.2 uV after trim, at most 989.9 uV with the code held at -40
-and 85 C (ss_cold), at most 420.4 uV with the code held at 1.08 and 1.32 V, and final codes 20 to
-55 (`doc/yield.md`). The crossings of `make crossings` are in `doc/crossings.md`.
+commit `acc0ade`) gave at most 206.2 uV after trim, at most 989.9 uV with the code held at -40 and
+85 C (ss_cold), at most 420.4 uV with the code held at 1.08 and 1.32 V, and final codes 20 to 55
+(`doc/yield.md`). That run predates the tail servo's present filter, which carries no DC current.
+The crossings of `make crossings` are in `doc/crossings.md`.
 
 ![Start-up of the whole buffer at tt](doc/calibration_tt.png)
 

@@ -5,110 +5,110 @@ Every run simulated bias_tree, cal_switch, out_detector, sg13g2_buf_1, trim_dac 
 | Run | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---
 | ff_hot_1v08.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.71949 | V | ff_hot_1v08 | 0.71949 | 0.71949 | met on the schematic |
-| ff_hot_1v08.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 97.7 | uV | ff_hot_1v08 | 97.7 | 97.7 | met on the schematic |
-| ff_hot_1v08.calibration | Supply current while regulating, typical | at most 2 | 1.841 | mA | ff_hot_1v08 | 1.841 | 1.841 | met on the schematic |
-| ff_hot_1v08.calibration | Supply current while regulating, with 5 % left to the specification's limit at every corner | at most 1.9 | 1.841 | mA | ff_hot_1v08 | 1.841 | 1.841 | met on the schematic |
-| ff_hot_1v08.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.9448 | us | ff_hot_1v08 | 1.9448 | 1.9448 | met on the schematic |
-| ff_hot_1v08.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.25982 | us | ff_hot_1v08 | 0.25982 | 0.25982 | met on the schematic |
-| ff_hot_1v08.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.52982 | us | ff_hot_1v08 | 0.52982 | 0.52982 | met on the schematic |
-| ff_hot_1v08.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 29.794 | MHz | ff_hot_1v08 | 29.794 | 29.794 | met on the schematic |
+| ff_hot_1v08.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 95.7 | uV | ff_hot_1v08 | 95.7 | 95.7 | met on the schematic |
+| ff_hot_1v08.calibration | Supply current while regulating, typical | at most 2 | 1.8409 | mA | ff_hot_1v08 | 1.8409 | 1.8409 | met on the schematic |
+| ff_hot_1v08.calibration | Supply current while regulating, with 5 % left to the specification's limit at every corner | at most 1.9 | 1.8409 | mA | ff_hot_1v08 | 1.8409 | 1.8409 | met on the schematic |
+| ff_hot_1v08.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.9694 | us | ff_hot_1v08 | 1.9694 | 1.9694 | met on the schematic |
+| ff_hot_1v08.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.27444 | us | ff_hot_1v08 | 0.27444 | 0.27444 | met on the schematic |
+| ff_hot_1v08.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.55944 | us | ff_hot_1v08 | 0.55944 | 0.55944 | met on the schematic |
+| ff_hot_1v08.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 29.788 | MHz | ff_hot_1v08 | 29.788 | 29.788 | met on the schematic |
 | ff_hot_1v08.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 55.77 | deg | ff_hot_1v08 | 55.77 | 55.77 | met on the schematic |
 | ff_hot_1v08.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 9.3 | dB | ff_hot_1v08 | 9.3 | 9.3 | met on the schematic |
-| ff_hot_1v08.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 55.57 | deg | ff_hot_1v08 cload=22p | 55.57 | 55.92 | met on the schematic |
+| ff_hot_1v08.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 55.58 | deg | ff_hot_1v08 cload=22p | 55.58 | 55.93 | met on the schematic |
 | ff_hot_1v08.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 7.59 | dB | ff_hot_1v08 cload=22p | 7.59 | 10.52 | met on the schematic |
 | ff_hot_1v08.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ff_hot_1v08 cload=0p | 1 | 1 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 85.939 | uV | ff_hot_1v08 sample 2 | 27.895 | 85.939 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1618.7 | uV | ff_hot_1v08 sample 3 | 686.34 | 1618.7 | met on the schematic (stretch) |
-| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.144 | mV | ff_hot_1v08 | 11.144 | 11.144 | met on the schematic |
-| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.816 | mV | ff_hot_1v08 | 10.816 | 10.816 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 711.03 | uV | ff_hot_1v08 sample 3 | 214.19 | 711.03 | met on the schematic |
-| ff_hot_1v08.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.3626 | % | ff_hot_1v08 | 1.3626 | 1.3626 | met on the schematic |
-| ff_hot_1v08.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 246.02 | uV | ff_hot_1v08 sample 3 | 125.14 | 246.02 | met on the schematic |
-| ff_hot_1v08.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.19684 | % | ff_hot_1v08 | 0.19684 | 0.19684 | met on the schematic |
-| ff_hot_1v08.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 215.71 | uV | ff_hot_1v08 | 215.71 | 215.71 | missed on the schematic (stretch) |
-| ff_hot_1v08.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.2475 | uA | ff_hot_1v08 | 1.2475 | 1.2475 | met on the schematic |
-| ff_hot_1v08.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 58.22 | dB | ff_hot_1v08 | 58.22 | 58.22 | met on the schematic |
-| ff_hot_1v08.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 58.22 | dB | ff_hot_1v08 | 58.22 | 58.22 | met on the schematic (stretch) |
-| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 180.35 | ns | ff_hot_1v08 | 180.35 | 180.35 | met on the schematic (stretch) |
-| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 180.48 | ns | ff_hot_1v08 cload=22p | 180.48 | 180.48 | met on the schematic (stretch) |
+| ff_hot_1v08.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 128.83 | uV | ff_hot_1v08 sample 1 | 22.133 | 128.83 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 2824.1 | uV | ff_hot_1v08 sample 3 | 123.86 | 2824.1 | met on the schematic (stretch) |
+| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.142 | mV | ff_hot_1v08 | 11.142 | 11.142 | met on the schematic |
+| ff_hot_1v08.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.814 | mV | ff_hot_1v08 | 10.814 | 10.814 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 510.34 | uV | ff_hot_1v08 sample 1 | 333.97 | 510.34 | met on the schematic |
+| ff_hot_1v08.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.3454 | % | ff_hot_1v08 | 1.3454 | 1.3454 | met on the schematic |
+| ff_hot_1v08.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 342.18 | uV | ff_hot_1v08 sample 1 | 198.71 | 342.18 | met on the schematic |
+| ff_hot_1v08.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.19749 | % | ff_hot_1v08 | 0.19749 | 0.19749 | met on the schematic |
+| ff_hot_1v08.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 216.09 | uV | ff_hot_1v08 | 216.09 | 216.09 | missed on the schematic (stretch) |
+| ff_hot_1v08.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.2478 | uA | ff_hot_1v08 | 1.2478 | 1.2478 | met on the schematic |
+| ff_hot_1v08.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 58.16 | dB | ff_hot_1v08 | 58.16 | 58.16 | met on the schematic |
+| ff_hot_1v08.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 58.16 | dB | ff_hot_1v08 | 58.16 | 58.16 | met on the schematic (stretch) |
+| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 194.35 | ns | ff_hot_1v08 | 194.35 | 194.35 | met on the schematic (stretch) |
+| ff_hot_1v08.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 193.98 | ns | ff_hot_1v08 cload=22p | 193.98 | 193.98 | met on the schematic (stretch) |
 | ff_hot_wcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.95885 | V | ff_hot_wcs | 0.95885 | 0.95885 | met on the schematic |
-| ff_hot_wcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 31.3 | uV | ff_hot_wcs | 31.3 | 31.3 | met on the schematic |
+| ff_hot_wcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 32.8 | uV | ff_hot_wcs | 32.8 | 32.8 | met on the schematic |
 | ff_hot_wcs.calibration | Supply current while regulating, typical | at most 2 | 1.8419 | mA | ff_hot_wcs | 1.8419 | 1.8419 | met on the schematic |
 | ff_hot_wcs.calibration | Supply current while regulating, with 5 % left to the specification's limit at every corner | at most 1.9 | 1.8419 | mA | ff_hot_wcs | 1.8419 | 1.8419 | met on the schematic |
-| ff_hot_wcs.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.935 | us | ff_hot_wcs | 1.935 | 1.935 | met on the schematic |
-| ff_hot_wcs.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.31997 | us | ff_hot_wcs | 0.31997 | 0.31997 | met on the schematic |
-| ff_hot_wcs.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.57497 | us | ff_hot_wcs | 0.57497 | 0.57497 | met on the schematic |
-| ff_hot_wcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 24.468 | MHz | ff_hot_wcs | 24.468 | 24.468 | met on the schematic |
-| ff_hot_wcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.21 | deg | ff_hot_wcs | 58.21 | 58.21 | met on the schematic |
-| ff_hot_wcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.53 | dB | ff_hot_wcs | 10.53 | 10.53 | met on the schematic |
-| ff_hot_wcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.14 | deg | ff_hot_wcs cload=22p | 58.14 | 58.27 | met on the schematic |
+| ff_hot_wcs.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.958 | us | ff_hot_wcs | 1.958 | 1.958 | met on the schematic |
+| ff_hot_wcs.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.53302 | us | ff_hot_wcs | 0.53302 | 0.53302 | met on the schematic |
+| ff_hot_wcs.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.60302 | us | ff_hot_wcs | 0.60302 | 0.60302 | met on the schematic |
+| ff_hot_wcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 24.464 | MHz | ff_hot_wcs | 24.464 | 24.464 | met on the schematic |
+| ff_hot_wcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.22 | deg | ff_hot_wcs | 58.22 | 58.22 | met on the schematic |
+| ff_hot_wcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.54 | dB | ff_hot_wcs | 10.54 | 10.54 | met on the schematic |
+| ff_hot_wcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.15 | deg | ff_hot_wcs cload=22p | 58.15 | 58.28 | met on the schematic |
 | ff_hot_wcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 9.13 | dB | ff_hot_wcs cload=22p | 9.13 | 11.55 | met on the schematic |
 | ff_hot_wcs.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ff_hot_wcs cload=0p | 1 | 1 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 129.57 | uV | ff_hot_wcs sample 2 | 79.552 | 129.57 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1836.2 | uV | ff_hot_wcs sample 3 | 470.48 | 1836.2 | met on the schematic (stretch) |
-| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.191 | mV | ff_hot_wcs | 11.191 | 11.191 | met on the schematic |
-| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.859 | mV | ff_hot_wcs | 10.859 | 10.859 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 559.88 | uV | ff_hot_wcs sample 3 | 279.85 | 559.88 | met on the schematic |
-| ff_hot_wcs.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.0626 | % | ff_hot_wcs | 1.0626 | 1.0626 | met on the schematic |
-| ff_hot_wcs.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 323.69 | uV | ff_hot_wcs sample 1 | 129.57 | 323.69 | met on the schematic |
-| ff_hot_wcs.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.20109 | % | ff_hot_wcs | 0.20109 | 0.20109 | met on the schematic |
-| ff_hot_wcs.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 214.82 | uV | ff_hot_wcs | 214.82 | 214.82 | missed on the schematic (stretch) |
-| ff_hot_wcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.4365 | uA | ff_hot_wcs | 1.4365 | 1.4365 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 146.27 | uV | ff_hot_wcs sample 3 | 5.0311 | 146.27 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 2605.3 | uV | ff_hot_wcs sample 3 | 331.53 | 2605.3 | met on the schematic (stretch) |
+| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.189 | mV | ff_hot_wcs | 11.189 | 11.189 | met on the schematic |
+| ff_hot_wcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.857 | mV | ff_hot_wcs | 10.857 | 10.857 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 349.2 | uV | ff_hot_wcs sample 1 | 180.4 | 349.2 | met on the schematic |
+| ff_hot_wcs.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.0462 | % | ff_hot_wcs | 1.0462 | 1.0462 | met on the schematic |
+| ff_hot_wcs.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 365.89 | uV | ff_hot_wcs sample 3 | 206.13 | 365.89 | met on the schematic |
+| ff_hot_wcs.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.20169 | % | ff_hot_wcs | 0.20169 | 0.20169 | met on the schematic |
+| ff_hot_wcs.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 215.21 | uV | ff_hot_wcs | 215.21 | 215.21 | missed on the schematic (stretch) |
+| ff_hot_wcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 1.4373 | uA | ff_hot_wcs | 1.4373 | 1.4373 | met on the schematic |
 | ff_hot_wcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 58.25 | dB | ff_hot_wcs | 58.25 | 58.25 | met on the schematic |
 | ff_hot_wcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 58.25 | dB | ff_hot_wcs | 58.25 | 58.25 | met on the schematic (stretch) |
-| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 176.35 | ns | ff_hot_wcs | 176.35 | 176.35 | met on the schematic (stretch) |
-| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 175.85 | ns | ff_hot_wcs cload=22p | 175.85 | 175.85 | met on the schematic (stretch) |
+| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 177.85 | ns | ff_hot_wcs | 177.85 | 177.85 | met on the schematic (stretch) |
+| ff_hot_wcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 176.85 | ns | ff_hot_wcs cload=22p | 176.85 | 176.85 | met on the schematic (stretch) |
 | ss_cold_1v32.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.83811 | V | ss_cold_1v32 | 0.83811 | 0.83811 | met on the schematic |
 | ss_cold_1v32.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 162.2 | uV | ss_cold_1v32 | 162.2 | 162.2 | met on the schematic |
 | ss_cold_1v32.calibration | Supply current while regulating, typical | at most 2 | 1.8479 | mA | ss_cold_1v32 | 1.8479 | 1.8479 | met on the schematic |
 | ss_cold_1v32.calibration | Supply current while regulating, with 5 % left to the specification's limit at every corner | at most 1.9 | 1.8479 | mA | ss_cold_1v32 | 1.8479 | 1.8479 | met on the schematic |
-| ss_cold_1v32.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.5945 | us | ss_cold_1v32 | 1.5945 | 1.5945 | met on the schematic |
-| ss_cold_1v32.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.33955 | us | ss_cold_1v32 | 0.33955 | 0.33955 | met on the schematic |
-| ss_cold_1v32.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.82455 | us | ss_cold_1v32 | 0.82455 | 0.82455 | met on the schematic |
+| ss_cold_1v32.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.6024 | us | ss_cold_1v32 | 1.6024 | 1.6024 | met on the schematic |
+| ss_cold_1v32.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.53737 | us | ss_cold_1v32 | 0.53737 | 0.53737 | met on the schematic |
+| ss_cold_1v32.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.84237 | us | ss_cold_1v32 | 0.84237 | 0.84237 | met on the schematic |
 | ss_cold_1v32.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 32.609 | MHz | ss_cold_1v32 | 32.609 | 32.609 | met on the schematic |
 | ss_cold_1v32.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 58.62 | deg | ss_cold_1v32 | 58.62 | 58.62 | met on the schematic |
 | ss_cold_1v32.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 10.19 | dB | ss_cold_1v32 | 10.19 | 10.19 | met on the schematic |
 | ss_cold_1v32.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 58.62 | deg | ss_cold_1v32 cload=0p | 58.62 | 58.62 | met on the schematic |
 | ss_cold_1v32.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 8.56 | dB | ss_cold_1v32 cload=22p | 8.56 | 11.31 | met on the schematic |
 | ss_cold_1v32.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ss_cold_1v32 cload=0p | 1 | 1 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 114.18 | uV | ss_cold_1v32 sample 3 | 14.192 | 114.18 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1968.6 | uV | ss_cold_1v32 sample 3 | 456.8 | 1968.6 | met on the schematic (stretch) |
+| ss_cold_1v32.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 158.88 | uV | ss_cold_1v32 sample 2 | 8.7725 | 158.88 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 2620.1 | uV | ss_cold_1v32 sample 3 | 170.25 | 2620.1 | met on the schematic (stretch) |
 | ss_cold_1v32.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.113 | mV | ss_cold_1v32 | 11.113 | 11.113 | met on the schematic |
 | ss_cold_1v32.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.787 | mV | ss_cold_1v32 | 10.787 | 10.787 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 583.86 | uV | ss_cold_1v32 sample 3 | 358.92 | 583.86 | met on the schematic |
-| ss_cold_1v32.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.0376 | % | ss_cold_1v32 | 1.0376 | 1.0376 | met on the schematic |
-| ss_cold_1v32.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 318.72 | uV | ss_cold_1v32 sample 1 | 114.18 | 318.72 | met on the schematic |
-| ss_cold_1v32.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.52851 | % | ss_cold_1v32 | 0.52851 | 0.52851 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 577.59 | uV | ss_cold_1v32 sample 3 | 459.07 | 577.59 | met on the schematic |
+| ss_cold_1v32.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.0372 | % | ss_cold_1v32 | 1.0372 | 1.0372 | met on the schematic |
+| ss_cold_1v32.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 372.57 | uV | ss_cold_1v32 sample 3 | 229.22 | 372.57 | met on the schematic |
+| ss_cold_1v32.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.52849 | % | ss_cold_1v32 | 0.52849 | 0.52849 | met on the schematic |
 | ss_cold_1v32.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 221.45 | uV | ss_cold_1v32 | 221.45 | 221.45 | missed on the schematic (stretch) |
-| ss_cold_1v32.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00070748 | uA | ss_cold_1v32 | 0.00070748 | 0.00070748 | met on the schematic |
+| ss_cold_1v32.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00073366 | uA | ss_cold_1v32 | 0.00073366 | 0.00073366 | met on the schematic |
 | ss_cold_1v32.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 59.96 | dB | ss_cold_1v32 | 59.96 | 59.96 | met on the schematic |
 | ss_cold_1v32.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 59.96 | dB | ss_cold_1v32 | 59.96 | 59.96 | met on the schematic (stretch) |
-| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 130.36 | ns | ss_cold_1v32 | 130.36 | 130.36 | met on the schematic (stretch) |
-| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 129.86 | ns | ss_cold_1v32 cload=22p | 129.86 | 129.86 | met on the schematic (stretch) |
+| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 121.86 | ns | ss_cold_1v32 | 121.86 | 121.86 | met on the schematic (stretch) |
+| ss_cold_1v32.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 121.36 | ns | ss_cold_1v32 cload=22p | 121.36 | 121.36 | met on the schematic (stretch) |
 | ss_cold_bcs.bias | Headroom of the system bias source, VDD less V(IBIAS) | at least 0.4 | 0.59877 | V | ss_cold_bcs | 0.59877 | 0.59877 | met on the schematic |
 | ss_cold_bcs.calibration | Output error after calibration, whole circuit, typical | at most 1000 | 44.2 | uV | ss_cold_bcs | 44.2 | 44.2 | met on the schematic |
 | ss_cold_bcs.calibration | Supply current while regulating, typical | at most 2 | 1.8483 | mA | ss_cold_bcs | 1.8483 | 1.8483 | met on the schematic |
 | ss_cold_bcs.calibration | Supply current while regulating, with 5 % left to the specification's limit at every corner | at most 1.9 | 1.8483 | mA | ss_cold_bcs | 1.8483 | 1.8483 | met on the schematic |
-| ss_cold_bcs.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.5986 | us | ss_cold_bcs | 1.5986 | 1.5986 | met on the schematic |
-| ss_cold_bcs.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.7036 | us | ss_cold_bcs | 0.7036 | 0.7036 | met on the schematic |
-| ss_cold_bcs.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.7986 | us | ss_cold_bcs | 0.7986 | 0.7986 | met on the schematic |
+| ss_cold_bcs.dacref | VBD within 1 mV of its final value after EN rises, before the first trial | at most 50 | 1.6145 | us | ss_cold_bcs | 1.6145 | 1.6145 | met on the schematic |
+| ss_cold_bcs.dacref | VBP within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.73453 | us | ss_cold_bcs | 0.73453 | 0.73453 | met on the schematic |
+| ss_cold_bcs.dacref | The output source's gate within 1 mV of its final value after EN rises, before the first trial | at most 50 | 0.82453 | us | ss_cold_bcs | 0.82453 | 0.82453 | met on the schematic |
 | ss_cold_bcs.loopgain | Unity-gain bandwidth, 10 kOhm \|\| 10 pF load | at least 20 | 39.46 | MHz | ss_cold_bcs | 39.46 | 39.46 | met on the schematic |
 | ss_cold_bcs.loopgain | Phase margin, 10 kOhm \|\| 10 pF load | at least 45 | 55.52 | deg | ss_cold_bcs | 55.52 | 55.52 | met on the schematic |
 | ss_cold_bcs.loopgain | Gain margin of the follower's loop, 10 kOhm \|\| 10 pF load | at least 6 | 8.88 | dB | ss_cold_bcs | 8.88 | 8.88 | met on the schematic |
 | ss_cold_bcs.loopgain | Least phase margin over the 0 dB crossings, 10 kOhm with no load capacitance and with 22 pF | at least 45 | 55.36 | deg | ss_cold_bcs cload=22p | 55.36 | 55.64 | met on the schematic |
 | ss_cold_bcs.loopgain | Least gain margin over the -180 degree crossings, 10 kOhm with no load capacitance and with 22 pF | at least 6 | 6.92 | dB | ss_cold_bcs cload=22p | 6.92 | 10.22 | met on the schematic |
 | ss_cold_bcs.loopgain | 0 dB crossings of the follower's loop gain, 10 kOhm with no load capacitance and with 22 pF | at least 1, at most 1 | 1 |  | ss_cold_bcs cload=0p | 1 | 1 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 129.64 | uV | ss_cold_bcs sample 2 | 26.034 | 129.64 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 1748.3 | uV | ss_cold_bcs sample 3 | 676.03 | 1748.3 | met on the schematic (stretch) |
+| ss_cold_bcs.offset | Offset magnitude after trim, each mismatch sample | at most 600 | 112.62 | uV | ss_cold_bcs sample 1 | 29.312 | 112.62 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude before trim, each mismatch sample (reported) | at most 8000 | 2843.4 | uV | ss_cold_bcs sample 3 | 41.26 | 2843.4 | met on the schematic (stretch) |
 | ss_cold_bcs.offset | Input-referred trim correction from the start code to code 0 | at least 8 | 11.021 | mV | ss_cold_bcs | 11.021 | 11.021 | met on the schematic |
 | ss_cold_bcs.offset | Input-referred trim correction from the start code to code 63 | at least 8 | 10.705 | mV | ss_cold_bcs | 10.705 | 10.705 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 782.69 | uV | ss_cold_bcs sample 3 | 156.01 | 782.69 | met on the schematic |
-| ss_cold_bcs.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.5747 | % | ss_cold_bcs | 1.5747 | 1.5747 | met on the schematic |
-| ss_cold_bcs.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 351.38 | uV | ss_cold_bcs sample 2 | 117.24 | 351.38 | met on the schematic |
-| ss_cold_bcs.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.51184 | % | ss_cold_bcs | 0.51184 | 0.51184 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude with the final trim code held and the temperature moved to -40 and 85 C, each mismatch sample | at most 1000 | 440.41 | uV | ss_cold_bcs sample 3 | 288.72 | 440.41 | met on the schematic |
+| ss_cold_bcs.offset | Change of the input-referred trim span (codes 0 to 63) from -40 to 85 C | at least -5, at most 5 | 1.5742 | % | ss_cold_bcs | 1.5742 | 1.5742 | met on the schematic |
+| ss_cold_bcs.offset | Offset magnitude with the final trim code held and the supply moved to 1.08 and 1.32 V, each mismatch sample; at tt also after searches at both ends | at most 600 | 334.25 | uV | ss_cold_bcs sample 1 | 168.13 | 334.25 | met on the schematic |
+| ss_cold_bcs.offset | Change of the input-referred trim span (codes 0 to 63) from 1.08 to 1.32 V | at least -1, at most 1 | 0.51183 | % | ss_cold_bcs | 0.51183 | 0.51183 | met on the schematic |
 | ss_cold_bcs.offset | Largest move of OUT - VREF from the calibration supply to either end of 1.08 to 1.32 V, final code held | at most 200 | 222.97 | uV | ss_cold_bcs | 222.97 | 222.97 | missed on the schematic (stretch) |
-| ss_cold_bcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00026134 | uA | ss_cold_bcs | 0.00026134 | 0.00026134 | met on the schematic |
+| ss_cold_bcs.powerdown | VDD pin current with EN low, system bias source apart | at most 5 | 0.00026908 | uA | ss_cold_bcs | 0.00026908 | 0.00026908 | met on the schematic |
 | ss_cold_bcs.psrr | PSRR from VDD of the unity-gain follower at 1 MHz | at least 20 | 55.73 | dB | ss_cold_bcs | 55.73 | 55.73 | met on the schematic |
 | ss_cold_bcs.psrr | PSRR from VDD at 1 MHz, stretch | at least 40 | 55.73 | dB | ss_cold_bcs | 55.73 | 55.73 | met on the schematic (stretch) |
-| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 147.36 | ns | ss_cold_bcs | 147.36 | 147.36 | met on the schematic (stretch) |
-| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 147.87 | ns | ss_cold_bcs cload=22p | 147.87 | 147.87 | met on the schematic (stretch) |
+| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step | at most 200 | 148.86 | ns | ss_cold_bcs | 148.86 | 148.86 | met on the schematic (stretch) |
+| ss_cold_bcs.step | Follower settling to 0.1% after a 0.25 to 0.35 V step, 10 kOhm \|\| 22 pF | at most 200 | 148.87 | ns | ss_cold_bcs cload=22p | 148.87 | 148.87 | met on the schematic (stretch) |
