@@ -18,7 +18,8 @@ keep it within 0.6 mV when the supply later moves anywhere from 1.08 to 1.32 V.
 The output source is driven from the third stage through a capacitive level shift, so the output
 stage pushes and pulls and the follower stays stable from 0 to 22 pF beside the 10 kOhm load. A
 slow servo holds the source's current at 32 times a copy of IBIAS, through a replica finger whose
-drain sits at VREF, so the supply current stays near 1.85 mA at every corner and across the supply.
+drain sits at VREF, so the supply current stays near 1.85 mA at every corner and across the supply
+while the buffer regulates.
 With EN low every stage output is held at a rail and the buffer draws leakage alone.
 
 Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rsil, and the SAR logic is
@@ -59,7 +60,8 @@ no stage conducts (the project row `powerdown_current`, at most 5 uA from the VD
 corner). After EN rises it passes a two-stage synchroniser on the 20 kHz
 CLK, which is also the settling wait, and the logic judges bits 5 down to 0, each a full period
 after it was set. A trial bit is kept while CMP is high. After bit 0, CAL falls, the loop closes
-and the detector powers down, and DONE rises one period later.
+and the detector powers down, and DONE rises one period later. The logic has no power-on reset,
+so every calibration needs a rising edge of EN after VDD is within 1.08 to 1.32 V and CLK runs.
 
 ## Results
 

@@ -48,7 +48,7 @@ output detector are schematics with estimated wire loads.
 | VSS | supply | 0 V | Ground |
 | VREF | analog input | 0.3 V | Reference to be buffered, the gate of the noninverting input and of the DAC reference's follower in the bias tree. It is tied to INN through S_short while CAL is high. |
 | IBIAS | analog input | 0.36 to 0.48 V | Sinks the 10 uA bias current from a source in the system. The pin sits one NMOS gate-source voltage above VSS. |
-| EN | digital input | VDD CMOS | High turns the bias tree on. Low powers the buffer down, holds every stage of the amplifier off and clamps IBIAS to VSS. |
+| EN | digital input | VDD CMOS | High turns the bias tree on. Low powers the buffer down, holds every stage of the amplifier off and clamps IBIAS to VSS. Hold EN low until VDD is within 1.08 to 1.32 V and CLK runs. The logic has no power-on reset, so with EN tied high the search may be skipped or never end. |
 | CAL | digital input | VDD CMOS | High selects calibration (loop open, inputs shorted, detector and half-step unit on). Low closes the follower loop. |
 | T0 to T5 | digital input | VDD CMOS | Trim code, T5 the most significant bit. Code 32 is the start of the search. |
 | OUT | analog output | 0.3 V | Buffered reference, for 10 kOhm in parallel with 10 pF |
@@ -102,6 +102,7 @@ CLK edge, each a full period after its trial code was set. A trial bit is kept w
 and the next lower bit is set for its trial. On the edge that judges bit 0, CAL falls, S_fb closes
 the loop, S_short opens and the detector powers down. DONE rises on the next edge. The half-step
 unit is on only while CAL is high, so the search rounds to the nearest code instead of truncating.
+Every calibration needs a rising edge of EN after the supply is up.
 
 | event | CLK rising edges after EN | time after EN at 20 kHz |
 |---|---|---|
@@ -115,6 +116,13 @@ edge, the worst phase, DONE rose 449.9 us after EN in every run of the calibrati
 transistors, and OUT was within 1 mV of VREF by then (the calibration time in the electrical
 characteristics). The code is held until EN falls, and a new calibration starts with the next
 rising edge of EN.
+
+During the search the amplifier runs open loop. A trial that drives OUT to VSS leaves the third
+stage unlimited, so the VDD pin draws well above the regulating current for that CLK period, and
+the supply must allow for it. In the calibration testbench of the sign-off run
+`signoff run signoff/vilnestbuffer.toml` on commit `52a9ad9`, the VDD pin drew up to 4.75 mA at
+tt and up to 6.83 mA at worst (ff_cold, first mismatch sample), in stretches of up to three CLK
+periods when trials in a row drove OUT low. While regulating it draws near 1.85 mA.
 
 ![Start-up of the whole buffer at tt](calibration_tt.png)
 
