@@ -113,13 +113,14 @@ figures are in `doc/runs.rst`.
 | worst hold slack, slow and fast, 5 % derate (routed logic) | at least 0 ns | 0.126 ns (fast) | one run |
 | routing DRC, antenna and unrouted nets (routed logic) | 0 | 0 | one run |
 
-The settling rows miss at ss_hot (272.8 ns with 10 and 22 pF) and are met at the other corners
-(119 to 167 ns). They miss because the trim correction is a fixed fraction of VREF, so a step of VREF also scales the correction, and OUT follows it with the 0.3 us
-time constant of the DAC's unit reference (`doc/notes/trim-correction-follows-vref.md`). The tail
-servo follows VREF as well, through a filter of about 0.1 us (`doc/notes/tail-servo-vref-step.md`). The fast
-edge settles within about 40 ns. The supply move misses its 200 uV goal by up to 23 uV at tt,
-ss_cold and ff_hot, which is the stage-2 mirror's ratio term left after the cascode and the tail
-servo (`doc/runs.rst`). Both misses stand in `signoff/pending`.
+The settling rows miss at ss_hot (272.8 ns with 10 and 22 pF) and are met at the other corners (119
+to 167 ns). They miss because the trim correction is a fixed fraction of VREF, so a step of VREF
+also scales the correction, and OUT follows it with the 0.3 us time constant of the DAC's unit
+reference (`doc/notes/trim-correction-follows-vref.md`). The tail servo follows VREF as well,
+through a filter of about 0.1 us (`doc/notes/tail-servo-vref-step.md`). The fast edge settles within
+about 40 ns. The supply move misses its 200 uV goal by up to 23 uV at tt, ss_cold and ff_hot, which
+is the stage-2 mirror's ratio term left after the cascode and the tail servo (`doc/runs.rst`). Both
+misses stand in `signoff/pending`.
 
 The output current servo holds the driven source at 32 times a copy of IBIAS, with the replica's
 drain at VREF, so the supply current spreads only from 1.830 mA (ss_hot) to 1.863 mA (ff_cold) and
@@ -131,11 +132,11 @@ degrees of margin, a tenth of the main loop's bandwidth, in a loop-break run on 
 netlist of the sign-off run.
 
 The buffer's specification rows took 1578 s in that run, beside `make crossings`, and its three
-planted faults 105 s. Each
-planted fault was caught: `cm1_half_area` (Cm1 at half its area) by the phase margin (24.5 to 28.6
-deg), `trim_bit4_double` (bit 4 of the DAC drawn with 32 units) by the model's trim residual (5670
-to 5769 uV), `sar_search_ends_early` (the search ends one bit early) by the logic bench (32
-failures), and the layout fault `gm1_drains_swapped` of the core's configuration by LVS.
+planted faults 105 s. Each planted fault was caught: `cm1_half_area` (Cm1 at half its area) by the
+phase margin (24.5 to 28.6 deg), `trim_bit4_double` (bit 4 of the DAC drawn with 32 units) by the
+model's trim residual (5670 to 5769 uV), `sar_search_ends_early` (the search ends one bit early) by
+the logic bench (32 failures), and the layout fault `gm1_drains_swapped` of the core's configuration
+by LVS.
 
 The core alone as a follower (bench `core` of `signoff/ngcc_amp.toml`, the whole core extracted)
 reached 23.8 MHz at ss_hot and 41.1 MHz at most in `signoff run signoff/ngcc_amp.toml` on commit

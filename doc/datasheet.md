@@ -127,8 +127,10 @@ periods when trials in a row drove OUT low. While regulating it draws near 1.85 
 ![Start-up of the whole buffer at tt](calibration_tt.png)
 
 The start-up plot shows EN, CAL, DONE, the trim code and OUT in the first mismatch sample of the
-calibration testbench at tt, on the extracted core, in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `52a9ad9`. It is drawn by `make plots`. Every calibration testbench holds EN low for
-120 us before it rises, so each calibration starts from the power-down state.
+calibration testbench at tt, on the extracted core, in the sign-off run `signoff run
+signoff/vilnestbuffer.toml` on commit `52a9ad9`. It is drawn by `make plots`. Every calibration
+testbench holds EN low for 120 us before it rises, so each calibration starts from the power-down
+state.
 
 ## Offset over temperature
 
@@ -150,10 +152,11 @@ step changes by +0.07 to +0.53 % (section Offset over the supply).
 
 The held offset is the larger magnitude of OUT less VREF at -40 and at 85 C with the final code of
 the search held, which includes the residual of the trim itself. The figures are from the offset
-testbench in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `52a9ad9`, with mismatch for the held offset and without it for the span. A unit current
-that was a fixed fraction of the tail current moved the span by +34 % over the same range, and
-left up to 1.7 mV of held offset (`doc/runs.rst`). The figures assume an IBIAS that does not move
-with temperature, as the testbench's source does not.
+testbench in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `52a9ad9`, with
+mismatch for the held offset and without it for the span. A unit current that was a fixed fraction
+of the tail current moved the span by +34 % over the same range, and left up to 1.7 mV of held
+offset (`doc/runs.rst`). The figures assume an IBIAS that does not move with temperature, as the
+testbench's source does not.
 
 The trim correction is a fixed fraction of VREF. A change of VREF after calibration scales the
 correction of the held code, by about 104 uV a code from code 31 for 100 mV of VREF at tt, and
@@ -163,15 +166,15 @@ nothing moves.
 ## Offset over the supply
 
 The code found at power-up also holds OUT near VREF when the supply later moves anywhere from 1.08
-to 1.32 V. Three mechanisms moved the trimmed output with the supply, and the first two are
-removed in the circuit. An NMOS cascode holds the drain of the Gm2 input XM6, whose gate VBC is a
-diode voltage referred to VSS. A servo in the bias tree sets VBP so that a replica finger of the
+to 1.32 V. Three mechanisms moved the trimmed output with the supply, and the first two are removed
+in the circuit. An NMOS cascode holds the drain of the Gm2 input XM6, whose gate VBC is a diode
+voltage referred to VSS. A servo in the bias tree sets VBP so that a replica finger of the
 first-stage tail, its drain held at the tail's voltage, carries a copy of IBIAS, and the DAC unit
-current comes from a replica pair at the same voltages, so the tail and the trim step hold
-together. The servo's loop crosses unity at 3.4 to 11.3 MHz with 45.8 to 87.1 degrees of phase
-margin and at least 28.6 dB of gain margin over the corners (`doc/runs.rst`). What is left is the ratio of the stage-2 PMOS mirror, whose copy sees the supply on its
-drain while its diode does not. It lowers XM6's current by about 3 % over the range and moves OUT
-by about -0.2 mV.
+current comes from a replica pair at the same voltages, so the tail and the trim step hold together.
+The servo's loop crosses unity at 3.4 to 11.3 MHz with 45.8 to 87.1 degrees of phase margin and at
+least 28.6 dB of gain margin over the corners (`doc/runs.rst`). What is left is the ratio of the
+stage-2 PMOS mirror, whose copy sees the supply on its drain while its diode does not. It lowers
+XM6's current by about 3 % over the range and moves OUT by about -0.2 mV.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -242,11 +245,11 @@ VSS. The VDD pin then draws leakage alone.
 | VDD pin current with EN low (uA) | 0.026 | 0.0003 | 0.053 | 0.013 | 1.44 |
 
 The figures are from the `powerdown` testbench (a transient of 20 us with EN low, averaged over its
-last 10 us) in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `52a9ad9`. The project bounds
-them at 5 uA at every corner. IBIAS is clamped to VSS while EN is low, so the system's bias current
-still flows into the pin and on to VSS. The system should turn its source off with EN. That
-current is not part of the figures above, because the testbench feeds IBIAS from a supply of its
-own.
+last 10 us) in the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `52a9ad9`. The
+project bounds them at 5 uA at every corner. IBIAS is clamped to VSS while EN is low, so the
+system's bias current still flows into the pin and on to VSS. The system should turn its source off
+with EN. That current is not part of the figures above, because the testbench feeds IBIAS from a
+supply of its own.
 
 ## Load range
 
@@ -410,9 +413,9 @@ Every plot below is drawn by `make plots` from a recorded run, which its title n
 
 ![Loop gain at the five corners](loopgain.png)
 
-The loop gain of the follower, broken at INN behind S_fb, is from the loopgain testbench of
-the sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `52a9ad9`, with 10 pF. The legend gives the
-unity-gain bandwidth and the least phase margin of each corner.
+The loop gain of the follower, broken at INN behind S_fb, is from the loopgain testbench of the
+sign-off run `signoff run signoff/vilnestbuffer.toml` on commit `52a9ad9`, with 10 pF. The legend
+gives the unity-gain bandwidth and the least phase margin of each corner.
 
 ![PSRR at the five corners](psrr.png)
 

@@ -18,11 +18,11 @@ moved VBP by several millivolts, which moved every tail current by several perce
 
 The amplifier reads TR through a low-pass filter, first 130 kOhm of rhigh and 0.5 pF (XRs and XCr,
 about 65 ns), now a PMOS in triode with the same capacitor (about 0.1 us)
-(`servo-filter-resistor.md`). The step then settled in 120 to 228 ns over the five corners on the
-schematics, as before the servo, and in 133 to 228 ns in the sign-off run on commit `3474e7d`, still
-over 200 ns at ss_hot and ff_hot. A filter of about 1 us turned the jolt into a slower creep of
-about 180 uV and settled later (296 ns at tt), so the short filter was kept. In use VREF is fixed,
-and the filter also keeps VREF's noise out of VBP.
+(`servo-filter-resistor.md`). With rhigh the step settled in 120 to 228 ns over the five corners on
+the schematics, as before the servo, and in 133 to 228 ns in the sign-off run on commit `3474e7d`,
+still over 200 ns at ss_hot and ff_hot. A filter of about 1 us turned the jolt into a slower creep
+of about 180 uV and settled later (296 ns at tt), so the short filter was kept. In use VREF is
+fixed, and the filter also keeps VREF's noise out of VBP.
 
 ## Run
 
